@@ -1,0 +1,35 @@
+# Command line
+
+import argparse
+import sys
+
+from . import netlist, spec
+from .errors import InputError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="khufusesizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make_netlists = commands.add_parser("netlists", help="write the cell netlists for a sizes file")
+    make_netlists.add_argument("sizes")
+    make_netlists.add_argument("--out", default="netlists")
+    check_spec = commands.add_parser("spec", help="check a specification file and print its summary")
+    check_spec.add_argument("spec")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "netlists":
+            netlist.write(arguments.sizes, arguments.out)
+        elif arguments.command == "spec":
+            loaded = spec.load(arguments.spec)
+            binding = sum(1 for row in loaded.limits if not row.stretch)
+            print(f"spec: {arguments.spec} is {loaded.name}, {loaded.rows} x {loaded.columns} on {loaded.kit},"
+                  f" {len(loaded.corners)} corners, {binding} binding and {len(loaded.limits) - binding} stretch rows")
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

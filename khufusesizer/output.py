@@ -1,0 +1,19 @@
+# Atomic file output
+
+import os
+import tempfile
+from pathlib import Path
+
+
+def write_text(path, text):
+    """Write a file whole or not at all, so a failed run leaves no partial output."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise

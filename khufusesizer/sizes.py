@@ -1,0 +1,70 @@
+# Sizes file reader
+
+from pathlib import Path
+
+import yaml
+
+from .errors import InputError
+
+DEVICE_KEYS = {"model", "w_um", "l_um", "fingers"}
+MODELS = {"sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos", "rsil"}
+
+# Kit minimum width and length in um
+MINIMUM = {
+    "sg13_lv_nmos": (0.15, 0.13),
+    "sg13_lv_pmos": (0.15, 0.13),
+    "sg13_hv_nmos": (0.30, 0.45),
+    "sg13_hv_pmos": (0.30, 0.40),
+    "rsil": (0.5, 0.5),
+}
+
+
+def load(path):
+    """Return {cell: {device: {model, w_um, l_um, fingers}}} from a sizes file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(path, f"cannot be read ({error.strerror})") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise InputError(path, f"is not valid YAML ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("cells"), dict):
+        raise InputError(path, "has no 'cells' mapping")
+    unknown = set(data) - {"made_by", "spec", "cells"}
+    if unknown:
+        raise InputError(path, f"unknown key '{sorted(unknown)[0]}'")
+
+    cells = {}
+    for cell, devices in data["cells"].items():
+        if not isinstance(devices, dict) or not devices:
+            raise InputError(path, f"cells.{cell} must map device names to sizes")
+        cells[cell] = {name: _device(path, f"cells.{cell}.{name}", size) for name, size in devices.items()}
+    return cells
+
+
+def _device(path, key, size):
+    if not isinstance(size, dict):
+        raise InputError(path, f"{key} must be a mapping")
+    missing = {"model", "w_um", "l_um"} - set(size)
+    if missing:
+        raise InputError(path, f"{key} is missing '{sorted(missing)[0]}'")
+    unknown = set(size) - DEVICE_KEYS
+    if unknown:
+        raise InputError(path, f"{key} has unknown key '{sorted(unknown)[0]}'")
+    if size["model"] not in MODELS:
+        raise InputError(path, f"{key}.model '{size['model']}' is not a device of this kit")
+    fingers = size.get("fingers", 1)
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise InputError(path, f"{key}.fingers must be a whole number of at least 1")
+    for name in ("w_um", "l_um"):
+        value = size[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise InputError(path, f"{key}.{name} must be a number")
+    width, length = MINIMUM[size["model"]]
+    if size["w_um"] / fingers < width - 1e-9:
+        raise InputError(path, f"{key}.w_um per finger is below the kit minimum of {width} um")
+    if size["l_um"] < length - 1e-9:
+        raise InputError(path, f"{key}.l_um is below the kit minimum of {length} um")
+    return {"model": size["model"], "w_um": float(size["w_um"]), "l_um": float(size["l_um"]), "fingers": fingers}
