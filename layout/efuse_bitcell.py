@@ -74,30 +74,6 @@ class Half:
         self.box(METAL3, left, bottom, right, top)
         self.cuts(VIA2, left + VIA_END, bottom + VIA_END, right - VIA_END, top - VIA_END, VIA, VIA_SPACE)
 
-    def tap(self, left, bottom, right, top):
-        """One straight piece of ptap: diffusion, implant, contacts and Metal1."""
-        self.box(ACTIV, left, bottom, right, top)
-        self.box(METAL1, left, bottom, right, top)
-        self.box(PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
-        inset = (RING - CUT) / 2
-        self.cuts(CONT, left + inset, bottom + inset, right - inset, top - inset, CUT, CUT_SPACE + 0.04)
-
-    def ring(self, left, bottom, right, top):
-        """Ptap guard ring, outer edges given."""
-        self.tap(left, bottom, right, bottom + RING)
-        self.tap(left, top - RING, right, top)
-        self.bar(left, bottom, left + RING, top)
-        self.bar(right - RING, bottom, right, top)
-
-    def bar(self, left, bottom, right, top):
-        """Upright side of a ring, its contacts clear of the corners."""
-        self.box(ACTIV, left, bottom, right, top)
-        self.box(METAL1, left, bottom, right, top)
-        self.box(PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
-        inset = (right - left - CUT) / 2
-        self.cuts(CONT, left + inset, bottom + RING + 0.3, right - inset, top - RING - 0.3, CUT, CUT_SPACE + 0.04)
-
-
 def pcell(layout, name, parameters):
     cell = layout.create_cell(name, "SG13_dev", parameters)
     if cell is None:
@@ -180,22 +156,25 @@ def build(sizes_path, gds_path):
                 draw.box(METAL1, x, program_top - 0.5, x + 0.16, ring_top - RING)
             else:
                 draw.box(METAL1, x, bar_bottom, x + 0.16, program_y + 0.5)
+                draw.via1(x - 0.065, program_y + 0.2, x + 0.225, program_top - 0.2)
+                draw.box(METAL2, x - 0.065, bar_bottom, x + 0.225, program_top - 0.2)
         draw.box(METAL1, first + 0.3, bar_bottom, last - 0.3, bar_bottom + 0.5)
 
         # N from the drain bar down to the link head and the read NMOS
         draw.via1(first + 0.3, bar_bottom, last - 0.3, bar_bottom + 0.5)
-        draw.box(METAL2, link_x - 0.2, shelf_bottom, read_left + 1.0, shelf_top)
+        draw.box(METAL2, link_x - 0.6, shelf_bottom, read_left + 1.0, shelf_top)
         draw.box(METAL2, link_x + 1.2, shelf_bottom, link_x + 3.2, bar_bottom + 0.5)
 
         # Link on its own NWell island
         draw.place(link_cell, link_x, link_y)
         draw.box(NWELL, link_x - 0.18 - WELL_MARGIN, link_y - 0.53 - WELL_MARGIN,
                  link_x + link_width + 0.18 + WELL_MARGIN, link_y + link_length + 0.53 + WELL_MARGIN)
-        draw.box(METAL1, link_x - 0.2, link_y + link_length + 0.07, link_x + link_width + 0.2, shelf_top)
-        draw.via1(link_x - 0.2, shelf_bottom, link_x + link_width + 0.2, shelf_top)
-        draw.box(METAL1, link_x - 0.2, 1.2, link_x + link_width + 0.2, link_y - 0.07)
-        draw.via1(link_x - 0.2, 1.2, link_x + link_width + 0.2, 2.0)
-        draw.via2(link_x - 0.2, 1.2, link_x + link_width + 0.2, 2.0)
+        pad_left, pad_right = link_x - 0.6, link_x + link_width + 0.6
+        draw.box(METAL1, pad_left, link_y + link_length + 0.07, pad_right, shelf_top)
+        draw.via1(pad_left, shelf_bottom, pad_right, shelf_top)
+        draw.box(METAL1, pad_left, 0.5, pad_right, link_y - 0.07)
+        draw.via1(pad_left, 0.5, pad_right, 1.9)
+        draw.via2(pad_left, 0.5, pad_right, 1.9)
 
         # Read NMOS, turned so the gate runs along the row
         draw.place(read_cell, read_left + read_active.height(), read_bottom, rotation=90)
@@ -219,10 +198,16 @@ def build(sizes_path, gds_path):
         draw.box(METAL3, pd_centre - PD_WIDTH / 2, 0, pd_centre + PD_WIDTH / 2, height)
         draw.box(METAL3, read_left + 0.1, 0, read_left + 0.1 + BL_WIDTH, height)
 
-    # Guard ring round both program NMOS, with a bar between them
+    # Guard ring of ptap1 pieces round both program NMOS, with a bar between them
     draw = Half(layout, top, width, False)
-    draw.ring(0, ring_bottom, width, ring_top)
-    draw.bar(half - RING / 2, ring_bottom, half + RING / 2, ring_top)
+    inner_bottom, inner_top = ring_bottom + RING, ring_top - RING
+    pieces = [(0, ring_bottom, width, inner_bottom), (0, inner_top, width, ring_top),
+              (0, inner_bottom, RING, inner_top), (width - RING, inner_bottom, width, inner_top),
+              (half - RING, inner_bottom, half + RING, inner_top)]
+    for left, bottom, right, top_edge in pieces:
+        tap = pcell(layout, "ptap1", {"w": microns(snap(right - left)), "l": microns(snap(top_edge - bottom))})
+        draw.place(tap, left, bottom)
+        draw.box(METAL1, left, bottom, right, top_edge)
 
     # Rows
     draw.box(METAL2, 0, rwl_bottom, width, rwl_bottom + ROW_WIDTH)
