@@ -4,9 +4,10 @@ SPEC ?= spec/efuse_otp_4x8.yaml
 NAME := $(basename $(notdir $(SPEC)))
 SIZES := sizing/$(NAME).sizes.yaml
 PYTHON ?= python3
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds the ihp-sg13g2 kit)
+endif
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK ?= ihp-sg13g2
 
 CELLS := efuse_bitcell

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, three reviewers read the architecture, the specification and the source paper. They worked cases by hand and from the kit's model and Liberty files, and ran no simulation. The architecture carries the fixes. Most blocks are not built yet, so a finding whose test belongs to a later block names the pending row that stands for it (see ``signoff/pending``).
+Before design work began, three reviewers read the architecture, the specification and the source paper. They worked concrete cases as hand calculations from the kit's model and Liberty files, and ran no simulation. The architecture carries the fixes. Most blocks are not built yet, so a finding whose test belongs to a later block names the pending row that stands for it (see ``signoff/pending``).
 
 .. list-table:: First review
    :header-rows: 1

@@ -2,9 +2,8 @@
 
 from pathlib import Path
 
-import yaml
-
 from .errors import InputError
+from .yamlfile import read_yaml
 
 DEVICE_KEYS = {"model", "w_um", "l_um", "fingers"}
 MODELS = {"sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos", "rsil"}
@@ -22,14 +21,7 @@ MINIMUM = {
 def load(path):
     """Return {cell: {device: {model, w_um, l_um, fingers}}} from a sizes file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(path, f"cannot be read ({error.strerror})") from None
-    try:
-        data = yaml.safe_load(text)
-    except yaml.YAMLError as error:
-        raise InputError(path, f"is not valid YAML ({error})") from None
+    data = read_yaml(path)
     if not isinstance(data, dict) or not isinstance(data.get("cells"), dict):
         raise InputError(path, "has no 'cells' mapping")
     unknown = set(data) - {"made_by", "spec", "cells"}

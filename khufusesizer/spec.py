@@ -6,9 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from .errors import InputError
+from .yamlfile import read_yaml
 from .sizes import MINIMUM
 
 TOP_KEYS = {"name", "kit", "rows", "columns", "supplies", "link", "program_current_ma", "read_device",
@@ -94,23 +93,6 @@ class Spec:
     guard_band: dict
 
 
-class _UniqueLoader(yaml.SafeLoader):
-    """Safe YAML loader that refuses a key given twice in one mapping."""
-
-
-def _mapping(loader, node, deep=False):
-    seen = set()
-    for key_node, _ in node.value:
-        key = loader.construct_object(key_node, deep=deep)
-        if key in seen:
-            raise yaml.constructor.ConstructorError(None, None, f"duplicate key '{key}'", key_node.start_mark)
-        seen.add(key)
-    return loader.construct_mapping(node, deep=deep)
-
-
-_UniqueLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
-
-
 class _Reader:
     """Typed access to the parsed file, raising InputError with the dotted key."""
 
@@ -183,15 +165,6 @@ class _Reader:
         return least, most
 
 
-def _where(error):
-    """Give the line, column and problem of a YAML error."""
-    mark = getattr(error, "problem_mark", None)
-    problem = getattr(error, "problem", None) or " ".join(str(error).split())
-    if mark is None:
-        return f" ({problem})"
-    return f" at line {mark.line + 1}, column {mark.column + 1} ({problem})"
-
-
 def _join(key, name):
     return f"{key}.{name}" if key else str(name)
 
@@ -209,14 +182,7 @@ def _label(entry, section, index):
 def load(path):
     """Return the checked Spec held in a specification YAML file, or raise InputError."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(path, f"cannot be read ({error.strerror})") from None
-    try:
-        data = yaml.load(text, Loader=_UniqueLoader)
-    except yaml.YAMLError as error:
-        raise InputError(path, f"is not valid YAML{_where(error)}") from None
+    data = read_yaml(path)
 
     # Top level
     reader = _Reader(path)
@@ -256,7 +222,9 @@ def load(path):
 
 def _kit(reader, data):
     kit = reader.text(data, "", "kit")
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    if not os.environ.get("PDK_ROOT"):
+        reader.fail("kit", f"'{kit}' cannot be looked up because PDK_ROOT is not set")
+    root = Path(os.environ["PDK_ROOT"])
     if "/" in kit or kit in (".", "..") or not (root / kit).is_dir():
         reader.fail("kit", f"'{kit}' is not installed on this machine (no folder {root / kit})")
     if kit not in SUPPORTED_KITS:

@@ -16,7 +16,7 @@ PORTS = {"BL", "BLb", "PD", "PDb", "WWL", "RWL", "VSS"}
 
 def draw(sizes, gds):
     environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout")
+    environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
     return subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}",
                            "-r", str(ROOT / "layout" / "efuse_bitcell.py")],
                           capture_output=True, text=True, env=environment, timeout=300)

@@ -14,7 +14,7 @@ from khufusesizer import nwell
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAW = ROOT / "tests" / "cases" / "nwell" / "draw_cases.py"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # Passing cases: (layout, links)
 PASSES = [

@@ -188,6 +188,11 @@ def test_kit_looked_up_under_pdk_root(tmp_path, monkeypatch):
     refused(GOOD["efuse_otp_4x8"], "kit", "is not installed on this machine")
 
 
+def test_kit_refused_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    refused(GOOD["efuse_otp_4x8"], "kit", "PDK_ROOT is not set")
+
+
 # Reading only
 def test_load_writes_nothing(tmp_path):
     path = tmp_path / "efuse_otp_4x8.yaml"
