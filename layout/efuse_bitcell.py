@@ -13,14 +13,13 @@ from khufusesizer.errors import InputError  # noqa: E402
 GRID = 0.005
 
 # Kit layers
-ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, THICKOX = (31, 0), (44, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # Rule values, um
-CUT, CUT_SPACE = 0.16, 0.18
 VIA, VIA_SPACE, VIA_END = 0.19, 0.22, 0.05
 RING = 0.5
 WELL_MARGIN = 0.6
