@@ -10,9 +10,12 @@ endif
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK ?= ihp-sg13g2
 
-CELLS := efuse_bitcell
-GDS := $(CELLS:%=build/gds/%.gds)
 SETUP := build/.setup
+SOURCES := $(wildcard khufusesizer/*.py khufusesizer/cells/*.py)
+
+# Registered cells, read after setup because the registry imports the project
+CELL_NAMES = $$($(PYTHON) -m khufusesizer cells)
+LINK_CELLS = $$($(PYTHON) -m khufusesizer cells --links)
 
 .PHONY: all setup spec netlists gds check-nwell cells signoff study test clean
 
@@ -33,13 +36,16 @@ spec: $(SETUP)
 netlists: $(SETUP)
 	$(PYTHON) -m khufusesizer netlists $(SIZES) --out build/netlists
 
-build/gds/efuse_bitcell.gds: layout/efuse_bitcell.py $(SIZES) khufusesizer/sizes.py
-	klayout -zz -rd sizes=$(SIZES) -rd gds=$@ -r layout/efuse_bitcell.py
+build/gds/%.gds: layout/draw.py $(SIZES) $(SOURCES) | $(SETUP)
+	klayout -zz -rd cell=$* -rd sizes=$(SIZES) -rd gds=$@ -r layout/draw.py
 
-gds: $(GDS)
+gds: $(SETUP)
+	@cells="$(CELL_NAMES)" && test -n "$$cells" && for cell in $$cells; do \
+		$(MAKE) --no-print-directory SPEC=$(SPEC) build/gds/$$cell.gds || exit 1; done
 
-check-nwell: build/gds/efuse_bitcell.gds
-	$(PYTHON) -m khufusesizer.nwell build/gds/efuse_bitcell.gds
+check-nwell: gds
+	@cells="$(LINK_CELLS)" && test -n "$$cells" && for cell in $$cells; do \
+		echo "nwell: checking $$cell"; $(PYTHON) -m khufusesizer.nwell build/gds/$$cell.gds || exit 1; done
 
 # DRC, LVS and extraction of every drawn cell
 cells: netlists gds

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import netlist, spec
+from . import cells, netlist, spec
 from .errors import InputError
 
 
@@ -15,11 +15,15 @@ def main(argv=None):
     make_netlists.add_argument("--out", default="netlists")
     check_spec = commands.add_parser("spec", help="check a specification file and print its summary")
     check_spec.add_argument("spec")
+    list_cells = commands.add_parser("cells", help="print the names of the registered cells")
+    list_cells.add_argument("--links", action="store_true", help="only the cells that hold an rsil link")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "netlists":
             netlist.write(arguments.sizes, arguments.out)
+        elif arguments.command == "cells":
+            print(" ".join(cells.with_links() if arguments.links else cells.names()))
         elif arguments.command == "spec":
             loaded = spec.load(arguments.spec)
             binding = sum(1 for row in loaded.limits if not row.stretch)

@@ -6,14 +6,16 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import kit as kit_data
 from .errors import InputError
 
-NWELL = [(31, 0)]
-ACTIV = [(1, 0), (1, 22)]
-GATPOLY = [(5, 0), (5, 22)]
-CONT = [(6, 0)]
-RES = [(24, 0)]
-POLYRES = [(128, 0)]
+# Kit layers of each kind, fill included
+NWELL = ("NWell",)
+ACTIV = ("Activ", "Activ.filler")
+GATPOLY = ("GatPoly", "GatPoly.filler")
+CONT = ("Cont",)
+RES = ("RES",)
+POLYRES = ("PolyRes",)
 
 # Offending shapes listed per kind before the rest are counted
 SHOWN = 3
@@ -51,10 +53,12 @@ def load(path, cell_name=None):
     return layout, tops[0]
 
 
-def flat(layout, cell, layers):
-    """Merge the shapes on some layers over the flattened cell."""
+def flat(layout, cell, names):
+    """Merge the shapes on some kit layers over the flattened cell."""
+    kit = kit_data.load()
     region = db.Region()
-    for layer, datatype in layers:
+    for name in names:
+        layer, datatype = kit.layer(name)
         index = layout.find_layer(layer, datatype)
         if index is not None:
             region.insert(cell.begin_shapes_rec(index))
@@ -93,7 +97,9 @@ def check(path, cell_name=None):
     # PolyRes, as in the kit's LVS deck, since rppd and rhigh draw no RES.
     bodies = flat(layout, cell, RES) & flat(layout, cell, POLYRES)
     if bodies.is_empty():
-        raise InputError(path, f"cell {cell.name} has no rsil body (RES 24/0 over PolyRes 128/0)")
+        kit = kit_data.load()
+        where = " over ".join(f"{name} {'/'.join(map(str, kit.layer(name)))}" for name in RES + POLYRES)
+        raise InputError(path, f"cell {cell.name} has no rsil body ({where})")
 
     # Find the islands
     body_list = sorted(bodies.each(), key=lambda body: (body.bbox().left, body.bbox().bottom))

@@ -1,21 +1,13 @@
 # Sizes file reader
 
+import math
 from pathlib import Path
 
+from . import kit as kit_data
 from .errors import InputError
 from .yamlfile import read_yaml
 
 DEVICE_KEYS = {"model", "w_um", "l_um", "fingers"}
-MODELS = {"sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos", "rsil"}
-
-# Kit minimum width and length in um
-MINIMUM = {
-    "sg13_lv_nmos": (0.15, 0.13),
-    "sg13_lv_pmos": (0.15, 0.13),
-    "sg13_hv_nmos": (0.30, 0.45),
-    "sg13_hv_pmos": (0.30, 0.40),
-    "rsil": (0.5, 0.5),
-}
 
 
 def load(path):
@@ -28,15 +20,16 @@ def load(path):
     if unknown:
         raise InputError(path, f"unknown key '{sorted(unknown)[0]}'")
 
+    kit = kit_data.load()
     cells = {}
     for cell, devices in data["cells"].items():
         if not isinstance(devices, dict) or not devices:
             raise InputError(path, f"cells.{cell} must map device names to sizes")
-        cells[cell] = {name: _device(path, f"cells.{cell}.{name}", size) for name, size in devices.items()}
+        cells[cell] = {name: _device(kit, path, f"cells.{cell}.{name}", size) for name, size in devices.items()}
     return cells
 
 
-def _device(path, key, size):
+def _device(kit, path, key, size):
     if not isinstance(size, dict):
         raise InputError(path, f"{key} must be a mapping")
     missing = {"model", "w_um", "l_um"} - set(size)
@@ -45,18 +38,18 @@ def _device(path, key, size):
     unknown = set(size) - DEVICE_KEYS
     if unknown:
         raise InputError(path, f"{key} has unknown key '{sorted(unknown)[0]}'")
-    if size["model"] not in MODELS:
+    if size["model"] not in kit_data.PCELLS:
         raise InputError(path, f"{key}.model '{size['model']}' is not a device of this kit")
     fingers = size.get("fingers", 1)
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise InputError(path, f"{key}.fingers must be a whole number of at least 1")
     for name in ("w_um", "l_um"):
         value = size[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise InputError(path, f"{key}.{name} must be a number")
-    width, length = MINIMUM[size["model"]]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(path, f"{key}.{name} must be a finite number")
+    width, length = kit.minimum(size["model"])
     if size["w_um"] / fingers < width - 1e-9:
-        raise InputError(path, f"{key}.w_um per finger is below the kit minimum of {width} um")
+        raise InputError(path, f"{key}.w_um per finger is below the kit minimum of {width:g} um")
     if size["l_um"] < length - 1e-9:
-        raise InputError(path, f"{key}.l_um is below the kit minimum of {length} um")
+        raise InputError(path, f"{key}.l_um is below the kit minimum of {length:g} um")
     return {"model": size["model"], "w_um": float(size["w_um"]), "l_um": float(size["l_um"]), "fingers": fingers}

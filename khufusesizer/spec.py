@@ -1,20 +1,18 @@
 # Specification reader
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import kit as kit_data
 from .errors import InputError
 from .yamlfile import read_yaml
-from .sizes import MINIMUM
 
 TOP_KEYS = {"name", "kit", "rows", "columns", "supplies", "link", "program_current_ma", "read_device",
             "corners", "limits", "sizer"}
 READ_DEVICES = ("sg13_lv_nmos", "sg13_hv_nmos")
 LINK_DEVICES = ("rsil",)
-SUPPORTED_KITS = ("ihp-sg13g2",)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 EXTREMES = ("bcs", "wcs")
 STATISTICS = ("mean", "sigma", "sigma/mean", "3sigma")
@@ -23,15 +21,13 @@ CORNER_KEYS = {"name": True, "process": True, "vdd": True, "temp": True, "res": 
 ROW_KEYS = {"name": True, "figure": True, "min": False, "max": False, "unit": False, "stretch": False,
             "corners": False, "samples": False, "statistic": False}
 
-# Sizer variables: model for widths ("read" follows read_device), "length" or "count"
+# Sizer variables, one for each mirrored pair: model for widths ("read" follows read_device), "length" or "count"
 VARIABLES = {
-    "mn1_w_um": "sg13_hv_nmos",
-    "mn3_w_um": "sg13_hv_nmos",
+    "program_nmos_w_um": "sg13_hv_nmos",
     "pd_pmos_w_um": "sg13_hv_pmos",
     "wwl_pmos_w_um": "sg13_hv_pmos",
     "wwl_nmos_w_um": "sg13_hv_nmos",
-    "mn2_w_um": "read",
-    "mn4_w_um": "read",
+    "read_nmos_w_um": "read",
     "normal_load_w_um": "sg13_lv_pmos",
     "normal_load_l_um": ("length", "sg13_lv_pmos"),
     "test_load_w_um": "sg13_lv_pmos",
@@ -200,7 +196,7 @@ def load(path):
     vio = reader.number(supplies, "supplies", "vio", positive=True)
     link = reader.mapping(data["link"], "link", {"device": True, "width_um": True, "intact_ohm": True})
     link_device = reader.text(link, "link", "device", LINK_DEVICES)
-    link_width = reader.number(link, "link", "width_um", low=MINIMUM[link_device][0])
+    link_width = reader.number(link, "link", "width_um", low=kit.minimum(link_device)[0])
     intact = reader.span(link["intact_ohm"], "link.intact_ohm")
     program_current = reader.number(data, "", "program_current_ma", positive=True)
     read_device = reader.text(data, "", "read_device", READ_DEVICES)
@@ -211,25 +207,22 @@ def load(path):
 
     # Sizer
     sizer = reader.mapping(data["sizer"], "sizer", {"bounds": True, "guard_band": True})
-    bounds = _bounds(reader, sizer["bounds"], read_device)
+    bounds = _bounds(reader, sizer["bounds"], read_device, kit)
     guard_band = _guard_band(reader, sizer["guard_band"], limits)
 
-    return Spec(path=path, name=name, kit=kit, rows=rows, columns=columns, vdd=vdd, vio=vio,
+    return Spec(path=path, name=name, kit=kit.name, rows=rows, columns=columns, vdd=vdd, vio=vio,
                 link_device=link_device, link_width_um=link_width, intact_ohm=intact,
                 program_current_ma=program_current, read_device=read_device, corners=corners,
                 limits=limits, bounds=bounds, guard_band=guard_band)
 
 
 def _kit(reader, data):
-    kit = reader.text(data, "", "kit")
-    if not os.environ.get("PDK_ROOT"):
-        reader.fail("kit", f"'{kit}' cannot be looked up because PDK_ROOT is not set")
-    root = Path(os.environ["PDK_ROOT"])
-    if "/" in kit or kit in (".", "..") or not (root / kit).is_dir():
-        reader.fail("kit", f"'{kit}' is not installed on this machine (no folder {root / kit})")
-    if kit not in SUPPORTED_KITS:
-        reader.fail("kit", f"'{kit}' is not supported, only {', '.join(SUPPORTED_KITS)}")
-    return kit
+    """The kit named by the file, loaded from under PDK_ROOT."""
+    name = reader.text(data, "", "kit")
+    try:
+        return kit_data.load(name)
+    except InputError as error:
+        reader.fail("kit", f"'{name}' cannot be used: {error.path} {error.reason}")
 
 
 def _power_of_two(reader, data, name):
@@ -311,7 +304,7 @@ def _limits(reader, entries, corner_names):
     return tuple(rows)
 
 
-def _bounds(reader, data, read_device):
+def _bounds(reader, data, read_device, kit):
     reader.mapping(data, "sizer.bounds", {name: True for name in VARIABLES})
     bounds = {}
     for name, kind in VARIABLES.items():
@@ -319,10 +312,10 @@ def _bounds(reader, data, read_device):
         if kind == "count":
             bounds[name] = reader.span(data[name], key, low=1, whole=True)
         elif isinstance(kind, tuple):
-            bounds[name] = reader.span(data[name], key, low=MINIMUM[kind[1]][1])
+            bounds[name] = reader.span(data[name], key, low=kit.minimum(kind[1])[1])
         else:
             model = read_device if kind == "read" else kind
-            bounds[name] = reader.span(data[name], key, low=WIDTH_FACTOR * MINIMUM[model][0])
+            bounds[name] = reader.span(data[name], key, low=WIDTH_FACTOR * kit.minimum(model)[0])
     return bounds
 
 

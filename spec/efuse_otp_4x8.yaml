@@ -45,15 +45,13 @@ limits:
 sizer:
   bounds:
     # Program path
-    mn1_w_um: {min: 20, max: 160}
-    mn3_w_um: {min: 20, max: 160}
+    program_nmos_w_um: {min: 20, max: 160}
     pd_pmos_w_um: {min: 50, max: 400}
     wwl_pmos_w_um: {min: 1.2, max: 80}
     wwl_nmos_w_um: {min: 1.2, max: 40}
 
     # Read path
-    mn2_w_um: {min: 0.6, max: 8}
-    mn4_w_um: {min: 0.6, max: 8}
+    read_nmos_w_um: {min: 0.6, max: 8}
     normal_load_w_um: {min: 0.6, max: 8}
     normal_load_l_um: {min: 0.13, max: 2}
     test_load_w_um: {min: 0.6, max: 8}

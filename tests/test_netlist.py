@@ -24,16 +24,9 @@ def changed(old, new):
     return GOOD.replace(old, new)
 
 
-def test_committed_netlist_equals_generated(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    print("netlist: generating efuse_bitcell from the 4x8 sizes")
-    assert main(["netlists", "sizing/efuse_otp_4x8.sizes.yaml", "--out", str(tmp_path)]) == 0
-    assert (tmp_path / "efuse_bitcell.spice").read_text() == (ROOT / "netlists" / "efuse_bitcell.spice").read_text()
-
-
 def test_bitcell_devices_and_nets(monkeypatch):
     monkeypatch.chdir(ROOT)
-    text = netlist.bitcell("sizing/efuse_otp_4x8.sizes.yaml")
+    text = netlist.cell("efuse_bitcell", "sizing/efuse_otp_4x8.sizes.yaml")
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
     print("netlist: checking the six devices against the architecture's bit cell table")
     assert lines["XMN1"][1:6] == ["N", "WWL", "VSS", "VSS", "sg13_hv_nmos"]
@@ -51,18 +44,26 @@ def test_bitcell_devices_and_nets(monkeypatch):
     ("w_um: 80.0, l_um: 0.45, fingers: 8}\n    MN2", "w_um: 2.3, l_um: 0.45, fingers: 8}\n    MN2", "per finger is below the kit minimum"),
     ("MN2: {model: sg13_lv_nmos, w_um: 1.0, l_um: 0.13", "MN2: {model: sg13_lv_nmos, w_um: 1.0, l_um: 0.125", "l_um is below the kit minimum"),
     ("MN2: {model: sg13_lv_nmos", "MN2: {model: nokit_nmos", "is not a device of this kit"),
-    ("MN4: {model: sg13_lv_nmos, w_um: 1.0", "MN4: {model: sg13_lv_nmos, w_um: one", "must be a number"),
+    ("MN4: {model: sg13_lv_nmos, w_um: 1.0", "MN4: {model: sg13_lv_nmos, w_um: one", "must be a finite number"),
     ("fingers: 1}\n    MN3", "fingers: 0}\n    MN3", "must be a whole number"),
     ("R2: {model: rsil, w_um: 0.5, l_um: 5.0}", "R2: {model: rsil, w_um: 0.5, l_um: 5.0, colour: red}", "unknown key 'colour'"),
     ("    R2: {model: rsil, w_um: 0.5, l_um: 5.0}\n", "", "has no size for R2"),
-    ("R1: {model: rsil", "R1: {model: sg13_lv_nmos", "R1 must be an rsil link"),
+    ("R1: {model: rsil", "R1: {model: sg13_lv_nmos", "R1 is the link device, so its model must be rsil"),
+    ("MN1: {model: sg13_hv_nmos", "MN1: {model: sg13_hv_pmos",
+     "MN1 is the program device, so its model must be sg13_hv_nmos, not sg13_hv_pmos"),
+    ("MN2: {model: sg13_lv_nmos", "MN2: {model: sg13_lv_pmos", "MN2 is the read device"),
+    ("MN3: {model: sg13_hv_nmos, w_um: 80.0", "MN3: {model: sg13_hv_nmos, w_um: 96.0",
+     "MN1 and MN3 must be equal in a symmetric cell (sg13_hv_nmos 80/0.45 um in 8 fingers against "
+     "sg13_hv_nmos 96/0.45 um in 8 fingers)"),
+    ("MN4: {model: sg13_lv_nmos, w_um: 1.0", "MN4: {model: sg13_lv_nmos, w_um: 2.0", "MN2 and MN4 must be equal"),
+    ("MN2: {model: sg13_lv_nmos, w_um: 1.0", "MN2: {model: sg13_lv_nmos, w_um: .nan", "w_um must be a finite number"),
     ("made_by: budget", "made_by: budget\nowner: nobody", "unknown key 'owner'"),
 ])
 def test_bad_sizes_fail_with_file_and_reason(tmp_path, old, new, words):
     path = write(tmp_path, changed(old, new))
     print(f"netlist: expecting '{words}'")
     with pytest.raises(InputError) as error:
-        netlist.bitcell(path)
+        netlist.cell("efuse_bitcell", path)
     assert str(path) in str(error.value) and words in str(error.value)
 
 
@@ -91,3 +92,13 @@ def test_bad_sizes_leave_no_netlist(tmp_path):
     path = write(tmp_path, changed("MN2: {model: sg13_lv_nmos", "MN2: {model: nokit_nmos"))
     assert main(["netlists", str(path), "--out", str(out)]) == 2
     assert not (out / "efuse_bitcell.spice").exists()
+
+
+def test_extra_cell_is_refused(tmp_path, capsys):
+    out = tmp_path / "out"
+    path = write(tmp_path, GOOD + "  efuse_spare:\n    MN1: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 8}\n")
+    assert main(["netlists", str(path), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert f"{path}: cells.efuse_spare is not a registered cell" in error
+    assert not out.exists()

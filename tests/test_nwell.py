@@ -10,11 +10,11 @@ from pathlib import Path
 
 import pytest
 
-from khufusesizer import nwell
+from khufusesizer import kit, nwell
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAW = ROOT / "tests" / "cases" / "nwell" / "draw_cases.py"
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+KIT = kit.load().klayout_path
 
 # Passing cases: (layout, links)
 PASSES = [

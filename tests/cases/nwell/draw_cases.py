@@ -5,8 +5,17 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
+from khufusesizer import kit as kit_data  # noqa: E402
+from khufusesizer.errors import InputError  # noqa: E402
+
 # Drawn layers
-NWELL, GATPOLY, CONT = (31, 0), (5, 0), (6, 0)
+try:
+    KIT = kit_data.load()
+except InputError as error:
+    print(f"draw_cases: {error}", file=sys.stderr)
+    sys.exit(2)
+NWELL, GATPOLY, CONT = KIT.layer("NWell"), KIT.layer("GatPoly"), KIT.layer("Cont")
 
 # Island around a link at the origin, um (body 0..0.5 by 0..5)
 WELL = (-1.0, -1.5, 1.5, 6.5)
@@ -19,7 +28,7 @@ def fail(message):
 
 
 def pcell(layout, name, parameters=None):
-    cell = layout.create_cell(name, "SG13_dev", parameters or {})
+    cell = layout.create_cell(name, KIT.pcell_library, parameters or {})
     if cell is None:
         fail(f"the kit has no PCell {name} (is KLAYOUT_PATH set to the kit's klayout folder?)")
     return cell
@@ -30,7 +39,7 @@ class Drawing:
 
     def __init__(self):
         self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
+        self.layout.technology_name = KIT.technology
         self.cells = {}
 
     def device(self, name):

@@ -1,0 +1,138 @@
+# Registered cell tests
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from khufusesizer import cells, kit, nwell
+from khufusesizer.__main__ import main
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "sizing" / "efuse_otp_4x8.sizes.yaml"
+CONFIGURATION = ROOT / "signoff" / "efuse_otp.toml"
+NAMES = cells.names()
+
+
+def draw(name, sizes, gds):
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path))
+    return subprocess.run(["klayout", "-zz", "-rd", f"cell={name}", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}",
+                           "-r", str(ROOT / "layout" / "draw.py")],
+                          capture_output=True, text=True, env=environment, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    for name in NAMES:
+        print(f"layout: drawing {name} from the 4x8 sizes")
+        result = draw(name, SIZES, folder / f"{name}.gds")
+        assert result.returncode == 0, result.stderr
+    return folder
+
+
+def labels(gds):
+    """Port texts of the top cell with the kit name of the metal they lie on."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    names = {kit.load().layer(f"Metal{number}.text"): f"Metal{number}" for number in range(1, 6)}
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
+    return top.name, found
+
+
+# Registry against the sign-off configuration
+def test_registry_equals_signoff_cells():
+    entries = tomllib.loads(CONFIGURATION.read_text())["cell"]
+    print(f"cells: registry {NAMES}, sign-off {[entry['name'] for entry in entries]}")
+    assert [entry["name"] for entry in entries] == NAMES
+    for entry in entries:
+        module = cells.get(entry["name"])
+        assert entry["ports"].split() == list(module.PORTS)
+        assert entry["layout"] == f"build/gds/{module.NAME}.gds"
+        assert entry["schematic"] == f"netlists/{module.NAME}.spice"
+
+
+def test_makefile_reads_the_registry(capsys):
+    assert main(["cells"]) == 0
+    assert capsys.readouterr().out.split() == NAMES
+    assert main(["cells", "--links"]) == 0
+    assert capsys.readouterr().out.split() == cells.with_links()
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    result = draw("nocell", SIZES, tmp_path / "nocell.gds")
+    print(f"layout: {result.stderr.strip()}")
+    assert result.returncode == 2 and "'nocell' is not a registered cell" in result.stderr
+    assert not (tmp_path / "nocell.gds").exists()
+
+
+# Each registered cell
+@pytest.mark.parametrize("name", NAMES)
+def test_committed_netlist_equals_fresh(name, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print(f"netlist: generating {name} from the 4x8 sizes")
+    assert main(["netlists", "sizing/efuse_otp_4x8.sizes.yaml", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / f"{name}.spice").read_text() == (ROOT / "netlists" / f"{name}.spice").read_text()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_netlist_holds_the_ports_and_devices(name, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    module = cells.get(name)
+    text = (ROOT / "netlists" / f"{name}.spice").read_text()
+    instances = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    print(f"netlist: {name} has {len(instances)} instances")
+    assert f".subckt {name} {' '.join(module.PORTS)}" in text
+    assert instances == [f"X{device}" for device in module.DEVICES]
+    assert " m=" not in text
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_labels_equal_ports(name, drawn):
+    top, found = labels(drawn / f"{name}.gds")
+    module = cells.get(name)
+    print(f"layout: {name} labels {sorted(found)}")
+    assert top == name
+    assert found == module.PORT_METALS
+
+
+@pytest.mark.parametrize("name", cells.with_links())
+def test_nwell_check_passes(name, drawn, capsys):
+    links = len(cells.get(name).links())
+    assert nwell.main([str(drawn / f"{name}.gds")]) == 0
+    assert f"nwell: PASS ({links} link" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_asymmetric_sizes_leave_no_gds(name, tmp_path):
+    module = cells.get(name)
+    left, right = module.PAIRS[0]
+    text = SIZES.read_text()
+    line = next(line for line in text.splitlines() if line.strip().startswith(f"{right}:"))
+    width = line.split("w_um:")[1].split(",")[0].strip()
+    sizes = tmp_path / "lopsided.sizes.yaml"
+    sizes.write_text(text.replace(line, line.replace(f"w_um: {width}", f"w_um: {float(width) * 2:g}")))
+    gds = tmp_path / "out" / f"{name}.gds"
+    result = draw(name, sizes, gds)
+    print(f"layout: {result.stderr.strip()}")
+    assert result.returncode == 2
+    assert f"lopsided.sizes.yaml: {name} {left} and {right} must be equal" in result.stderr
+    assert not gds.parent.exists()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_missing_sizes_leave_no_gds(name, tmp_path):
+    gds = tmp_path / f"{name}.gds"
+    result = draw(name, tmp_path / "missing.sizes.yaml", gds)
+    print(f"layout: {result.stderr.strip()}")
+    assert result.returncode == 2 and "missing.sizes.yaml: cannot be read" in result.stderr
+    assert not gds.exists()

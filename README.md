@@ -13,7 +13,7 @@ make        # the main job on spec/efuse_otp_4x8.yaml
 make test   # the unit tests
 ```
 
-Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the cell netlists into `build/netlists`, draws the bit cell into `build/gds/efuse_bitcell.gds`, runs the floating n-well check, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
+Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
 ```
 make SPEC=spec/efuse_otp_8x8.yaml spec
@@ -31,7 +31,7 @@ The sizes are read from `sizing/NAME.sizes.yaml`, where NAME is the specificatio
 | signoff | the machine | DRC, LVS, extraction, the specification's rows and the faults |
 | PyYAML, pytest | PyPI | the specification loader and the tests |
 
-The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` by default). The sizer will use optuna and scipy, which PyPI serves.
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, so you set PDK_ROOT to the folder that holds it (`/opt/pdk` on the project's machines, where `.ci/run` sets it). The sizer will use optuna and scipy, which PyPI serves.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Run it whole with `make signoff`.
 
@@ -48,7 +48,7 @@ A specification file holds the array size, the supplies, the link, the required 
 | `read_device` | `sg13_lv_nmos`, or `sg13_hv_nmos` for the rival design |
 | `corners` | process, VDD, VIO, temperature, res and cap corner |
 | `limits` | the specification's rows, equal to `signoff/efuse_otp.limits.toml` |
-| `sizer.bounds` | range of each device variable, at least four times the kit minimum width |
+| `sizer.bounds` | range of each sizer variable, one for each mirrored pair (`program_nmos_w_um` sizes MN1 and MN3, `read_nmos_w_um` sizes MN2 and MN4), widths at least four times the kit minimum |
 | `sizer.guard_band` | fraction by which the sizer aims inside each row's limit |
 
 `make spec` checks a file. A missing key, a wrong type, an unknown key, a range with its minimum above its maximum, a row or column count that is not a power of two, or a kit that is not on this machine is an error that names the file, the key and the reason, and nothing is written.
@@ -73,6 +73,31 @@ Each link lies on an NWell island of its own with no tap, so the body nets NWF1 
 | WWL, RWL | Metal2 | row |
 | VSS | Metal1, guard ring | |
 
+## Cells
+
+Each cell is one module under `khufusesizer/cells/`, which holds its ports, the metal of each port label, its devices with their nodes and roles, its mirrored pairs, `netlist(devices, source)` and `draw(kit, layout, devices, source)`. The netlist and the layout are made from the same sizes, so they cannot drift. A device's model must fit its role (a program device is sg13_hv_nmos, a read device sg13_lv_nmos or sg13_hv_nmos, a link rsil), and the two devices of a mirrored pair must be equal.
+
+The registry in `khufusesizer/cells/__init__.py` lists the cells. `python3 -m khufusesizer cells` prints their names, and the Makefile builds what it prints. Every registered cell needs a `[[cell]]` entry with the same ports in `signoff/efuse_otp.toml`, and a test holds the two lists equal. You draw one cell with
+
+```
+make build/gds/efuse_bitcell.gds
+```
+
+which runs `klayout -zz -rd cell=efuse_bitcell -rd sizes=sizing/efuse_otp_4x8.sizes.yaml -rd gds=build/gds/efuse_bitcell.gds -r layout/draw.py`. Bad sizes stop the drawing with an error that names the file, and no GDS is written.
+
+## Kit data
+
+Layer numbers, the grid, device limits and rule values are read once from the kit's own files, under the kit's own names, by `khufusesizer/kit.py`. No other file types them.
+
+| Values | Kit file under `$PDK_ROOT/ihp-sg13g2` | Example |
+|---|---|---|
+| layers | `libs.tech/klayout/tech/sg13g2.lyp` | `kit.layer("NWell")`, `kit.layer("Metal3.pin")` |
+| rules and grid | `libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json` | `kit.rule("Rsil.a")`, `kit.rule("V2.b")` |
+| least width and length of each device | `libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json` | `kit.minimum("sg13_hv_nmos")` |
+| rsil sheet, head and temperature terms | `libs.tech/ngspice/models/cornerRES.lib` and `resistors_mod.lib` | `kit.link.sheet["wcs"]` |
+
+A kit that is not installed, a kit other than ihp-sg13g2, an unset PDK_ROOT, or a kit file that is missing or garbled is an error that names the folder or file.
+
 ## Checks
 
 | Command | What it runs |
@@ -88,8 +113,9 @@ The committed netlists in `netlists/` are generated by `python3 -m khufusesizer 
 
 | Folder | Contents |
 |---|---|
-| `khufusesizer/` | specification and sizes readers, netlist writer, n-well check |
-| `layout/` | KLayout generators, run under `klayout -zz` |
+| `khufusesizer/` | specification and sizes readers, kit data, netlist writer, n-well check |
+| `khufusesizer/cells/` | one module a cell, the registry and the drawing helpers |
+| `layout/` | `draw.py`, the `klayout -zz` entry point that draws any registered cell |
 | `spec/`, `sizing/` | specifications and sizes |
 | `netlists/` | generated cell netlists |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
