@@ -8,11 +8,13 @@ from khufusesizer.cells import drawing  # noqa: E402
 from khufusesizer.errors import InputError  # noqa: E402
 
 # Report bad input; klayout -zz turns a SystemExit with a message into exit 0, so exit with a number
-try:
-    drawing.build(cell, sizes, gds)  # noqa: F821 (given with -rd)
-except NameError as error:
-    print(f"error: layout/draw.py needs -rd cell=NAME -rd sizes=FILE -rd gds=FILE ({error})", file=sys.stderr)
+missing = [name for name in ("cell", "sizes", "gds") if name not in globals()]
+if missing:
+    print(f"error: layout/draw.py needs -rd {missing[0]}=...; run it as klayout -zz -rd cell=NAME "
+          "-rd sizes=FILE -rd gds=FILE -r layout/draw.py", file=sys.stderr)
     sys.exit(2)
+try:
+    drawing.build(globals()["cell"], globals()["sizes"], globals()["gds"])
 except InputError as error:
     print(f"error: {error}", file=sys.stderr)
     sys.exit(2)

@@ -75,6 +75,14 @@ def test_unknown_cell_is_refused(tmp_path):
     assert not (tmp_path / "nocell.gds").exists()
 
 
+def test_missing_argument_is_refused():
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path))
+    result = subprocess.run(["klayout", "-zz", "-rd", "cell=efuse_bitcell", "-r", str(ROOT / "layout" / "draw.py")],
+                            capture_output=True, text=True, env=environment, timeout=300)
+    print(f"layout: {result.stderr.strip()}")
+    assert result.returncode == 2 and "needs -rd sizes=" in result.stderr
+
+
 # Each registered cell
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_netlist_equals_fresh(name, tmp_path, monkeypatch):
