@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import InputError
+from .output import read_text
 
 SUPPORTED = ("ihp-sg13g2",)
 TECHNOLOGY = {"ihp-sg13g2": "sg13g2"}
@@ -155,12 +156,7 @@ def load(name="ihp-sg13g2"):
 
 
 def _read(path, what):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise InputError(path, f"the kit's {what} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(path, f"the kit's {what} cannot be read ({error})") from None
+    return read_text(path, f"kit's {what}")
 
 
 def _layers(path):

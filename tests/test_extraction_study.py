@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from khufusesizer import kit, spec
+from khufusesizer.benches.runner import header
 from khufusesizer.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,14 +63,38 @@ def test_schematic_link():
     assert link.drains == [("XMN1", "n")]
 
 
-# Hand calculation
+# Cell and kit figures
+def test_cell_figures():
+    print(f"{study.CELL}: links on {study.LINK_PORTS}, {study.LINK_MODEL} and {study.PROGRAM_MODEL} "
+          f"to {study.RETURN_PORT}")
+    assert study.CELL == "efuse_bitcell"
+    assert study.LINK_PORTS == ("PD", "PDb")
+    assert (study.LINK_MODEL, study.PROGRAM_MODEL, study.RETURN_PORT) == ("rsil", "sg13_hv_nmos", "VSS")
+
+
 def test_hand_calculation():
-    at_tnom = study.hand_ohms(7.0, 0.5, 5.0, study.TNOM)
-    at_25 = study.hand_ohms(7.0, 0.5, 5.0, 25)
+    link = kit.load().link
+    at_tnom = study.hand_ohms(link, "typ", 0.5e-6, 5e-6, study.TNOM)
+    at_25 = study.hand_ohms(link, "typ", 0.5e-6, 5e-6, 25)
     print(f"typ: {at_tnom:.3f} ohm at {study.TNOM} C, {at_25:.3f} ohm at 25 C")
     assert at_tnom == pytest.approx(7 * 5 / 0.51 + 18, abs=1e-9)
     assert at_tnom == pytest.approx(86.63, abs=0.01)
     assert at_25 == pytest.approx(86.63 * (1 - 2 * 3100e-6 + 4 * 0.3e-6), abs=0.01)
+    assert study.hand_ohms(link, "wcs", 0.5e-6, 5e-6, study.TNOM) == pytest.approx(7.98 * 5 / 0.51 + 18, abs=1e-9)
+
+
+# Points of the study
+@pytest.mark.parametrize("res, temperature, libraries", [
+    ("bcs", -40, [".lib cornerMOSlv.lib mos_tt", ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_bcs"]),
+    ("typ", 25, [".lib cornerMOSlv.lib mos_tt", ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ"]),
+])
+def test_point_header(res, temperature, libraries):
+    point = study.corner(spec.load(study.SPEC), res, temperature)
+    text = header(point, "point")
+    print(f"{point.name}: {[line for line in text.splitlines() if line.startswith('.')]}")
+    assert point.name == study.point_name(res, temperature)
+    assert [line for line in text.splitlines() if line.startswith(".lib")] == libraries
+    assert f".temp {temperature}\n" in text
 
 
 # Limits
@@ -90,12 +116,14 @@ def test_hand_tolerance(schematic, failures):
 
 def test_missing_figure_fails():
     found = study.judge([row(extracted=None)])
+    print(f"no extracted figure: {found}")
     assert found and "missing" in found[0]
 
 
 @pytest.mark.parametrize("values", [(85.0, 140.0), (140.0, 85.0)])
 def test_extremes_in_both_orders(values):
     rows = [row(extracted=value) for value in values]
+    print(f"extremes of {values}")
     assert study.extremes(rows, "extracted") == (85.0, 140.0)
 
 

@@ -3,10 +3,7 @@
 import argparse
 import datetime
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -14,24 +11,28 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+from khufusesizer import kit as kit_data  # noqa: E402
+from khufusesizer import spec as specification  # noqa: E402
+from khufusesizer.benches.runner import BenchError, simulate  # noqa: E402
+from khufusesizer.cells import efuse_bitcell  # noqa: E402
+from khufusesizer.cells.common import ROLE_MODELS  # noqa: E402
 from khufusesizer.errors import InputError  # noqa: E402
 
-CELL = "efuse_bitcell"
-LINK_PORTS = ("PD", "PDb")
-LINK_MODEL = "rsil"
-PROGRAM_MODEL = "sg13_hv_nmos"
-RETURN_PORT = "VSS"
+SPEC = ROOT / "spec" / "efuse_otp_4x8.yaml"
+
+# Cell, link ports, models and program return from the cell definition
+CELL = efuse_bitcell.NAME
+LINK_PORTS = tuple(device.nodes[0] for device in efuse_bitcell.DEVICES.values() if device.role == "link")
+(LINK_MODEL,) = ROLE_MODELS["link"]
+(PROGRAM_MODEL,) = ROLE_MODELS["program"]
+(RETURN_PORT,) = {device.nodes[2] for device in efuse_bitcell.DEVICES.values() if device.role == "program"}
 
 # Port bias of the extracted cell
 DRIVE = 2.0
 PORT_BIAS = {"pd": DRIVE, "pdb": DRIVE, "bl": DRIVE, "blb": DRIVE, "wwl": 0.0, "rwl": 0.0, "vss": 0.0}
 TEST_CURRENT = 1e-3
 
-# Kit rsil figures
-SHEET = {"bcs": 6.02, "typ": 7.0, "wcs": 7.98}
-HEAD_SPEC = 4.5
-WIDTH_OFFSET = 0.01
-TC1, TC2 = 3100e-6, 0.3e-6
+# Reference temperature of the rsil model, which sets no tnom
 TNOM = 27.0
 
 # Res corners and temperatures
@@ -44,11 +45,7 @@ PATH_FRACTION = 1e-6
 
 UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
-FIGURE = re.compile(r"^FIGURE (\S+) (\S+) (\S+)\s*$")
-
-
-class StudyError(Exception):
-    """A tool or simulation that could not run or gave no figure."""
+MEASURES = ("schematic", "extracted_link", "extracted")
 
 
 def spice_number(text):
@@ -327,11 +324,12 @@ def link_series(netlist, link):
             "pd_carried": pd_carried, "n_carried": n_carried}
 
 
-def hand_ohms(sheet, width, length, temperature):
-    """Sheet and head resistance of an rsil link, um and ohm/sq, at a temperature in C."""
-    heads = 2 * HEAD_SPEC / width
+def hand_ohms(link, res, width, length, temperature):
+    """Sheet and head resistance of an rsil link by the kit's figures, width and length in m, temperature in C."""
+    heads = 2 * link.head_spec / width
     delta = temperature - TNOM
-    return (sheet * length / (width + WIDTH_OFFSET) + heads) * (1 + TC1 * delta + TC2 * delta * delta)
+    body = link.sheet[res] * length / (width + link.width_offset)
+    return (body + heads) * (1 + link.tc1 * delta + link.tc2 * delta * delta)
 
 
 def judge(rows):
@@ -369,18 +367,13 @@ def probe_subcircuit(netlist, probes):
     return "\n".join([header] + netlist.body + [f".ends {CELL}_probe", ""])
 
 
-def deck(point, schematic_links, links, netlist, probes):
-    corner, temperature = point
-    lines = [
-        f"* Bit cell extraction study, res_{corner} at {temperature} C",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".lib cornerMOShv.lib mos_tt",
-        f".lib cornerRES.lib res_{corner}",
-        ".option rshunt=1e12",
-        f".temp {temperature}",
-        ".include probe.spice",
-        "",
-    ]
+def figure_name(number, measure):
+    return f"link{number}.{measure}"
+
+
+def body(schematic_links, links, netlist, probes):
+    """Deck body of one point: the schematic links alone and the extracted cell."""
+    lines = [".include probe.spice", ""]
     measures = []
 
     # Schematic links alone, bodies floating
@@ -406,53 +399,17 @@ def deck(point, schematic_links, links, netlist, probes):
         measures.append((number, "extracted_link", f"(v({nets[link.near]}) - v({nets[link.far]}))/{current}"))
         measures.append((number, "extracted", f"(v({nets[link.port.lower()]}) - ({weighted}))/{current}"))
 
-    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += ["", ".control", "op"]
     for number, name, expression in measures:
-        lines += [f"let f{number}_{name} = {expression}", f'echo "FIGURE {number} {name} $&f{number}_{name}"']
+        lines += [f"let f{number}_{name} = {expression}", f'echo "{figure_name(number, name)} = $&f{number}_{name}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(point, text, folder):
-    """Run one deck and return its figures by (link number, name)."""
-    name = point_name(*point)
-    path = folder / f"{name}.spice"
-    path.write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{path.name}: ngspice did not finish")
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise StudyError(f"{path.name}: ngspice exited with {result.returncode}\n{log[-2000:]}")
-    problems = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if problems:
-        raise StudyError(f"{path.name}: ngspice reported '{problems[0].strip()}'")
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                value = float(match.group(3))
-            except ValueError:
-                raise StudyError(f"{path.name}: figure {match.group(2)} reads '{match.group(3)}'")
-            if not math.isfinite(value):
-                raise StudyError(f"{path.name}: figure {match.group(2)} is {value}")
-            figures[(int(match.group(1)), match.group(2))] = value
-    return figures
-
-
-def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise StudyError(f"{path}: file not found")
-    return path
+def corner(spec, res, temperature):
+    """The study's own point: mos_tt and the spec's supplies at a res corner and temperature."""
+    return specification.Corner(name=point_name(res, temperature), process="tt", vdd=spec.vdd,
+                                temp=temperature, res=None if res == "typ" else res, cap=None, vio=spec.vio)
 
 
 def describe(netlist, resistors_carried):
@@ -505,36 +462,35 @@ def study(extracted_path, schematic_path):
         for node in [link.near, link.far] + [node for _, node in link.drains]:
             if node not in extracted.ports and node not in probes:
                 probes.append(node)
-    spiceinit = kit_spiceinit()
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice: not on PATH")
+    spec = specification.load(SPEC)
+    kit_link = kit_data.load().link
+    files = {"probe.spice": probe_subcircuit(extracted, probes)}
+    text = body([item.instance for item in schematic_links], links, extracted, probes)
+    expected = [figure_name(number, measure) for number in range(len(links)) for measure in MEASURES]
     rows = []
     with tempfile.TemporaryDirectory(prefix="bitcell_extraction.") as temporary:
-        folder = Path(temporary)
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        (folder / "probe.spice").write_text(probe_subcircuit(extracted, probes))
-        for point in POINTS:
-            print(f"running res_{point[0]} at {point[1]} C")
-            results = simulate(point, deck(point, [item.instance for item in schematic_links], links, extracted,
-                                           probes), folder)
+        for res, temperature in POINTS:
+            print(f"running res_{res} at {temperature} C")
+            point = corner(spec, res, temperature)
+            results = simulate(point, text, Path(temporary) / point.name,
+                               f"Bit cell extraction study, res_{res} at {temperature} C", expected=expected,
+                               files=files)
             for number, (link, reference) in enumerate(zip(links, schematic_links)):
                 tag = reference.instance.name.lower().lstrip("x")
                 parameters = reference.instance.parameters
                 try:
-                    width = spice_number(parameters["w"]) * 1e6
-                    length = spice_number(parameters["l"]) * 1e6
+                    width = spice_number(parameters["w"])
+                    length = spice_number(parameters["l"])
                 except (KeyError, ValueError):
                     raise InputError(schematic.path, f"line {reference.instance.line}: link "
                                                      f"{reference.instance.name} needs numeric w and l")
-                row = {"link": tag, "corner": point[0], "temperature": point[1],
-                       "hand": hand_ohms(SHEET[point[0]], width, length, point[1])}
-                for name in ("schematic", "extracted_link", "extracted"):
-                    if (number, name) not in results:
-                        raise StudyError(f"res_{point[0]} at {point[1]} C: no figure {name} for {tag}")
-                    row[name] = results[(number, name)]
+                row = {"link": tag, "corner": res, "temperature": temperature,
+                       "hand": hand_ohms(kit_link, res, width, length, temperature)}
+                for measure in MEASURES:
+                    row[measure] = results[figure_name(number, measure)]
                 row["added"] = row["extracted"] - row["schematic"]
                 rows.append(row)
-                prefix = f"{tag}.{point_name(*point)}"
+                prefix = f"{tag}.{point.name}"
                 figures += [(f"{prefix}.hand_ohm", row["hand"]), (f"{prefix}.schematic_ohm", row["schematic"]),
                             (f"{prefix}.extracted_link_ohm", row["extracted_link"]),
                             (f"{prefix}.extracted_ohm", row["extracted"]), (f"{prefix}.added_ohm", row["added"])]
@@ -561,7 +517,7 @@ def main(arguments=None):
     print(f"bitcell extraction study, {datetime.date.today().isoformat()}")
     try:
         figures, table, failures = study(Path(options.extracted), Path(options.schematic))
-    except (InputError, StudyError) as error:
+    except (InputError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for name, value in figures:

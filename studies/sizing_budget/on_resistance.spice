@@ -1,24 +1,22 @@
-program path on-resistance at the slow corner
-.lib cornerMOShv.lib mos_ss
-.option rshunt=1e12
-.temp 125
+* Program path on-resistance with 0.2 V across each device
+.param drop=0.2
+.csparam drop={drop}
 
-* Program NMOS, gate at VIO, 0.2 V across it
-vgate gate 0 2.97
-vdrain drain 0 0.2
+* Program NMOS, gate at VIO
+vgate gate 0 {vio}
+vdrain drain 0 {drop}
 XMN1 drain gate 0 0 sg13_hv_nmos w=80u l=0.45u ng=8
 
-* PD driver PMOS, gate at 0, 0.2 V across it
-vsupply supply 0 2.97
+* PD driver PMOS, gate at 0
+vsupply supply 0 {vio}
 vgatep gatep 0 0
-vdrainp drainp 0 2.77
+vdrainp drainp 0 {vio-drop}
 XMP1 drainp gatep supply supply sg13_hv_pmos w=200u l=0.4u ng=20
 
 .control
-set num_threads=1
 op
-let mn1_ohm = 0.2 / (-i(vdrain))
-let pd_pmos_ohm = 0.2 / i(vdrainp)
+let mn1_ohm = drop / (-i(vdrain))
+let pd_pmos_ohm = drop / i(vdrainp)
 echo "mn1_on_ohm = $&mn1_ohm"
 echo "pd_pmos_on_ohm = $&pd_pmos_ohm"
 .endc

@@ -1,11 +1,5 @@
-Read after a blown-link read, fast corner
-.lib cornerMOSlv.lib mos_ff
-.lib cornerMOShv.lib mos_ff
-.lib cornerRES.lib res_bcs
+* Read after a blown-link read
 .include efuse_bitcell_bl50.spice
-.option rshunt=1e12
-.temp -40
-.param vdd=1.32
 
 * rails and word lines
 Vvdd vdd 0 {vdd}
@@ -34,19 +28,18 @@ Cblb_clean blb_clean 0 30f
 Vloadb loadb 0 pwl(0 {vdd} 200p {vdd} 250p 0)
 Xload_clean bl_clean loadb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 
-.ic v(bl_left)=1.32 v(blb_left)=0 v(blb_loaded)=0 v(bl_clean)=0 v(blb_clean)=0
+.ic v(bl_left)={vdd} v(blb_left)=0 v(blb_loaded)=0 v(bl_clean)=0 v(blb_clean)=0
 
 .control
-set num_threads=1
 tran 0.5p 4n 0 0.5p
 let left = vecmax(abs(i(vpd_left)))*1e6
 let loaded = vecmax(abs(i(vpd_loaded)))*1e6
 let clean = vecmax(abs(i(vpd_clean)))*1e6
 meas tran steady find i(vpd_clean) at=3.9n
 let steady_ua = abs(steady)*1e6
-echo "rc1.fast.peak_link_current_bl_vdd_no_load_ua = $&left"
-echo "rc1.fast.peak_link_current_bl_vdd_load_ua = $&loaded"
-echo "rc1.fast.peak_link_current_bl_0v_ua = $&clean"
-echo "rc1.fast.steady_link_current_ua = $&steady_ua"
+echo "peak_link_current_bl_vdd_no_load_ua = $&left"
+echo "peak_link_current_bl_vdd_load_ua = $&loaded"
+echo "peak_link_current_bl_0v_ua = $&clean"
+echo "steady_link_current_ua = $&steady_ua"
 .endc
 .end

@@ -1,0 +1,57 @@
+# Sizing budget study
+
+import argparse
+import datetime
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from khufusesizer import spec as specification  # noqa: E402
+from khufusesizer.benches.runner import BenchError, simulate  # noqa: E402
+from khufusesizer.errors import InputError  # noqa: E402
+from khufusesizer.output import read_text  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+CORNER = "slow"
+DECKS = {"on_resistance": ("mn1_on_ohm", "pd_pmos_on_ohm")}
+
+
+def study(spec_path):
+    """Run each deck at the slow corner and return its figures in order."""
+    corners = {corner.name: corner for corner in specification.load(spec_path).corners}
+    if CORNER not in corners:
+        raise InputError(spec_path, f"has no corner {CORNER}, which the budget needs")
+    corner = corners[CORNER]
+
+    # Run each deck
+    results = []
+    with tempfile.TemporaryDirectory(prefix="sizing_budget.") as temporary:
+        for name, figure_names in DECKS.items():
+            deck = HERE / f"{name}.spice"
+            body = read_text(deck, "deck")
+            print(f"running {name} at {corner.name}")
+            found = simulate(corner, body, Path(temporary) / name, f"Sizing budget, {name} at the {corner.name} corner",
+                             expected=figure_names, source=deck)
+            results += [(figure, found[figure]) for figure in figure_names]
+    return results
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="On-resistance of the program path devices at the slow corner.")
+    parser.add_argument("--spec", default=str(ROOT / "spec" / "efuse_otp_4x8.yaml"))
+    options = parser.parse_args(arguments)
+    print(f"sizing budget study, {datetime.date.today().isoformat()}")
+    try:
+        results = study(Path(options.spec))
+    except (InputError, BenchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in results:
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

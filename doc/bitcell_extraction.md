@@ -15,11 +15,11 @@ The cut counts in the table of series elements were read from the GDS with a KLa
 
 ## Running the study
 
-You run `python3 studies/bitcell_extraction/run.py` from the project root, after the layout and the extraction above. It takes about 2 seconds. The options `--extracted` and `--schematic` name other netlists (defaults `build/extracted/efuse_bitcell.spice` and `netlists/efuse_bitcell.spice`).
+You run `python3 studies/bitcell_extraction/run.py` from the project root, after the layout and the extraction above. It takes about 2 seconds. The options `--extracted` and `--schematic` name other netlists (defaults `build/extracted/efuse_bitcell.spice` and `netlists/efuse_bitcell.spice`). The study takes the cell name, the link ports and the link and program models from the bit cell definition in `khufusesizer/cells`, and the rsil figures of the hand calculation from the kit's ngspice model files. The rerun on the bench runner on 2026-12-23, on the same extracted netlist, gave the same figures.
 
-The study finds the rsil instance wired to each of PD and PDb, and the sg13_hv_nmos terminals on the net at its other end. It solves the resistor network of each net for 1 A shared equally among the eight MN1 finger terminals, which gives the series resistance and the part of the current each resistor carries. It then runs one ngspice deck at each point of the table in Link resistance, with one thread, `.option rshunt=1e12`, the kit's `.spiceinit`, `mos_tt` and the res corner of the point. Each deck holds the schematic link alone (body on a floating node, 1 mA forced) and the extracted cell with WWL, RWL and VSS at 0 V, PD, PDb, BL and BLb at 2 V, and 1 mA drawn out of the MN1 drain terminals in equal shares.
+The study finds the rsil instance wired to each of PD and PDb, and the sg13_hv_nmos terminals on the net at its other end. It solves the resistor network of each net for 1 A shared equally among the eight MN1 finger terminals, which gives the series resistance and the part of the current each resistor carries. It then runs one ngspice deck at each point of the table in Link resistance through the bench runner in `khufusesizer/benches`, which adds `.option rshunt=1e12`, `mos_tt`, the res corner and the temperature of the point, and runs ngspice with one thread beside the kit's `.spiceinit`. Each deck holds the schematic link alone (body on a floating node, 1 mA forced) and the extracted cell with WWL, RWL and VSS at 0 V, PD, PDb, BL and BLb at 2 V, and 1 mA drawn out of the MN1 drain terminals in equal shares.
 
-It prints figures as `name = number` (for example `r1.wcs_125c.extracted_ohm = 134.7370`) and a table, and exits with 1 if a check fails and 2 if a netlist is missing or garbled or a simulation gives no figure.
+It prints figures as `name = number` (for example `r1.wcs_125c.extracted_ohm = 134.7370`) and a table. It exits with 1 if a check fails, and with 2 if a netlist is missing or garbled or a simulation fails, times out or gives no figure.
 
 | Check | Limit |
 |---|---|

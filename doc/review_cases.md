@@ -1,24 +1,34 @@
 # Review cases
 
-A second reading of the architecture raised five cases. Cases 1 and 4 and part of case 3 were simulated with ngspice on the bit cell netlist. The others need blocks that are not built yet (read_timer, decoder, level_shifter), so they are argued from the architecture. Every figure below comes from `studies/review_cases/run.sh`, run on 2026-12-23 with ngspice 45. The script copies the kit's `.spiceinit` and the decks into a temporary folder, rewrites the chosen links of the bit cell netlist as resistors, and runs each deck with one thread. It stops with an error if a link to rewrite is not found exactly once.
+A second reading of the architecture raised five cases. Cases 1 and 4 and part of case 3 were simulated with ngspice on the bit cell netlist. The others need blocks that are not built yet (read_timer, decoder, level_shifter), so they are argued from the architecture. The figures below were first printed by the study's earlier shell script on 2026-12-23 with ngspice 45. The rerun on the bench runner on 2026-12-23 gave the same figures.
+
+## Running the study
+
+You run `python3 studies/review_cases/run.py` from the project root. It takes about 4 seconds. The study replaces chosen links of `netlists/efuse_bitcell.spice` by resistors and runs each deck through the bench runner in `khufusesizer/benches`. The runner puts the corner's model libraries, temperature and supplies ahead of the deck and runs ngspice with one thread in a folder of its own. The tt and fast corners are taken from `spec/efuse_otp_4x8.yaml`, so the decks use `{vdd}` and `{vio}` instead of typed supplies.
+
+| Deck | Links replaced | Corners |
+|---|---|---|
+| `read_after_blown.spice` | R1 by 50 ohm | tt, fast |
+| `program_against_wwl.spice` | R1 by 200 ohm | tt |
+| `recovery_wwl_high.spice` | R1 by 2 kohm, R2 by 200 ohm | tt |
+
+The study prints each figure as `name = number`, named by case, corner and figure, for example `rc1.fast.peak_link_current_bl_vdd_no_load_ua = 583.847`. It exits with 2 and names the file if a link to replace is not found exactly once, a run fails or times out, or a figure is missing, printed twice or not a number. The options `--spec` and `--netlist` name other files.
 
 ## Results
 
 | Case | Figure | Value | Deck | Corner |
 |---|---|---|---|---|
-| 1 | peak link current, BL left at VDD, loads off | 584 uA | `read_after_blown_fast.spice` | fast |
-| 1 | peak link current, BL left at VDD, load on | 591 uA | `read_after_blown_fast.spice` | fast |
-| 1 | peak link current, BL discharged first | 176 uA | `read_after_blown_fast.spice` | fast |
-| 1 | peak link current, BL left at VDD, loads off | 368 uA | `read_after_blown_tt.spice` | tt |
-| 1 | peak link current, BL left at VDD, load on | 370 uA | `read_after_blown_tt.spice` | tt |
-| 1 | peak link current, BL discharged first | 108 uA | `read_after_blown_tt.spice` | tt |
-| 3 | link current, WWL at VIO, ideal PD at VIO | 15.1 mA | `program_against_wwl_tt.spice` | tt |
-| 3 | WWL at which the link current falls to 10 mA | 1.60 V | `program_against_wwl_tt.spice` | tt |
-| 3 | WWL at which the link current falls to 1 mA | 0.86 V | `program_against_wwl_tt.spice` | tt |
-| 4 | BL minus BLb, WWL at VIO | +0.15 mV | `recovery_wwl_high_tt.spice` | tt |
-| 4 | BL minus BLb, WWL at 0 | +257 mV | `recovery_wwl_high_tt.spice` | tt |
-
-The script prints each figure as `name = number`, for example `rc1.fast.peak_link_current_bl_vdd_no_load_ua = 583.847`.
+| 1 | peak link current, BL left at VDD, loads off | 584 uA | `read_after_blown.spice` | fast |
+| 1 | peak link current, BL left at VDD, load on | 591 uA | `read_after_blown.spice` | fast |
+| 1 | peak link current, BL discharged first | 176 uA | `read_after_blown.spice` | fast |
+| 1 | peak link current, BL left at VDD, loads off | 368 uA | `read_after_blown.spice` | tt |
+| 1 | peak link current, BL left at VDD, load on | 370 uA | `read_after_blown.spice` | tt |
+| 1 | peak link current, BL discharged first | 108 uA | `read_after_blown.spice` | tt |
+| 3 | link current, WWL at VIO, ideal PD at VIO | 15.1 mA | `program_against_wwl.spice` | tt |
+| 3 | WWL at which the link current falls to 10 mA | 1.60 V | `program_against_wwl.spice` | tt |
+| 3 | WWL at which the link current falls to 1 mA | 0.86 V | `program_against_wwl.spice` | tt |
+| 4 | BL minus BLb, WWL at VIO | +0.15 mV | `recovery_wwl_high.spice` | tt |
+| 4 | BL minus BLb, WWL at 0 | +257 mV | `recovery_wwl_high.spice` | tt |
 
 ## Case 1, read after a blown-link read
 

@@ -12,7 +12,7 @@ The sizes in `sizing/efuse_otp_4x8.sizes.yaml` were written from the budgets bel
 
 The program current flows from VIO through the PD driver PMOS, the link and MN1 to VSS. At the slow corner VIO is 2.97 V, and a 200 ohm link takes 2.0 V at the required 10 mA. That leaves 0.97 V, or 97 ohm at 10 mA, for the PD driver PMOS, MN1 and all wiring.
 
-You can check the device share with `studies/sizing_budget/run.sh`, which simulates both devices at the slow corner (ss, 125 C) with 0.2 V across each. Run on 2026-12-23 with ngspice 45, it printed:
+You can check the device share with `python3 studies/sizing_budget/run.py`, run from the project root. It takes the slow corner (ss, 125 C) from `spec/efuse_otp_4x8.yaml` and simulates both devices through the bench runner in `khufusesizer/benches`, with 0.2 V across each. The study's earlier shell script printed the figures below on 2026-12-23 with ngspice 45, and the rerun on the bench runner on 2026-12-23 gave the same figures.
 
 | Device | Size | On-resistance at 0.2 V |
 |---|---|---|
