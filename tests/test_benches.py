@@ -26,7 +26,7 @@ def library_lines(text):
 
 # Figure parser
 def test_figures_from_good_log():
-    path = CASES / "good.log"
+    path = CASES / "good.txt"
     found = runner.figures(path.read_text(), path, EXPECTED)
     print(f"good log: {found}")
     assert found == {"middle_v": 0.6, "link_ohm": 84.7789, "rc1.tt.steady_link_current_ua": 108.484}
@@ -39,7 +39,7 @@ def test_figures_from_good_log():
     ("nan", EXPECTED, "line 15: figure link_ohm is nan, not a finite number"),
 ])
 def test_bad_log_fails(name, expected, words):
-    path = CASES / f"{name}.log"
+    path = CASES / f"{name}.txt"
     with pytest.raises(BenchError) as caught:
         runner.figures(path.read_text(), path, expected)
     print(f"{name}: {caught.value}")
