@@ -9,6 +9,7 @@ from khufusesizer import spec
 from khufusesizer.benches import runner
 from khufusesizer.benches.links import replace_link
 from khufusesizer.benches.runner import BenchError
+from khufusesizer.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -95,7 +96,7 @@ def test_divider_and_link_at_tt(tmp_path):
     delta = corner.temp - 27
     hand = (link.sheet["typ"] * 5e-6 / (0.5e-6 + link.width_offset) + 2 * link.head_spec / 0.5e-6) \
         * (1 + link.tc1 * delta + link.tc2 * delta * delta)
-    print(f"tt: middle {found['middle_v']} V, link {found['link_ohm']} ohm against {hand:.2f} ohm by hand")
+    print(f"tt: middle {found['middle_v']} V, link {found['link_ohm']} ohm against {hand:.2f} ohm from the hand calculation")
     assert found["middle_v"] == pytest.approx(corner.vdd / 2, rel=1e-6)
     assert found["link_ohm"] == pytest.approx(hand, rel=0.03)
     assert (tmp_path / "divider_link" / ".spiceinit").read_text().endswith("set num_threads=1\n")
@@ -149,3 +150,22 @@ def test_rewrite_needs_one_link(name, net, count):
         replace_link(path.read_text(), net, "50", path)
     print(caught.value)
     assert str(caught.value) == f"{path}: {count} rsil instances have a terminal on net {net}, expected 1"
+
+
+# Study report
+def test_report_prints_figures(capsys):
+    assert runner.report("demo study", lambda: [("a.b_v", 1.5), ("c_ohm", 84.78)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    print(f"report: {out}")
+    assert out[0].startswith("demo study, ") and out[1:] == ["a.b_v = 1.5", "c_ohm = 84.78"]
+
+
+@pytest.mark.parametrize("error", [InputError("case.yaml", "is garbled"), BenchError("case.spice", "failed")])
+def test_report_refuses_a_failed_study(capsys, error):
+    def work():
+        raise error
+
+    assert runner.report("demo study", work) == 2
+    captured = capsys.readouterr()
+    print(f"report: {captured.err.strip()}")
+    assert captured.err == f"error: {error}\n" and " = " not in captured.out

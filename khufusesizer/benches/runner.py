@@ -1,13 +1,16 @@
 # Bench runner
 
+import datetime
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from .. import kit as kit_data
+from ..errors import InputError
 
 TIMEOUT = 300
 SEED = 1
@@ -153,3 +156,16 @@ def run(text, folder, expected=(), files=None, timeout=TIMEOUT):
 def simulate(corner, body, folder, title, expected=(), files=None, mismatch=False, timeout=TIMEOUT, source=None):
     """Run a deck body at a corner in a new folder and return its figures by name."""
     return run(deck(corner, body, title, mismatch, source), folder, expected, files, timeout)
+
+
+def report(title, work):
+    """Print a dated title, run a study and print its figures; return 2 on bad input or a failed run."""
+    print(f"{title}, {datetime.date.today().isoformat()}")
+    try:
+        results = work()
+    except (InputError, BenchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in results:
+        print(f"{name} = {value:g}")
+    return 0

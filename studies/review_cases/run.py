@@ -1,7 +1,6 @@
 # Review case study
 
 import argparse
-import datetime
 import hashlib
 import sys
 import tempfile
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from khufusesizer import spec as specification  # noqa: E402
 from khufusesizer.benches.links import replace_link  # noqa: E402
-from khufusesizer.benches.runner import BenchError, simulate  # noqa: E402
+from khufusesizer.benches.runner import report, simulate  # noqa: E402
 from khufusesizer.errors import InputError  # noqa: E402
 from khufusesizer.output import read_text  # noqa: E402
 
@@ -75,15 +74,7 @@ def main(arguments=None):
     parser.add_argument("--spec", default=str(ROOT / "spec" / "efuse_otp_4x8.yaml"))
     parser.add_argument("--netlist", default=str(ROOT / "netlists" / "efuse_bitcell.spice"))
     options = parser.parse_args(arguments)
-    print(f"review case study, {datetime.date.today().isoformat()}")
-    try:
-        results = study(Path(options.spec), Path(options.netlist))
-    except (InputError, BenchError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in results:
-        print(f"{name} = {value:g}")
-    return 0
+    return report("review case study", lambda: study(Path(options.spec), Path(options.netlist)))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 # Sizing budget study
 
 import argparse
-import datetime
 import sys
 import tempfile
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from khufusesizer import spec as specification  # noqa: E402
-from khufusesizer.benches.runner import BenchError, simulate  # noqa: E402
+from khufusesizer.benches.runner import report, simulate  # noqa: E402
 from khufusesizer.errors import InputError  # noqa: E402
 from khufusesizer.output import read_text  # noqa: E402
 
@@ -42,15 +41,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="On-resistance of the program path devices at the slow corner.")
     parser.add_argument("--spec", default=str(ROOT / "spec" / "efuse_otp_4x8.yaml"))
     options = parser.parse_args(arguments)
-    print(f"sizing budget study, {datetime.date.today().isoformat()}")
-    try:
-        results = study(Path(options.spec))
-    except (InputError, BenchError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in results:
-        print(f"{name} = {value:g}")
-    return 0
+    return report("sizing budget study", lambda: study(Path(options.spec)))
 
 
 if __name__ == "__main__":
