@@ -2,7 +2,6 @@
 
 import functools
 import json
-import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -121,9 +120,6 @@ class Kit:
 
     def snap(self, value):
         return round(value / self.grid) * self.grid
-
-    def on_grid(self, value):
-        return math.isclose(value / self.grid, round(value / self.grid), abs_tol=1e-6)
 
     @functools.cached_property
     def link(self):

@@ -57,6 +57,8 @@ def test_bitcell_devices_and_nets(monkeypatch):
      "sg13_hv_nmos 96/0.45 um in 8 fingers)"),
     ("MN4: {model: sg13_lv_nmos, w_um: 1.0", "MN4: {model: sg13_lv_nmos, w_um: 2.0", "MN2 and MN4 must be equal"),
     ("MN2: {model: sg13_lv_nmos, w_um: 1.0", "MN2: {model: sg13_lv_nmos, w_um: .nan", "w_um must be a finite number"),
+    ("R1: {model: rsil, w_um: 0.5, l_um: 5.0}", "R1: {model: rsil, w_um: 1.0, l_um: 5.0, fingers: 2}",
+     "R1 is an rsil link, which has no fingers"),
     ("made_by: budget", "made_by: budget\nowner: nobody", "unknown key 'owner'"),
 ])
 def test_bad_sizes_fail_with_file_and_reason(tmp_path, old, new, words):

@@ -11,6 +11,8 @@ signoff extract signoff/efuse_otp.toml efuse_bitcell
 python3 studies/bitcell_extraction/run.py
 ```
 
+The layout script of that commit has since moved into the cell module `khufusesizer/cells/efuse_bitcell.py`. Today you make the same GDS with `make build/gds/efuse_bitcell.gds` (an XOR of the two layouts is empty on all 26 layers), and `make study` runs the last two commands.
+
 The cut counts in the table of series elements were read from the GDS with a KLayout region query that is not part of the study.
 
 ## Running the study
