@@ -88,6 +88,13 @@ class Spec:
     bounds: dict
     guard_band: dict
 
+    def corner(self, name, needed_by):
+        """The corner of that name, or an InputError that says what needed it."""
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise InputError(self.path, f"has no corner {name}, which {needed_by} needs")
+
 
 class _Reader:
     """Typed access to the parsed file, raising InputError with the dotted key."""

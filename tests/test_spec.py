@@ -214,3 +214,14 @@ def test_aim_moves_inward():
     assert spec.aim(loaded, "area") == (None, 30000)
     with pytest.raises(KeyError):
         spec.aim(loaded, "speed")
+
+
+# Corner lookup
+def test_corner_by_name():
+    loaded = spec.load(GOOD["efuse_otp_4x8"])
+    slow = loaded.corner("slow", "the test")
+    print(f"corner: {slow}")
+    assert (slow.process, slow.vdd, slow.vio, slow.temp, slow.res) == ("ss", 1.08, 2.97, 125, "wcs")
+    with pytest.raises(InputError) as caught:
+        loaded.corner("cold", "case rc9")
+    assert str(caught.value) == f"{GOOD['efuse_otp_4x8']}: has no corner cold, which case rc9 needs"

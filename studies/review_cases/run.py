@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 from khufusesizer import spec as specification  # noqa: E402
 from khufusesizer.benches.links import replace_link  # noqa: E402
 from khufusesizer.benches.runner import report, simulate  # noqa: E402
-from khufusesizer.errors import InputError  # noqa: E402
 from khufusesizer.output import read_text  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -48,7 +47,7 @@ def cells(netlist):
 
 def study(spec_path, netlist):
     """Run every case at its corners and return its figures in order."""
-    corners = {corner.name: corner for corner in specification.load(spec_path).corners}
+    loaded = specification.load(spec_path)
     files = cells(netlist)
 
     # Run each deck at each corner of its case
@@ -58,9 +57,7 @@ def study(spec_path, netlist):
             deck = HERE / f"{name}.spice"
             body = read_text(deck, "deck")
             for corner_name in corner_names:
-                if corner_name not in corners:
-                    raise InputError(spec_path, f"has no corner {corner_name}, which case {case} needs")
-                corner = corners[corner_name]
+                corner = loaded.corner(corner_name, f"case {case}")
                 print(f"running {name} at {corner.name}")
                 found = simulate(corner, body, Path(temporary) / f"{name}_{corner.name}",
                                  f"Review case {case}, {name} at the {corner.name} corner",

@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from khufusesizer import spec as specification  # noqa: E402
 from khufusesizer.benches.runner import report, simulate  # noqa: E402
-from khufusesizer.errors import InputError  # noqa: E402
 from khufusesizer.output import read_text  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -19,10 +18,7 @@ DECKS = {"on_resistance": ("mn1_on_ohm", "pd_pmos_on_ohm")}
 
 def study(spec_path):
     """Run each deck at the slow corner and return its figures in order."""
-    corners = {corner.name: corner for corner in specification.load(spec_path).corners}
-    if CORNER not in corners:
-        raise InputError(spec_path, f"has no corner {CORNER}, which the budget needs")
-    corner = corners[CORNER]
+    corner = specification.load(spec_path).corner(CORNER, "the budget")
 
     # Run each deck
     results = []
