@@ -4,11 +4,21 @@ SPEC ?= spec/efuse_otp_4x8.yaml
 NAME := $(basename $(notdir $(SPEC)))
 SIZES := sizing/$(NAME).sizes.yaml
 PYTHON ?= python3
+KIT_FOLDER := $(PDK_ROOT)/ihp-sg13g2
+
+# Stop before any recipe when the kit is not there, except for a bare clean
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
-$(error PDK_ROOT is not set; it must name the folder that holds the ihp-sg13g2 kit)
+$(error PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit)
 endif
-export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export PDK ?= ihp-sg13g2
+ifeq ($(wildcard $(KIT_FOLDER)/.),)
+$(error $(KIT_FOLDER): is no folder, so kit 'ihp-sg13g2' is not installed on this machine)
+endif
+endif
+
+# Only this kit is supported, so a PDK from the environment or the command line is overridden
+export KLAYOUT_PATH := $(KIT_FOLDER)/libs.tech/klayout
+override export PDK := ihp-sg13g2
 
 SETUP := build/.setup
 SOURCES := $(wildcard khufusesizer/*.py khufusesizer/cells/*.py)
@@ -32,14 +42,22 @@ setup: $(SETUP)
 spec: $(SETUP)
 	$(PYTHON) -m khufusesizer spec $(SPEC)
 
+# Sizes not made yet. The netlists and gds targets list them ahead of setup, so make stops before it installs or writes anything.
+$(SIZES):
+	@if [ ! -f $(SPEC) ]; then echo "$(SPEC): cannot be read (No such file or directory)" >&2; exit 1; fi
+	@echo "$(SIZES): the sizes of $(SPEC) have not been made yet." >&2
+	@echo "The sizer (not built yet) will write sizing/NAME.sizes.yaml, where NAME is the specification's file name." >&2
+	@echo "Until then, 'make SPEC=$(SPEC) spec' checks the specification." >&2
+	@exit 1
+
 # Netlists into build/netlists; the committed copies in netlists/ must match them
-netlists: $(SETUP)
+netlists: $(SIZES) $(SETUP)
 	$(PYTHON) -m khufusesizer netlists $(SIZES) --out build/netlists
 
 build/gds/%.gds: layout/draw.py $(SIZES) $(SOURCES) | $(SETUP)
 	klayout -zz -rd cell=$* -rd sizes=$(SIZES) -rd gds=$@ -r layout/draw.py
 
-gds: $(SETUP)
+gds: $(SIZES) $(SETUP)
 	@cells="$(CELL_NAMES)" && test -n "$$cells" && for cell in $$cells; do \
 		$(MAKE) --no-print-directory SPEC=$(SPEC) build/gds/$$cell.gds || exit 1; done
 

@@ -10,11 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from khufusesizer import kit, nwell
+from khufusesizer import nwell
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAW = ROOT / "tests" / "cases" / "nwell" / "draw_cases.py"
-KIT = kit.load().klayout_path
 
 # Passing cases: (layout, links)
 PASSES = [
@@ -41,9 +40,9 @@ FAILS = [
 
 
 @pytest.fixture(scope="session")
-def cases(tmp_path_factory):
+def cases(tmp_path_factory, installed_kit):
     folder = tmp_path_factory.mktemp("nwell")
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
+    environment = dict(os.environ, KLAYOUT_PATH=str(installed_kit.klayout_path), PDK="ihp-sg13g2")
     result = subprocess.run(["klayout", "-zz", "-rd", f"folder={folder}", "-r", str(DRAW)],
                             capture_output=True, text=True, env=environment, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
