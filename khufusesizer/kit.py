@@ -22,6 +22,12 @@ DEVICE_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 MODELS = "libs.tech/ngspice/models"
 KLAYOUT = "libs.tech/klayout"
+CORE_LIBERTY = "libs.ref/sg13g2_stdcell/lib"
+IO_LIBERTY = "libs.ref/sg13g2_io/lib"
+
+# Liberty header lines read for operating conditions, and the temperature of a nominal corner
+HEADER_BYTES = 16384
+NOMINAL_TEMPERATURE = 25
 
 # PCell whose limits hold for each model
 PCELLS = {
@@ -45,6 +51,15 @@ def spice_number(text):
     if match is None:
         raise ValueError(text)
     return float(match.group(1)) * UNITS.get((match.group(2) or "").lower(), 1.0)
+
+
+@dataclass(frozen=True)
+class Operating:
+    """Operating conditions of the kit's cell libraries: nominal supplies in V and the temperature span in C."""
+
+    core_nominal: tuple
+    io_nominal: tuple
+    temperature: tuple
 
 
 @dataclass(frozen=True)
@@ -103,12 +118,19 @@ class Kit:
         return self.rules[key]
 
     def minimum(self, model):
-        """Least width and length in um that the kit's PCell draws for a model."""
+        """Least width (of one finger) and length in um that the kit's PCell draws for a model."""
+        return self._limits(model, ("minW", "minL"))
+
+    def maximum(self, model):
+        """Greatest width (of one finger) and length in um that the kit's PCell draws for a model."""
+        return self._limits(model, ("maxW", "maxL"))
+
+    def _limits(self, model, limits):
         if model not in PCELLS:
             raise InputError(self.folder / DEVICE_FILE, f"has no device {model}")
         pcell = PCELLS[model]
         values = []
-        for limit in ("minW", "minL"):
+        for limit in limits:
             key = f"{pcell}_{limit}"
             if key not in self.devices:
                 raise InputError(self.folder / DEVICE_FILE, f"has no {key}")
@@ -120,6 +142,15 @@ class Kit:
 
     def snap(self, value):
         return round(value / self.grid) * self.grid
+
+    def on_grid(self, value):
+        """True when a length in um is a whole number of grid steps."""
+        return abs(value / self.grid - round(value / self.grid)) < 1e-6
+
+    @functools.cached_property
+    def operating(self):
+        """Nominal supplies and temperature span stated by the kit's standard-cell and IO Liberty files."""
+        return _operating(self.folder / CORE_LIBERTY, self.folder / IO_LIBERTY)
 
     @functools.cached_property
     def link(self):
@@ -247,3 +278,50 @@ def _link(models):
                     tc1=spice_number(card["tc1"]), tc2=spice_number(card["tc2"]))
     except (KeyError, AttributeError, ValueError):
         raise InputError(model_path, "the rsil model lacks rzspec, weff = w + offset, tc1 or tc2") from None
+
+
+def _liberty_headers(folder, what):
+    """{file: header text} of every Liberty file in a kit folder."""
+    files = sorted(folder.glob("*.lib")) if folder.is_dir() else []
+    if not files:
+        raise InputError(folder, f"holds no Liberty files of the kit's {what}")
+    headers = {}
+    for path in files:
+        try:
+            with open(path, "rb") as stream:
+                headers[path] = stream.read(HEADER_BYTES).decode("utf-8", errors="replace")
+        except OSError as error:
+            raise InputError(path, f"the kit's {what} Liberty file cannot be read ({error.strerror})") from None
+    return headers
+
+
+def _liberty_value(path, header, pattern, what):
+    match = re.search(pattern, header)
+    if match is None:
+        raise InputError(path, f"states no {what} in its first {HEADER_BYTES} bytes")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise InputError(path, f"{what} '{match.group(1)}' is not a number") from None
+
+
+def _operating(core_folder, io_folder):
+    """Nominal core and IO supplies at 25 C and the temperature span, from the Liberty operating conditions."""
+    core, temperatures = set(), set()
+    for path, header in _liberty_headers(core_folder, "standard-cell").items():
+        temperature = _liberty_value(path, header, r"nom_temperature\s*:\s*([^;\s]+)\s*;", "nom_temperature")
+        voltage = _liberty_value(path, header, r"nom_voltage\s*:\s*([^;\s]+)\s*;", "nom_voltage")
+        temperatures.add(temperature)
+        if temperature == NOMINAL_TEMPERATURE:
+            core.add(voltage)
+    io = set()
+    for path, header in _liberty_headers(io_folder, "IO cell").items():
+        temperature = _liberty_value(path, header, r"nom_temperature\s*:\s*([^;\s]+)\s*;", "nom_temperature")
+        if temperature == NOMINAL_TEMPERATURE:
+            io.add(_liberty_value(path, header, r"voltage_map\s*\(\s*iovdd\s*,\s*([^)\s]+)\s*\)", "iovdd"))
+    if not core:
+        raise InputError(core_folder, f"holds no standard-cell library at {NOMINAL_TEMPERATURE} C")
+    if not io:
+        raise InputError(io_folder, f"holds no IO cell library at {NOMINAL_TEMPERATURE} C")
+    return Operating(core_nominal=tuple(sorted(core)), io_nominal=tuple(sorted(io)),
+                     temperature=(min(temperatures), max(temperatures)))

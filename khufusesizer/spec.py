@@ -38,6 +38,12 @@ VARIABLES = {
 }
 WIDTH_FACTOR = 4
 SLACK = 1e-9
+
+# Largest row and column count: a 32 x 32 array (the 1 kbit variant) of transistor-level cells in one bench
+MAX_SIDE = 32
+
+# A supply may lie this far about a nominal supply of the kit's cell libraries, as their core corners do
+SUPPLY_TOLERANCE = 0.1
 NAME_PATTERN = re.compile(r"[a-z][a-z0-9_]*$")
 
 
@@ -193,23 +199,28 @@ def load(path):
     name = reader.text(data, "", "name")
     if not NAME_PATTERN.match(name):
         reader.fail("name", f"'{name}' must be lower-case letters, digits and underscores")
+    if name != path.stem:
+        reader.fail("name", f"'{name}' must be the file's name, {path.stem}, so that its sizes file can be found")
     kit = _kit(reader, data)
-    rows = _power_of_two(reader, data, "rows")
-    columns = _power_of_two(reader, data, "columns")
+    rows = _side(reader, data, "rows")
+    columns = _side(reader, data, "columns")
 
     # Supplies and link
     supplies = reader.mapping(data["supplies"], "supplies", {"vdd": True, "vio": True})
-    vdd = reader.number(supplies, "supplies", "vdd", positive=True)
-    vio = reader.number(supplies, "supplies", "vio", positive=True)
+    vdd, vio = _supplies(reader, supplies, "supplies", kit)
     link = reader.mapping(data["link"], "link", {"device": True, "width_um": True, "intact_ohm": True})
     link_device = reader.text(link, "link", "device", LINK_DEVICES)
     link_width = reader.number(link, "link", "width_um", low=kit.minimum(link_device)[0])
+    if link_width > kit.maximum(link_device)[0] + SLACK:
+        reader.fail("link.width_um", f"{link_width} is above the kit maximum {kit.maximum(link_device)[0]:g}")
+    if not kit.on_grid(link_width):
+        reader.fail("link.width_um", f"{link_width} is off the {kit.grid:g} um grid (nearest {_nearest(kit, link_width)})")
     intact = reader.span(link["intact_ohm"], "link.intact_ohm")
     program_current = reader.number(data, "", "program_current_ma", positive=True)
     read_device = reader.text(data, "", "read_device", READ_DEVICES)
 
     # Corners and limits
-    corners = _corners(reader, reader.listing(data, "", "corners"))
+    corners = _corners(reader, reader.listing(data, "", "corners"), kit)
     limits = _limits(reader, reader.listing(data, "", "limits"), [corner.name for corner in corners])
 
     # Sizer
@@ -232,27 +243,59 @@ def _kit(reader, data):
         reader.fail("kit", f"'{name}' cannot be used: {error.path} {error.reason}")
 
 
-def _power_of_two(reader, data, name):
+def _side(reader, data, name):
     value = reader.whole(data, "", name)
     if value < 2 or value & (value - 1):
         reader.fail(name, f"must be a power of two of at least 2, not {value}")
+    if value > MAX_SIDE:
+        reader.fail(name, f"{value} is above {MAX_SIDE}, the most that the transistor-level benches carry")
     return value
 
 
-def _corners(reader, entries):
+def _nearest(kit, value):
+    below = math.floor(value / kit.grid + 1e-6) * kit.grid
+    return f"{below:.4g} or {below + kit.grid:.4g} um"
+
+
+def supply_ranges(kit):
+    """(least, greatest) VDD and VIO in V, about the nominal supplies of the kit's core and IO cell libraries."""
+    core, io = kit.operating.core_nominal, kit.operating.io_nominal
+    return ((min(core) * (1 - SUPPLY_TOLERANCE), max(core) * (1 + SUPPLY_TOLERANCE)),
+            (min(io) * (1 - SUPPLY_TOLERANCE), max(io) * (1 + SUPPLY_TOLERANCE)))
+
+
+def _supplies(reader, data, key, kit):
+    """VDD and VIO of a mapping, VIO above VDD and each within the kit's range."""
+    vdd = reader.number(data, key, "vdd", positive=True)
+    vio = reader.number(data, key, "vio", positive=True)
+    if vio < vdd:
+        reader.fail(_join(key, "vio"), f"{vio} V is below vdd {vdd} V, but the program supply must be the higher")
+    for name, value, (least, most), oxide in zip(("vdd", "vio"), (vdd, vio), supply_ranges(kit), ("thin", "thick")):
+        if not least - SLACK <= value <= most + SLACK:
+            reader.fail(_join(key, name), f"{value} V is outside {least:.3g} to {most:.3g} V, the range of the kit's "
+                                          f"{oxide}-oxide supply")
+    return vdd, vio
+
+
+def _corners(reader, entries, kit):
+    coldest, hottest = kit.operating.temperature
     corners = []
     for index, entry in enumerate(entries):
         key = _label(entry, "corners", index)
         reader.mapping(entry, key, CORNER_KEYS)
+        vdd, vio = _supplies(reader, entry, key, kit)
         corner = Corner(
             name=reader.text(entry, key, "name"),
             process=reader.text(entry, key, "process", PROCESSES),
-            vdd=reader.number(entry, key, "vdd", positive=True),
+            vdd=vdd,
             temp=reader.number(entry, key, "temp"),
             res=reader.text(entry, key, "res", EXTREMES) if "res" in entry else None,
             cap=reader.text(entry, key, "cap", EXTREMES) if "cap" in entry else None,
-            vio=reader.number(entry, key, "vio", positive=True),
+            vio=vio,
         )
+        if not coldest - SLACK <= corner.temp <= hottest + SLACK:
+            reader.fail(_join(key, "temp"), f"{corner.temp} C is outside {coldest:g} to {hottest:g} C, the range of "
+                                            "the kit's cell libraries")
         if corner.name in [earlier.name for earlier in corners]:
             reader.fail(_join(key, "name"), f"'{corner.name}' is given twice")
         corners.append(corner)

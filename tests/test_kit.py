@@ -2,21 +2,21 @@
 
 import json
 import shutil
+from pathlib import Path
 
 import pytest
 
 from khufusesizer import kit
 from khufusesizer.errors import InputError
 
-KIT = kit.load()
-TECH = KIT.folder / "libs.tech" / "klayout" / "tech" / "sg13g2.map"
-PCELL_TECH = KIT.folder / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+STREAM_MAP = Path("libs.tech") / "klayout" / "tech" / "sg13g2.map"
+PCELL_TECH = Path("libs.tech") / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
 
 
-def second_map():
+def second_map(installed):
     """Metal layers of the kit's stream map, a file the kit module does not read."""
     layers = {}
-    for line in TECH.read_text().splitlines():
+    for line in (installed.folder / STREAM_MAP).read_text().splitlines():
         fields = line.split()
         if len(fields) == 4 and not line.startswith("#") and fields[2].isdigit():
             name, kinds, layer, datatype = fields
@@ -29,13 +29,13 @@ def second_map():
     return layers
 
 
-def fake_kit(tmp_path, damage=None):
+def fake_kit(installed, tmp_path, damage=None):
     """A copy of the kit's three files under a made-up PDK_ROOT, one of them damaged."""
     folder = tmp_path / "kits" / "ihp-sg13g2"
     for relative in (kit.LAYER_FILE, kit.RULE_FILE, kit.DEVICE_FILE):
         target = folder / relative
         target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(KIT.folder / relative, target)
+        shutil.copy(installed.folder / relative, target)
     if damage:
         relative, text = damage
         if text is None:
@@ -46,29 +46,30 @@ def fake_kit(tmp_path, damage=None):
 
 
 # Values against a second kit file
-def test_metal_layers_match_the_stream_map():
-    expected = second_map()
+def test_metal_layers_match_the_stream_map(installed_kit):
+    expected = second_map(installed_kit)
     print(f"kit: comparing {len(expected)} metal layers with the stream map")
     assert len(expected) >= 15
     for name, value in expected.items():
-        assert KIT.layer(name) == value, name
+        assert installed_kit.layer(name) == value, name
 
 
-def test_rules_and_limits_agree_across_files():
-    pcell = json.loads(PCELL_TECH.read_text())["techParams"]
-    print(f"kit: grid {KIT.grid} um, Rsil.a {KIT.rule('Rsil.a')} um")
-    assert KIT.grid == pcell["grid"]
-    assert KIT.rule("Rsil.a") == pcell["Rsil_a"] == KIT.minimum("rsil")[0]
-    assert KIT.rule("Gat.a") == KIT.minimum("sg13_lv_nmos")[1] == KIT.minimum("sg13_lv_pmos")[1]
-    assert KIT.rule("Gat.a3") == KIT.minimum("sg13_hv_nmos")[1]
-    assert KIT.rule("Gat.a4") == KIT.minimum("sg13_hv_pmos")[1]
-    assert KIT.rule("V2.a") == KIT.rule("Vn.a")
-    assert KIT.minimum("sg13_hv_nmos")[1] == 0.45
+def test_rules_and_limits_agree_across_files(installed_kit):
+    pcell = json.loads((installed_kit.folder / PCELL_TECH).read_text())["techParams"]
+    print(f"kit: grid {installed_kit.grid} um, Rsil.a {installed_kit.rule('Rsil.a')} um")
+    assert installed_kit.grid == pcell["grid"]
+    assert installed_kit.rule("Rsil.a") == pcell["Rsil_a"] == installed_kit.minimum("rsil")[0]
+    assert installed_kit.rule("Gat.a") == installed_kit.minimum("sg13_lv_nmos")[1] \
+        == installed_kit.minimum("sg13_lv_pmos")[1]
+    assert installed_kit.rule("Gat.a3") == installed_kit.minimum("sg13_hv_nmos")[1]
+    assert installed_kit.rule("Gat.a4") == installed_kit.minimum("sg13_hv_pmos")[1]
+    assert installed_kit.rule("V2.a") == installed_kit.rule("Vn.a")
+    assert installed_kit.minimum("sg13_hv_nmos")[1] == 0.45
 
 
-def test_link_model_agrees_with_pcell_values():
-    pcell = json.loads(PCELL_TECH.read_text())["techParams"]
-    link = KIT.link
+def test_link_model_agrees_with_pcell_values(installed_kit):
+    pcell = json.loads((installed_kit.folder / PCELL_TECH).read_text())["techParams"]
+    link = installed_kit.link
     print(f"kit: rsil sheet {link.sheet} ohm/sq, head {link.head_spec} ohm m")
     assert link.sheet["typ"] == kit.spice_number(str(pcell["rsil_rspec"]))
     assert link.sheet["bcs"] < link.sheet["typ"] < link.sheet["wcs"]
@@ -91,23 +92,23 @@ def test_garbled_spice_numbers(text):
 
 # Names the kit does not have
 @pytest.mark.parametrize("call, words", [
-    (lambda: KIT.layer("Metal9"), "names no layer Metal9.drawing"),
-    (lambda: KIT.rule("Rsil.z"), "has no rule Rsil.z"),
-    (lambda: KIT.minimum("nokit_nmos"), "has no device nokit_nmos"),
+    (lambda installed: installed.layer("Metal9"), "names no layer Metal9.drawing"),
+    (lambda installed: installed.rule("Rsil.z"), "has no rule Rsil.z"),
+    (lambda installed: installed.minimum("nokit_nmos"), "has no device nokit_nmos"),
 ])
-def test_unknown_names_are_refused(call, words):
+def test_unknown_names_are_refused(installed_kit, call, words):
     with pytest.raises(InputError) as caught:
-        call()
+        call(installed_kit)
     print(f"kit: {caught.value}")
     assert words in str(caught.value)
 
 
 # Kits that cannot be used
-def test_nokit_is_refused():
+def test_nokit_is_refused(pdk_root):
     with pytest.raises(InputError) as caught:
         kit.load("nokit")
     print(f"kit: {caught.value}")
-    assert str(caught.value) == f"{kit.root() / 'nokit'}: is no folder, so kit 'nokit' is not installed on this machine"
+    assert str(caught.value) == f"{pdk_root / 'nokit'}: is no folder, so kit 'nokit' is not installed on this machine"
 
 
 def test_unsupported_kit_is_refused(tmp_path, monkeypatch):
@@ -129,11 +130,11 @@ def test_missing_pdk_root_is_refused(monkeypatch, value):
     assert str(caught.value).startswith("PDK_ROOT: is not set")
 
 
-def test_copied_kit_files_load(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path)))
+def test_copied_kit_files_load(installed_kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(installed_kit, tmp_path)))
     copy = kit.load()
-    assert copy.folder != KIT.folder
-    assert copy.layer("NWell") == KIT.layer("NWell") and copy.rule("V1.b") == KIT.rule("V1.b")
+    assert copy.folder != installed_kit.folder
+    assert copy.layer("NWell") == installed_kit.layer("NWell") and copy.rule("V1.b") == installed_kit.rule("V1.b")
 
 
 @pytest.mark.parametrize("damage, words", [
@@ -144,8 +145,8 @@ def test_copied_kit_files_load(tmp_path, monkeypatch):
     ((kit.RULE_FILE, "{\"rules\": {}}"), "has no 'drc_rules' table"),
     ((kit.DEVICE_FILE, "{\"techParams\": {\"nmos_minW\": \"wide\"}}"), "nmos_minW 'wide' is not a number"),
 ], ids=["layers_missing", "layers_garbled", "layers_empty", "rules_garbled", "rules_table", "device_value"])
-def test_damaged_kit_files_are_refused(tmp_path, monkeypatch, damage, words):
-    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, damage)))
+def test_damaged_kit_files_are_refused(installed_kit, tmp_path, monkeypatch, damage, words):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(installed_kit, tmp_path, damage)))
     with pytest.raises(InputError) as caught:
         kit.load()
     print(f"kit: {caught.value}")
@@ -153,11 +154,83 @@ def test_damaged_kit_files_are_refused(tmp_path, monkeypatch, damage, words):
     assert words in str(caught.value)
 
 
-def test_missing_model_files_are_refused(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path)))
+def test_missing_model_files_are_refused(installed_kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(installed_kit, tmp_path)))
     with pytest.raises(InputError) as caught:
         kit.load().link
     assert "cornerRES.lib: the kit's resistor corners is missing" in str(caught.value)
     with pytest.raises(InputError) as caught:
         kit.load().spiceinit
     assert ".spiceinit: the kit's ngspice start-up file is missing" in str(caught.value)
+
+
+# Operating conditions of the cell libraries
+def liberty(folder, name, temperature, voltage, io=None):
+    """A Liberty header with the three lines the kit module reads."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"library ({name}) {{", f"  nom_temperature : {temperature};", f"  nom_voltage : {voltage};"]
+    if io is not None:
+        lines.append(f"  voltage_map (iovdd, {io});")
+    (folder / f"{name}.lib").write_text("\n".join(lines + ["}"]) + "\n")
+
+
+def test_operating_conditions_match_the_library_names(installed_kit):
+    found = installed_kit.operating
+    print(f"kit: {found}")
+
+    # Read the corners a second way, from the file names such as sg13g2_stdcell_typ_1p20V_25C
+    names = [path.stem for path in (installed_kit.folder / kit.CORE_LIBERTY).glob("*.lib")]
+    corners = [name.split("_")[-2:] for name in names]
+    temperatures = [float(temperature[:-1].replace("m", "-")) for _, temperature in corners]
+    nominal = sorted(float(voltage[:-1].replace("p", ".")) for voltage, temperature in corners if temperature == "25C")
+    assert found.core_nominal == tuple(nominal) == (1.2, 1.5)
+    assert found.temperature == (min(temperatures), max(temperatures)) == (-40, 125)
+    assert found.io_nominal == (3.3,)
+
+
+@pytest.mark.parametrize("order", ["cold_first", "hot_first"])
+def test_temperature_span_in_either_order(tmp_path, order):
+    core, io = tmp_path / "core", tmp_path / "io"
+    temperatures = [-40, 150] if order == "cold_first" else [150, -40]
+    liberty(core, "a", temperatures[0], 1.1)
+    liberty(core, "b", 25, 1.3)
+    liberty(core, "c", temperatures[1], 1.0)
+    liberty(core, "d", 25, 1.2)
+    liberty(io, "e", 25, 1.2, io=2.5)
+    found = kit._operating(core, io)
+    print(f"kit: {order} gives {found}")
+    assert found.temperature == (-40, 150)
+    assert found.core_nominal == (1.2, 1.3)
+    assert found.io_nominal == (2.5,)
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("no_files", "holds no Liberty files of the kit's standard-cell"),
+    ("no_voltage", "states no nom_voltage"),
+    ("garbled_temperature", "nom_temperature 'warm' is not a number"),
+    ("no_nominal_io", "holds no IO cell library at 25 C"),
+])
+def test_damaged_libraries_are_refused(tmp_path, damage, words):
+    core, io = tmp_path / "core", tmp_path / "io"
+    if damage != "no_files":
+        liberty(core, "typ", 25, 1.2)
+    liberty(io, "typ", 125 if damage == "no_nominal_io" else 25, 1.2, io=3.3)
+    if damage == "no_voltage":
+        (core / "typ.lib").write_text("library (typ) {\n  nom_temperature : 25;\n}\n")
+    if damage == "garbled_temperature":
+        liberty(core, "odd", "warm", 1.2)
+    with pytest.raises(InputError) as caught:
+        kit._operating(core, io)
+    print(f"kit: {caught.value}")
+    assert words in str(caught.value)
+
+
+# Device maxima and the grid
+def test_maxima_and_grid(installed_kit):
+    pcell = json.loads((installed_kit.folder / PCELL_TECH).read_text())["techParams"]
+    print(f"kit: nmosHV max {installed_kit.maximum('sg13_hv_nmos')} um, rsil max {installed_kit.maximum('rsil')} um")
+    assert installed_kit.maximum("sg13_hv_nmos") == (kit.spice_number(str(pcell["nmosHV_maxW"])) * 1e6,
+                                                     kit.spice_number(str(pcell["nmosHV_maxL"])) * 1e6)
+    assert installed_kit.maximum("rsil") == (1000, 1000)
+    assert installed_kit.on_grid(0.45) and installed_kit.on_grid(80.01) and installed_kit.on_grid(1000)
+    assert not installed_kit.on_grid(1.0013) and not installed_kit.on_grid(80 / 3) and not installed_kit.on_grid(0.4525)

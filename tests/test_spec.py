@@ -13,75 +13,17 @@ GOOD = {
     "efuse_otp_4x8": ROOT / "spec" / "efuse_otp_4x8.yaml",
     "efuse_otp_8x8": ROOT / "spec" / "efuse_otp_8x8.yaml",
 }
-CASES = ROOT / "tests" / "cases" / "spec"
 LIMITS = ROOT / "signoff" / "efuse_otp.limits.toml"
 
 ROW_FIELDS = ("name", "figure", "min", "max", "unit", "stretch", "corners", "samples", "statistic")
 CORNER_FIELDS = ("name", "process", "vdd", "temp", "res", "cap")
 
-# Bad cases: (name, text in the 4x8 file, its replacement, key, words of the reason)
-FAULTS = [
-    ("missing_key", "  vio: 3.3\n", "", "supplies.vio", "is missing"),
-    ("wrong_type", "rows: 4\n", "rows: four\n", "rows", "must be a whole number"),
-    ("unknown_key", "  width_um: 0.5\n", "  width_um: 0.5\n  length_um: 5\n", "link.length_um", "is not a known key"),
-    ("min_above_max", "program_nmos_w_um: {min: 20, max: 160}", "program_nmos_w_um: {min: 200, max: 160}",
-     "sizer.bounds.program_nmos_w_um.min", "is above max 160"),
-    ("columns_not_power", "columns: 8\n", "columns: 6\n", "columns", "must be a power of two"),
-    ("rows_below_two", "rows: 4\n", "rows: 1\n", "rows", "must be a power of two of at least 2"),
-    ("nokit", "kit: ihp-sg13g2\n", "kit: nokit\n", "kit", "is not installed on this machine"),
-]
-
-# Edge cases past and just inside a check
-EDGES = [
-    ("rows_two", "rows: 4\n", "rows: 2\n", None, None),
-    ("intact_equal", "{min: 50, max: 200}", "{min: 200, max: 200}", None, None),
-    ("intact_above", "{min: 50, max: 200}", "{min: 201, max: 200}", "link.intact_ohm.min", "is above max 200"),
-    ("link_narrow", "width_um: 0.5", "width_um: 0.4", "link.width_um", "below the least allowed value 0.5"),
-    ("read_width_at_four", "read_nmos_w_um: {min: 0.6,", "read_nmos_w_um: {min: 0.6,", None, None),
-    ("read_width_under_four", "read_nmos_w_um: {min: 0.6,", "read_nmos_w_um: {min: 0.59,", "sizer.bounds.read_nmos_w_um.min",
-     "below the least allowed value 0.6"),
-    ("hv_read_width", "read_device: sg13_lv_nmos", "read_device: sg13_hv_nmos", "sizer.bounds.read_nmos_w_um.min",
-     "below the least allowed value 1.2"),
-    ("read_device", "read_device: sg13_lv_nmos", "read_device: sg13_lv_pmos", "read_device",
-     "is not one of sg13_lv_nmos, sg13_hv_nmos"),
-    ("length_short", "sense_l_um: {min: 0.13,", "sense_l_um: {min: 0.12,", "sizer.bounds.sense_l_um.min",
-     "below the least allowed value 0.13"),
-    ("taps_float", "read_timer_taps: {min: 2,", "read_timer_taps: {min: 2.5,", "sizer.bounds.read_timer_taps.min",
-     "must be a whole number"),
-    ("pair_split", "    program_nmos_w_um: {min: 20, max: 160}\n",
-     "    program_nmos_w_um: {min: 20, max: 160}\n    mn3_w_um: {min: 20, max: 160}\n", "sizer.bounds.mn3_w_um",
-     "is not a known key"),
-    ("variable_missing", "    sense_l_um: {min: 0.13, max: 1}\n", "", "sizer.bounds.sense_l_um", "is missing"),
-    ("variable_unknown", "    read_timer_taps:", "    mn5_w_um: {min: 1, max: 2}\n    read_timer_taps:",
-     "sizer.bounds.mn5_w_um", "is not a known key"),
-    ("guard_high", "rd_to_dout: 0.1", "rd_to_dout: 1", "sizer.guard_band.rd_to_dout", "not including 1"),
-    ("guard_near_one", "rd_to_dout: 0.1", "rd_to_dout: 0.99", None, None),
-    ("guard_negative", "rd_to_dout: 0.1", "rd_to_dout: -0.1", "sizer.guard_band.rd_to_dout", "must lie from 0"),
-    ("guard_missing", "    recovery: 0\n", "", "sizer.guard_band.recovery", "is missing"),
-    ("guard_unknown", "    recovery: 0\n", "    recovery: 0\n    speed: 0.1\n", "sizer.guard_band.speed",
-     "names no row of limits"),
-    ("row_min_above_max", "max: 2000, unit: ohm", "min: 2001, max: 2000, unit: ohm", "limits.rsense_normal.min",
-     "is above max 2000"),
-    ("row_no_limit", "figure: recovery.bit_errors, max: 0}", "figure: recovery.bit_errors}", "limits.recovery",
-     "has neither min nor max"),
-    ("row_corner", "min: 10, unit: mA}", "min: 10, unit: mA, corners: [tt, cold]}", "limits.program_current.corners[1]",
-     "'cold' is not one of the corners"),
-    ("row_twice", "  - {name: recovery,", "  - {name: mode_bias,", "limits.mode_bias.name", "is given twice"),
-    ("statistic_alone", "samples: 50, statistic", "statistic", "limits.sense_margin.statistic", "needs samples"),
-    ("statistic_unknown", "statistic: sigma", "statistic: median", "limits.sense_margin.statistic",
-     "is not one of mean, sigma"),
-    ("stretch_word", "um2, stretch: true}", "um2, stretch: yes please}", "limits.area.stretch", "must be true or false"),
-    ("corner_process", "process: sf", "process: sx", "corners.shift.process", "is not one of tt, ss"),
-    ("corner_res", "res: bcs, cap: bcs", "res: typ, cap: bcs", "corners.fast.res", "is not one of bcs, wcs"),
-    ("duplicate_key", "rows: 4\n", "rows: 4\nrows: 8\n", "line", "duplicate key 'rows'"),
-]
-
-
 def faulty(tmp_path, name, old, new):
     """Write the 4x8 file with one text replaced, once, under the case's name."""
     text = GOOD["efuse_otp_4x8"].read_text()
     assert text.count(old) == 1, f"{name}: '{old}' is not in the 4x8 file exactly once"
-    path = tmp_path / f"{name}.yaml"
+    path = tmp_path / name / "efuse_otp_4x8.yaml"
+    path.parent.mkdir()
     path.write_text(text.replace(old, new))
     return path
 
@@ -148,38 +90,7 @@ def test_limits_match_locked_file(name):
         assert ours == expected
 
 
-# Bad files
-@pytest.mark.parametrize("name, old, new, key, reason", FAULTS, ids=[fault[0] for fault in FAULTS])
-def test_bad_file_is_refused(tmp_path, name, old, new, key, reason):
-    refused(faulty(tmp_path, name, old, new), key, reason)
-
-
-def test_missing_file_is_refused():
-    path = CASES / "absent.yaml"
-    assert not path.exists()
-    refused(path, "absent.yaml", "cannot be read")
-
-
-def test_garbled_file_is_refused():
-    refused(CASES / "garbled.yaml", "line 4", "is not valid YAML")
-
-
-def test_empty_file_is_refused(tmp_path):
-    path = tmp_path / "empty.yaml"
-    path.write_text("")
-    refused(path, "the file", "must be a mapping")
-
-
-@pytest.mark.parametrize("name, old, new, key, reason", EDGES, ids=[edge[0] for edge in EDGES])
-def test_edge(tmp_path, name, old, new, key, reason):
-    path = faulty(tmp_path, name, old, new)
-    if key is None:
-        print(f"loads: {name}")
-        spec.load(path)
-    else:
-        refused(path, key, reason)
-
-
+# Kits that cannot be used, with the bad input cases in tests/test_input.py
 def test_unsupported_kit_is_refused(tmp_path, monkeypatch):
     (tmp_path / "kits" / "nokit").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
@@ -225,3 +136,11 @@ def test_corner_by_name():
     with pytest.raises(InputError) as caught:
         loaded.corner("cold", "case rc9")
     assert str(caught.value) == f"{GOOD['efuse_otp_4x8']}: has no corner cold, which case rc9 needs"
+
+
+# Supply ranges against the hand calculation, 10% about 1.2 and 1.5 V and about 3.3 V
+def test_supply_ranges(installed_kit):
+    core, io = spec.supply_ranges(installed_kit)
+    print(f"spec: vdd {core} V, vio {io} V")
+    assert core == (pytest.approx(0.9 * 1.2), pytest.approx(1.1 * 1.5))
+    assert io == (pytest.approx(2.97), pytest.approx(3.63))
