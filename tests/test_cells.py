@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from copies import sizes_file
 from khufusesizer import cells, kit, nwell
 from khufusesizer.__main__ import main
 
@@ -18,14 +19,14 @@ NAMES = cells.names()
 
 
 def draw(name, sizes, gds):
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path))
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path), PDK="ihp-sg13g2")
     return subprocess.run(["klayout", "-zz", "-rd", f"cell={name}", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}",
                            "-r", str(ROOT / "layout" / "draw.py")],
                           capture_output=True, text=True, env=environment, timeout=300)
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawn(tmp_path_factory, installed_kit):
     folder = tmp_path_factory.mktemp("cells")
     for name in NAMES:
         print(f"layout: drawing {name} from the 4x8 sizes")
@@ -76,7 +77,7 @@ def test_unknown_cell_is_refused(tmp_path):
 
 
 def test_missing_argument_is_refused():
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path))
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path), PDK="ihp-sg13g2")
     result = subprocess.run(["klayout", "-zz", "-rd", "cell=efuse_bitcell", "-r", str(ROOT / "layout" / "draw.py")],
                             capture_output=True, text=True, env=environment, timeout=300)
     print(f"layout: {result.stderr.strip()}")
@@ -127,14 +128,31 @@ def test_asymmetric_sizes_leave_no_gds(name, tmp_path):
     text = SIZES.read_text()
     line = next(line for line in text.splitlines() if line.strip().startswith(f"{right}:"))
     width = line.split("w_um:")[1].split(",")[0].strip()
-    sizes = tmp_path / "lopsided.sizes.yaml"
-    sizes.write_text(text.replace(line, line.replace(f"w_um: {width}", f"w_um: {float(width) * 2:g}")))
+    fingers = int(line.split("fingers:")[1].strip(" }")) if "fingers:" in line else 1
+
+    # Narrow the right device by two grid steps a finger, which keeps it legal
+    narrower = f"{float(width) - 0.01 * fingers:g}"
+    sizes = sizes_file(tmp_path, text.replace(line, line.replace(f"w_um: {width}", f"w_um: {narrower}")))
     gds = tmp_path / "out" / f"{name}.gds"
     result = draw(name, sizes, gds)
     print(f"layout: {result.stderr.strip()}")
     assert result.returncode == 2
-    assert f"lopsided.sizes.yaml: {name} {left} and {right} must be equal" in result.stderr
+    assert f"efuse_otp_4x8.sizes.yaml: {name} {left} and {right} must be equal" in result.stderr
     assert not gds.parent.exists()
+
+
+@pytest.mark.parametrize("target", ["file", "under_file"])
+def test_gds_that_cannot_be_written_is_refused(tmp_path, target):
+    (tmp_path / "blocker").write_text("a file\n")
+    gds = tmp_path / "blocker" if target == "file" else tmp_path / "blocker" / "efuse_bitcell.gds"
+    if target == "file":
+        (tmp_path / "blocker").unlink()
+        gds.mkdir()
+    result = draw("efuse_bitcell", SIZES, gds)
+    print(f"layout: {result.stderr.strip()}")
+    assert result.returncode == 2 and "Traceback" not in result.stderr
+    assert result.stderr.startswith(f"error: {tmp_path / 'blocker'}: ")
+    assert (tmp_path / "blocker").is_dir() if target == "file" else (tmp_path / "blocker").read_text() == "a file\n"
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -40,8 +40,6 @@ def check(module, devices, source):
         if devices[name]["model"] not in allowed:
             raise InputError(source, f"{module.NAME} {name} is the {device.role} device, so its model must be "
                                      f"{' or '.join(allowed)}, not {devices[name]['model']}")
-        if device.role == "link" and devices[name]["fingers"] != 1:
-            raise InputError(source, f"{module.NAME} {name} is an rsil link, which has no fingers")
     for left, right in module.PAIRS:
         if devices[left] != devices[right]:
             raise InputError(source, f"{module.NAME} {left} and {right} must be equal in a symmetric cell "

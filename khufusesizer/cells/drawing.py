@@ -8,6 +8,7 @@ import klayout.db as db
 from .. import kit as kit_data
 from .. import sizes as sizes_file
 from ..errors import InputError
+from ..output import folder_for_output
 
 
 def microns(value):
@@ -90,9 +91,15 @@ def build(cell_name, sizes_path, gds_path):
 
     # Write beside the target, then move
     gds_path = Path(gds_path)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    folder_for_output(gds_path.parent)
+    if gds_path.is_dir():
+        raise InputError(gds_path, "is a folder, so the GDS cannot be written there")
     partial = gds_path.parent / f".partial.{gds_path.name}"
-    layout.write(str(partial))
+    try:
+        layout.write(str(partial))
+    except RuntimeError as error:
+        partial.unlink(missing_ok=True)
+        raise InputError(gds_path, f"cannot be written ({error})") from None
     os.replace(partial, gds_path)
     boundary = top.dbbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
     box = top.dbbox() if boundary.empty() else boundary
