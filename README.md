@@ -19,7 +19,7 @@ Both install the Python packages in `requirements.txt` first. `make` checks the 
 make SPEC=spec/efuse_otp_8x8.yaml spec
 ```
 
-The sizes are read from `sizing/NAME.sizes.yaml`, where NAME is the specification's file name. Only the 4x8 sizes exist so far.
+The sizes are read from `sizing/NAME.sizes.yaml`, where NAME is the specification's file name. Only the 4x8 sizes exist so far, so for another specification every target that needs the sizes stops with a message that they have not been made yet.
 
 ## Tools
 
@@ -31,9 +31,9 @@ The sizes are read from `sizing/NAME.sizes.yaml`, where NAME is the specificatio
 | signoff | the machine | DRC, LVS, extraction, the specification's rows and the faults |
 | PyYAML, pytest | PyPI | the specification loader and the tests |
 
-The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`, so you set PDK_ROOT to the folder that holds it (`/opt/pdk` on the project's machines, where `.ci/run` sets it). The sizer will use optuna and scipy, which PyPI serves.
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. PDK_ROOT has no default, so your environment must set it (`/opt/pdk` on the project's machines, and `.ci/run` sets that value when it is unset). Without it, `make` stops before it runs anything with `PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit`, and every test that reads the kit fails with that message. If PDK_ROOT names a folder without the kit, `make` stops in the same way and names the folder it looked in (`$PDK_ROOT/ihp-sg13g2`). The Makefile sets PDK to ihp-sg13g2 for the tools it runs, whatever your environment holds. The sizer will use optuna and scipy, which PyPI serves.
 
-`signoff` is the project's sign-off command, and the project needs it. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Run it whole with `make signoff`.
+`signoff` is the project's sign-off command, and the project needs it. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `SIGNOFF PARTIAL` means that `--only` or `--early` left checks out, which is what `make` and `make cells` print, because they run only DRC, LVS and extraction. Both OPEN and PARTIAL exit 0, so a `make` that succeeds has not signed anything off. Run it whole with `make signoff`.
 
 ## Specification
 
@@ -41,8 +41,8 @@ A specification file holds the array size, the supplies, the link, the required 
 
 | Key | Meaning |
 |---|---|
-| `rows`, `columns` | array size, each a power of two |
-| `supplies.vdd`, `supplies.vio` | core and program supply, V |
+| `rows`, `columns` | array size, each a power of two from 2 to 32 |
+| `supplies.vdd`, `supplies.vio` | core and program supply, V, with VIO above VDD |
 | `link` | link device (rsil), width and the intact range in ohm |
 | `program_current_ma` | current the addressed link must carry |
 | `read_device` | `sg13_lv_nmos`, or `sg13_hv_nmos` for the rival design |
@@ -51,7 +51,36 @@ A specification file holds the array size, the supplies, the link, the required 
 | `sizer.bounds` | range of each sizer variable, one for each mirrored pair (`program_nmos_w_um` sizes MN1 and MN3, `read_nmos_w_um` sizes MN2 and MN4), widths at least four times the kit minimum |
 | `sizer.guard_band` | fraction by which the sizer aims inside each row's limit |
 
-`make spec` checks a file. A missing key, a wrong type, an unknown key, a range with its minimum above its maximum, a row or column count that is not a power of two, or a kit that is not on this machine is an error that names the file, the key and the reason, and nothing is written.
+`make spec` checks a file. A missing key, a wrong type, an unknown key, a range with its minimum above its maximum, a row or column count that is not a power of two, or a kit that is not on this machine is an error that names the file, the key and the reason, and nothing is written. The file's `name` must equal its file name (`efuse_otp_4x8` in `spec/efuse_otp_4x8.yaml`), because the sizes and the build are found by that name.
+
+Rows and columns go up to 32 each, so the largest array is 32 x 32 bits, the 1 kbit variant. The ceiling keeps the macro's benches, which simulate the whole array at transistor level, to at most 1024 bit cells.
+
+The supplies, at the top and in every corner, must lie within the ranges of the kit. The kit's models state no temperature range and the kit states no device voltage ratings in a file the tool can read, so the ranges come from the operating conditions of the kit's standard-cell and IO Liberty files (`libs.ref/sg13g2_stdcell/lib`, `libs.ref/sg13g2_io/lib`).
+
+| Value | Range | From |
+|---|---|---|
+| `vdd` | 1.08 to 1.65 V | 10% about the core supplies of the 25 C libraries (1.2 and 1.5 V) |
+| `vio` | 2.97 to 3.63 V | 10% about the IO supply of the 25 C libraries (3.3 V) |
+| `temp` | -40 to 125 C | the coldest and hottest library |
+
+The 10% is the spread of the kit's own core corners (1.08 and 1.32 V about 1.2 V). The kit's IO libraries are characterised at 3.0 and 3.6 V, so the specification's VIO corners at 2.97 and 3.63 V lie just outside what the kit characterises.
+
+Specifications and sizes files are read as YAML 1.2, so `1e1` and `1.0e9` are numbers, `yes` and `on` are words, and `010` is ten. A key must be a word, and a file must be UTF-8 text; a byte that is not is reported with its line and column.
+
+## Sizes file
+
+A sizes file, `sizing/NAME.sizes.yaml`, gives every device of every registered cell its model, width `w_um` (all fingers together), length `l_um` and, for a MOS device, `fingers`. Its `spec` key names the specification, relative to the sizes file (`../spec/efuse_otp_4x8.yaml`), and the two must share NAME. The sizes are refused, with the file, the key and the reason, when
+
+- a cell is not registered, or a registered cell or one of its devices has no sizes,
+- a model is not a device of the kit, or does not fit the device's role (see [Cells](#cells)),
+- the width of one finger or the length lies outside the kit's PCell limits, or off its 5 nm grid (the message gives the nearest legal widths),
+- an rsil link is given fingers,
+- the two devices of a mirrored pair differ,
+- a read device is not the specification's `read_device`, or a link is not its link device and width.
+
+`python3 -m khufusesizer netlists SIZES --out DIR` writes nothing when the sizes are refused, or when DIR is a file or lies under one. The netlists are written with the usual mode (0644 under a umask of 022).
+
+Every case of bad input that the tests run is a row of `tests/cases/spec/cases.toml` or `tests/cases/sizes/cases.toml`, with the message it must give.
 
 ## Bit cell
 
@@ -93,8 +122,9 @@ Layer numbers, the grid, device limits and rule values are read once from the ki
 |---|---|---|
 | layers | `libs.tech/klayout/tech/sg13g2.lyp` | `kit.layer("NWell")`, `kit.layer("Metal3.pin")` |
 | rules and grid | `libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json` | `kit.rule("Rsil.a")`, `kit.rule("V2.b")` |
-| least width and length of each device | `libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json` | `kit.minimum("sg13_hv_nmos")` |
+| least and greatest width of a finger and length of each device | `libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json` | `kit.minimum("sg13_hv_nmos")`, `kit.maximum("rsil")` |
 | rsil sheet, head and temperature terms | `libs.tech/ngspice/models/cornerRES.lib` and `resistors_mod.lib` | `kit.link.sheet["wcs"]` |
+| nominal supplies and temperature span | Liberty files in `libs.ref/sg13g2_stdcell/lib` and `libs.ref/sg13g2_io/lib` | `kit.operating.core_nominal` |
 
 A kit that is not installed, a kit other than ihp-sg13g2, an unset PDK_ROOT, or a kit file that is missing or garbled is an error that names the folder or file.
 
@@ -118,6 +148,8 @@ A bench prints its figures as `name = number`. The runner returns them by name, 
 | `make cells` | `signoff` DRC, LVS and extraction of every drawn cell |
 | `make study` | the program-path extraction study, reported in `doc/bitcell_extraction.md` |
 | `make signoff` | the whole sign-off run, faults included |
+
+A case of the unit tests that fails and cannot be mended yet stays in and is listed in `signoff/pending` as `miss:CASE` with its reason, where CASE is the test's id in brackets (`sizes.width_off_grid`, say). The test then runs as an expected failure, and it fails once it passes, so that its row is removed. A row that names no test stops a run of the whole test set.
 
 The committed netlists in `netlists/` are generated by `python3 -m khufusesizer netlists`, and the sign-off run holds them equal to a fresh build. The faults that the sign-off run plants are patches in `tests/faults/`, each marked in its first lines as a deliberate test bug.
 
