@@ -1,6 +1,8 @@
 # Bad input through the command line
 
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -90,3 +92,13 @@ def test_sizes_case(case, tmp_path, capsys):
     judged(case, path, code, error, lambda: sorted(tmp_path.rglob("*")) == before)
     if code == 0:
         assert sorted(entry.name for entry in out.iterdir()) == sorted(entry.name for entry in (ROOT / "netlists").iterdir())
+
+
+# The command itself, as a user runs it
+def test_command_exits_2_with_one_line():
+    case = CASES / "spec" / "binary.yaml"
+    result = subprocess.run([sys.executable, "-m", "khufusesizer", "spec", str(case)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    print(f"command: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode == 2 and result.stdout == ""
+    assert result.stderr == f"error: {case}: is not UTF-8 text (byte 0x89 at line 1, column 1)\n"

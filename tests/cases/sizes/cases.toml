@@ -205,6 +205,13 @@ key = "cells.efuse_bitcell.MN1.w_um"
 reason = "per finger (9 fingers) is 8.88889 um, off the 0.005 um grid; the nearest legal w_um are 79.965 and 80.01"
 
 [[case]]
+id = "wide_finger_off_grid"
+old = ["MN1: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 8}", "MN3: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 8}"]
+new = ["MN1: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 3}", "MN3: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 3}"]
+key = "cells.efuse_bitcell.MN1.w_um"
+reason = "per finger (3 fingers) is 26.6667, above the kit maximum of 10 um"
+
+[[case]]
 id = "width_off_grid"
 old = ["MN2: {model: sg13_lv_nmos, w_um: 1.0", "MN4: {model: sg13_lv_nmos, w_um: 1.0"]
 new = ["MN2: {model: sg13_lv_nmos, w_um: 1.0013", "MN4: {model: sg13_lv_nmos, w_um: 1.0013"]
