@@ -2,6 +2,7 @@
 
 import functools
 import json
+import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -146,6 +147,11 @@ class Kit:
     def on_grid(self, value):
         """True when a length in um is a whole number of grid steps."""
         return abs(value / self.grid - round(value / self.grid)) < 1e-6
+
+    def nearest(self, value):
+        """The grid points in um just below and just above a length."""
+        below = math.floor(value / self.grid + 1e-6) * self.grid
+        return below, below + self.grid
 
     @functools.cached_property
     def operating(self):

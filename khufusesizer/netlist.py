@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import cells
 from . import sizes as sizes_file
-from .output import folder_for_output, write_texts
+from .output import write_texts
 
 
 def cell(name, sizes_path):
@@ -18,7 +18,6 @@ def write(sizes_path, folder):
     sizes_path, folder = Path(sizes_path), Path(folder)
     loaded = sizes_file.load(sizes_path)
     texts = {folder / f"{name}.spice": module.netlist(loaded[name], sizes_path) for name, module in cells.CELLS.items()}
-    folder_for_output(folder)
     write_texts(texts)
     for path in texts:
         print(f"netlist: wrote {path}")

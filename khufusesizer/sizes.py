@@ -111,11 +111,11 @@ def _device(kit, path, key, size):
     if size["l_um"] > most_length + SLACK:
         raise InputError(path, f"{key}.l_um is above the kit maximum of {most_length:g} um")
     if not kit.on_grid(finger):
-        below = math.floor(finger / kit.grid + 1e-6) * kit.grid
+        below, above = kit.nearest(finger)
         raise InputError(path, f"{key}.w_um{each} is {finger:.6g} um, off the {kit.grid:g} um grid; the nearest "
-                               f"legal w_um are {below * fingers:.6g} and {(below + kit.grid) * fingers:.6g}")
+                               f"legal w_um are {below * fingers:.6g} and {above * fingers:.6g}")
     if not kit.on_grid(size["l_um"]):
-        below = math.floor(size["l_um"] / kit.grid + 1e-6) * kit.grid
+        below, above = kit.nearest(size["l_um"])
         raise InputError(path, f"{key}.l_um is {size['l_um']:.6g} um, off the {kit.grid:g} um grid; the nearest "
-                               f"legal l_um are {below:.6g} and {below + kit.grid:.6g}")
+                               f"legal l_um are {below:.6g} and {above:.6g}")
     return {"model": model, "w_um": float(size["w_um"]), "l_um": float(size["l_um"]), "fingers": fingers}

@@ -214,7 +214,9 @@ def load(path):
     if link_width > kit.maximum(link_device)[0] + SLACK:
         reader.fail("link.width_um", f"{link_width} is above the kit maximum {kit.maximum(link_device)[0]:g}")
     if not kit.on_grid(link_width):
-        reader.fail("link.width_um", f"{link_width} is off the {kit.grid:g} um grid (nearest {_nearest(kit, link_width)})")
+        below, above = kit.nearest(link_width)
+        reader.fail("link.width_um",
+                    f"{link_width} is off the {kit.grid:g} um grid (nearest {below:.4g} or {above:.4g} um)")
     intact = reader.span(link["intact_ohm"], "link.intact_ohm")
     program_current = reader.number(data, "", "program_current_ma", positive=True)
     read_device = reader.text(data, "", "read_device", READ_DEVICES)
@@ -250,11 +252,6 @@ def _side(reader, data, name):
     if value > MAX_SIDE:
         reader.fail(name, f"{value} is above {MAX_SIDE}, the most that the transistor-level benches carry")
     return value
-
-
-def _nearest(kit, value):
-    below = math.floor(value / kit.grid + 1e-6) * kit.grid
-    return f"{below:.4g} or {below + kit.grid:.4g} um"
 
 
 def supply_ranges(kit):

@@ -16,22 +16,24 @@ class KitMissing(pytest.fail.Exception):
     """Raised by the kit fixtures, so that a test without the kit counts as failed."""
 
 
+def _or_missing(load):
+    """Call a kit module function, turning its InputError into a failure with the kit module's message."""
+    try:
+        return load()
+    except InputError as error:
+        raise KitMissing(str(error), pytrace=False) from None
+
+
 @pytest.fixture(scope="session")
 def installed_kit():
     """The installed ihp-sg13g2 kit; a test that needs it fails with the kit module's message."""
-    try:
-        return kit.load()
-    except InputError as error:
-        raise KitMissing(str(error), pytrace=False) from None
+    return _or_missing(kit.load)
 
 
 @pytest.fixture(scope="session")
 def pdk_root():
     """The folder named by PDK_ROOT, for tests that need no kit files."""
-    try:
-        return kit.root()
-    except InputError as error:
-        raise KitMissing(str(error), pytrace=False) from None
+    return _or_missing(kit.root)
 
 
 # Count a test whose kit is missing as failed, where pytest would count an error at setup
