@@ -10,6 +10,7 @@ import pytest
 
 from copies import ROOT, SIZES, sizes_file
 from khufusesizer.__main__ import main
+from khufusesizer.yamlfile import read_yaml
 
 SPEC = ROOT / "spec" / "efuse_otp_4x8.yaml"
 CASES = ROOT / "tests" / "cases"
@@ -91,7 +92,8 @@ def test_sizes_case(case, tmp_path, capsys):
         error = error.replace(f"error: {out}: ", f"error: {path}: {out.name} ", 1)
     judged(case, path, code, error, lambda: sorted(tmp_path.rglob("*")) == before)
     if code == 0:
-        assert sorted(entry.name for entry in out.iterdir()) == sorted(entry.name for entry in (ROOT / "netlists").iterdir())
+        committed = sorted(entry.name for entry in (ROOT / "netlists").iterdir())
+        assert sorted(entry.name for entry in out.iterdir()) == committed
 
 
 # The command itself, as a user runs it
@@ -102,3 +104,17 @@ def test_command_exits_2_with_one_line():
     print(f"command: exit {result.returncode}, {result.stderr.strip()}")
     assert result.returncode == 2 and result.stdout == ""
     assert result.stderr == f"error: {case}: is not UTF-8 text (byte 0x89 at line 1, column 1)\n"
+
+
+# Scalars as YAML 1.2 core reads them
+@pytest.mark.parametrize("text, value", [
+    ("1e1", 10.0), ("1.0e9", 1e9), ("-2E-3", -0.002), (".5", 0.5), ("010", 10), ("0o10", 8), ("0x10", 16),
+    ("on", "on"), ("yes", "yes"), ("True", True), ("false", False), ("1_000", "1_000"), ("1:30", "1:30"),
+    ("2026-12-23", "2026-12-23"), ("~", None),
+])
+def test_scalar(tmp_path, text, value):
+    path = tmp_path / "scalar.yaml"
+    path.write_text(f"value: {text}\n")
+    read = read_yaml(path)["value"]
+    print(f"yaml: {text} reads as {read!r}")
+    assert read == value and type(read) is type(value)
