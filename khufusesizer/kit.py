@@ -29,6 +29,7 @@ IO_LIBERTY = "libs.ref/sg13g2_io/lib"
 # Liberty header lines read for operating conditions, and the temperature of a nominal corner
 HEADER_BYTES = 16384
 NOMINAL_TEMPERATURE = 25
+TEMPERATURE_LINE = r"nom_temperature\s*:\s*([^;\s]+)\s*;"
 
 # PCell whose limits hold for each model
 PCELLS = {
@@ -315,14 +316,14 @@ def _operating(core_folder, io_folder):
     """Nominal core and IO supplies at 25 C and the temperature span, from the Liberty operating conditions."""
     core, temperatures = set(), set()
     for path, header in _liberty_headers(core_folder, "standard-cell").items():
-        temperature = _liberty_value(path, header, r"nom_temperature\s*:\s*([^;\s]+)\s*;", "nom_temperature")
+        temperature = _liberty_value(path, header, TEMPERATURE_LINE, "nom_temperature")
         voltage = _liberty_value(path, header, r"nom_voltage\s*:\s*([^;\s]+)\s*;", "nom_voltage")
         temperatures.add(temperature)
         if temperature == NOMINAL_TEMPERATURE:
             core.add(voltage)
     io = set()
     for path, header in _liberty_headers(io_folder, "IO cell").items():
-        temperature = _liberty_value(path, header, r"nom_temperature\s*:\s*([^;\s]+)\s*;", "nom_temperature")
+        temperature = _liberty_value(path, header, TEMPERATURE_LINE, "nom_temperature")
         if temperature == NOMINAL_TEMPERATURE:
             io.add(_liberty_value(path, header, r"voltage_map\s*\(\s*iovdd\s*,\s*([^)\s]+)\s*\)", "iovdd"))
     if not core:
