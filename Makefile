@@ -23,11 +23,11 @@ override export PDK := ihp-sg13g2
 SETUP := build/.setup
 SOURCES := $(wildcard khufusesizer/*.py khufusesizer/cells/*.py)
 
-# Registered cells, read after setup because the registry imports the project
-CELL_NAMES = $$($(PYTHON) -m khufusesizer cells)
-LINK_CELLS = $$($(PYTHON) -m khufusesizer cells --links)
+# Drawn cells and those with links, read after setup because the registry imports the project
+DRAWN_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --drawn)
+LINK_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --links)
 
-.PHONY: all setup spec netlists gds check-nwell cells signoff study test clean
+.PHONY: all setup spec netlists gds check-nwell cells signoff study mc test clean
 
 all: spec netlists gds check-nwell cells study
 
@@ -58,7 +58,7 @@ build/gds/%.gds: layout/draw.py $(SIZES) $(SOURCES) | $(SETUP)
 	klayout -zz -rd cell=$* -rd sizes=$(SIZES) -rd gds=$@ -r layout/draw.py
 
 gds: $(SIZES) $(SETUP)
-	@cells="$(CELL_NAMES)" && test -n "$$cells" && for cell in $$cells; do \
+	@cells="$(DRAWN_CELLS)" && test -n "$$cells" && for cell in $$cells; do \
 		$(MAKE) --no-print-directory SPEC=$(SPEC) build/gds/$$cell.gds || exit 1; done
 
 check-nwell: gds
@@ -76,6 +76,10 @@ signoff: netlists gds
 study: gds
 	signoff extract signoff/efuse_otp.toml efuse_bitcell
 	$(PYTHON) studies/bitcell_extraction/run.py
+
+# Sense bench with 500 samples a corner, outside CI; writes doc/sense_monte_carlo.md
+mc: netlists
+	$(PYTHON) studies/long_monte_carlo/run.py --spec $(SPEC)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest

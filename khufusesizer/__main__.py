@@ -15,15 +15,20 @@ def main(argv=None):
     make_netlists.add_argument("--out", default="netlists")
     check_spec = commands.add_parser("spec", help="check a specification file and print its summary")
     check_spec.add_argument("spec")
-    list_cells = commands.add_parser("cells", help="print the names of the registered cells")
-    list_cells.add_argument("--links", action="store_true", help="only the cells that hold an rsil link")
+    list_cells = commands.add_parser("cells", help="print the names of the registered cells for a specification")
+    list_cells.add_argument("spec")
+    choice = list_cells.add_mutually_exclusive_group()
+    choice.add_argument("--drawn", action="store_true", help="only the cells that have a layout")
+    choice.add_argument("--links", action="store_true", help="only the drawn cells that hold an rsil link")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "netlists":
             netlist.write(arguments.sizes, arguments.out)
         elif arguments.command == "cells":
-            print(" ".join(cells.with_links() if arguments.links else cells.names()))
+            rows = spec.load(arguments.spec).rows
+            chosen = cells.with_links if arguments.links else cells.drawn if arguments.drawn else cells.names
+            print(" ".join(chosen(rows)))
         elif arguments.command == "spec":
             loaded = spec.load(arguments.spec)
             binding = sum(1 for row in loaded.limits if not row.stretch)

@@ -17,6 +17,11 @@ SLACK = 1e-9
 
 def load(path):
     """Return {cell: {device: {model, w_um, l_um, fingers}}} from a sizes file, checked against its specification."""
+    return load_with_specification(path)[0]
+
+
+def load_with_specification(path):
+    """The checked sizes of a sizes file and the specification that it names."""
     path = Path(path)
     data = read_yaml(path)
     if not isinstance(data, dict) or not isinstance(data.get("cells"), dict):
@@ -34,14 +39,14 @@ def load(path):
     sizes = {}
     for cell, devices in data["cells"].items():
         if cell not in cells.CELLS:
-            raise InputError(path, f"cells.{cell} is not a registered cell (cells: {', '.join(cells.names())})")
+            raise InputError(path, f"cells.{cell} is not a registered cell (cells: {', '.join(cells.CELLS)})")
         if not isinstance(devices, dict) or not devices:
             raise InputError(path, f"cells.{cell} must map device names to sizes")
         sizes[cell] = {name: _device(kit, path, f"cells.{cell}.{name}", size) for name, size in devices.items()}
     for name, module in cells.CELLS.items():
         cells.common.check(module, sizes.get(name), path)
         _follows(specification, module, sizes[name], path)
-    return sizes
+    return sizes, specification
 
 
 def _specification(path, data):

@@ -11,11 +11,16 @@ import pytest
 from copies import sizes_file
 from khufusesizer import cells, kit, nwell
 from khufusesizer.__main__ import main
+from khufusesizer.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizing" / "efuse_otp_4x8.sizes.yaml"
 CONFIGURATION = ROOT / "signoff" / "efuse_otp.toml"
-NAMES = cells.names()
+SPEC = "spec/efuse_otp_4x8.yaml"
+ROWS = 4
+NAMES = cells.names(ROWS)
+DRAWN = cells.drawn(ROWS)
+SIZED = list(cells.CELLS)
 
 
 def draw(name, sizes, gds):
@@ -28,7 +33,7 @@ def draw(name, sizes, gds):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory, installed_kit):
     folder = tmp_path_factory.mktemp("cells")
-    for name in NAMES:
+    for name in DRAWN:
         print(f"layout: drawing {name} from the 4x8 sizes")
         result = draw(name, SIZES, folder / f"{name}.gds")
         assert result.returncode == 0, result.stderr
@@ -58,15 +63,37 @@ def test_registry_equals_signoff_cells():
     for entry in entries:
         module = cells.get(entry["name"])
         assert entry["ports"].split() == list(module.PORTS)
-        assert entry["layout"] == f"build/gds/{module.NAME}.gds"
+        assert entry["layout"] == (f"build/gds/{module.NAME}.gds" if module.NAME in DRAWN else "")
         assert entry["schematic"] == f"netlists/{module.NAME}.spice"
 
 
-def test_makefile_reads_the_registry(capsys):
-    assert main(["cells"]) == 0
+def test_makefile_reads_the_registry(capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert main(["cells", SPEC]) == 0
     assert capsys.readouterr().out.split() == NAMES
-    assert main(["cells", "--links"]) == 0
-    assert capsys.readouterr().out.split() == cells.with_links()
+    assert main(["cells", SPEC, "--drawn"]) == 0
+    assert capsys.readouterr().out.split() == DRAWN
+    assert main(["cells", SPEC, "--links"]) == 0
+    assert capsys.readouterr().out.split() == cells.with_links(ROWS)
+
+
+def test_column_takes_its_rows_from_the_specification(capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert main(["cells", "spec/efuse_otp_8x8.yaml"]) == 0
+    names = capsys.readouterr().out.split()
+    print(f"cells of the 8x8 specification: {names}")
+    assert names == [*SIZED, "efuse_column_8"]
+    column = cells.get("efuse_column_8")
+    assert column.PORTS[2:10] == tuple(f"WWL[{row}]" for row in range(8))
+    assert [name for name, _, _ in column.instances()] == [*[f"Xrow{row}" for row in range(8)], "Xload", "Xsense"]
+
+
+@pytest.mark.parametrize("name", ["efuse_column_0", "efuse_column_x", "efuse_columns_4"])
+def test_column_name_without_rows_is_refused(name):
+    with pytest.raises(InputError) as caught:
+        cells.get(name)
+    print(caught.value)
+    assert f"'{name}' is not" in str(caught.value)
 
 
 def test_unknown_cell_is_refused(tmp_path):
@@ -101,11 +128,14 @@ def test_netlist_holds_the_ports_and_devices(name, monkeypatch):
     instances = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
     print(f"netlist: {name} has {len(instances)} instances")
     assert f".subckt {name} {' '.join(module.PORTS)}" in text
-    assert instances == [f"X{device}" for device in module.DEVICES]
+    if name in SIZED:
+        assert instances == [f"X{device}" for device in module.DEVICES]
+    else:
+        assert instances == [instance for instance, _, _ in module.instances()]
     assert " m=" not in text
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_labels_equal_ports(name, drawn):
     top, found = labels(drawn / f"{name}.gds")
     module = cells.get(name)
@@ -114,25 +144,42 @@ def test_labels_equal_ports(name, drawn):
     assert found == module.PORT_METALS
 
 
-@pytest.mark.parametrize("name", cells.with_links())
+@pytest.mark.parametrize("name", cells.with_links(ROWS))
 def test_nwell_check_passes(name, drawn, capsys):
     links = len(cells.get(name).links())
     assert nwell.main([str(drawn / f"{name}.gds")]) == 0
     assert f"nwell: PASS ({links} link" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_asymmetric_sizes_leave_no_gds(name, tmp_path):
+def narrowed(name, tmp_path):
+    """A sizes file whose first mirrored pair of a cell differs by two grid steps a finger, and that pair."""
     module = cells.get(name)
     left, right = module.PAIRS[0]
     text = SIZES.read_text()
-    line = next(line for line in text.splitlines() if line.strip().startswith(f"{right}:"))
+    block = text[text.index(f"  {name}:"):]
+    line = next(line for line in block.splitlines() if line.strip().startswith(f"{right}:"))
     width = line.split("w_um:")[1].split(",")[0].strip()
     fingers = int(line.split("fingers:")[1].strip(" }")) if "fingers:" in line else 1
 
     # Narrow the right device by two grid steps a finger, which keeps it legal
     narrower = f"{float(width) - 0.01 * fingers:g}"
-    sizes = sizes_file(tmp_path, text.replace(line, line.replace(f"w_um: {width}", f"w_um: {narrower}")))
+    narrow = text.replace(block, block.replace(line, line.replace(f"w_um: {width}", f"w_um: {narrower}"), 1))
+    return sizes_file(tmp_path, narrow), left, right
+
+
+@pytest.mark.parametrize("name", SIZED)
+def test_asymmetric_sizes_leave_no_netlist(name, tmp_path, capsys):
+    sizes, left, right = narrowed(name, tmp_path)
+    assert main(["netlists", str(sizes), "--out", str(tmp_path / "out")]) == 2
+    error = capsys.readouterr().err
+    print(f"netlist: {error.strip()}")
+    assert f"efuse_otp_4x8.sizes.yaml: {name} {left} and {right} must be equal" in error
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_asymmetric_sizes_leave_no_gds(name, tmp_path):
+    sizes, left, right = narrowed(name, tmp_path)
     gds = tmp_path / "out" / f"{name}.gds"
     result = draw(name, sizes, gds)
     print(f"layout: {result.stderr.strip()}")
@@ -155,7 +202,15 @@ def test_gds_that_cannot_be_written_is_refused(tmp_path, target):
     assert (tmp_path / "blocker").is_dir() if target == "file" else (tmp_path / "blocker").read_text() == "a file\n"
 
 
-@pytest.mark.parametrize("name", NAMES)
+def test_undrawn_cell_is_refused(tmp_path):
+    name = next(name for name in NAMES if name not in DRAWN)
+    result = draw(name, SIZES, tmp_path / f"{name}.gds")
+    print(f"layout: {result.stderr.strip()}")
+    assert result.returncode == 2 and f"{name} has no layout generator yet" in result.stderr
+    assert not (tmp_path / f"{name}.gds").exists()
+
+
+@pytest.mark.parametrize("name", DRAWN)
 def test_missing_sizes_leave_no_gds(name, tmp_path):
     gds = tmp_path / f"{name}.gds"
     result = draw(name, tmp_path / "missing.sizes.yaml", gds)

@@ -31,6 +31,14 @@ def changed(text, old, new, label):
     return text
 
 
+def split_after_bitcell(text):
+    """The sizes text up to the end of the efuse_bitcell block, where the cases make their changes, and the rest."""
+    marker = "\n  bl_column:"
+    assert text.count(marker) == 1, f"the sizes file has no single '{marker.strip()}' block after efuse_bitcell"
+    index = text.index(marker) + 1
+    return text[:index], text[index:]
+
+
 def judged(case, path, code, error, output):
     """Check one run: refused with file, key and reason and nothing written, or accepted."""
     lines = error.splitlines()
@@ -76,7 +84,8 @@ def test_sizes_case(case, tmp_path, capsys):
         else:
             shutil.copy(source, path)
     else:
-        path = sizes_file(tmp_path, changed(SIZES.read_text(), case["old"], case["new"], case["id"]), name)
+        head, tail = split_after_bitcell(SIZES.read_text())
+        path = sizes_file(tmp_path, changed(head, case["old"], case["new"], case["id"]) + tail, name)
 
     # Output folder that does not exist, an existing file, or a folder under a file
     out = tmp_path / "out"

@@ -9,6 +9,10 @@ ROLE_MODELS = {
     "program": ("sg13_hv_nmos",),
     "read": ("sg13_lv_nmos", "sg13_hv_nmos"),
     "link": ("rsil",),
+    "precharge": ("sg13_lv_nmos",),
+    "load": ("sg13_lv_pmos",),
+    "core_nmos": ("sg13_lv_nmos",),
+    "core_pmos": ("sg13_lv_pmos",),
 }
 
 

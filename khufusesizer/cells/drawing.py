@@ -82,6 +82,8 @@ def build(cell_name, sizes_path, gds_path):
     from . import get
 
     module = get(cell_name, "layout")
+    if not hasattr(module, "draw"):
+        raise InputError("layout", f"{cell_name} has no layout generator yet")
     kit = kit_data.load()
     devices = sizes_file.load(sizes_path).get(cell_name)
     layout = db.Layout()

@@ -1,11 +1,12 @@
 # Sizes cases
 #
-# Each case changes sizing/efuse_otp_4x8.sizes.yaml by replacing each text of old (found exactly once) with the text
-# of new at the same place, or takes a file of this folder whole. The file is written as sizing/NAME.sizes.yaml (NAME
-# is efuse_otp_4x8 unless the case gives as) in a fresh folder that holds a copy of spec/, and python3 -m khufusesizer
-# netlists runs on it with --out naming a folder that does not exist, or, where the case gives out, an existing file
-# (file) or a folder under one (under_file). A case with key and reason must exit 2 with one error line that names
-# the file, the key and the reason, and must leave no output; a case without them must write the netlists.
+# Each case changes sizing/efuse_otp_4x8.sizes.yaml by replacing each text of old (found exactly once in the part
+# of the file up to the end of the efuse_bitcell block) with the text of new at the same place, or takes a file of
+# this folder whole. The file is written as sizing/NAME.sizes.yaml (NAME is efuse_otp_4x8 unless the case gives as)
+# in a fresh folder that holds a copy of spec/, and python3 -m khufusesizer netlists runs on it with --out naming a
+# folder that does not exist, or, where the case gives out, an existing file (file) or a folder under one
+# (under_file). A case with key and reason must exit 2 with one error line that names the file, the key and the
+# reason, and must leave no output; a case without them must write the netlists.
 
 # Whole files
 [[case]]
