@@ -68,11 +68,16 @@ def deck(corner, body, title, mismatch=False, source=None):
     return text
 
 
-def figures(text, path, expected=()):
-    """Figures printed as 'name = number' in a log, checked against the expected names."""
+def figures(text, path, expected=(), prefix=""):
+    """Figures printed as 'name = number' in a log, checked against the expected names.
+
+    With a prefix, only lines that begin with it are read, so ngspice's own measure lines are left out.
+    """
     found = {}
     for index, line in enumerate(text.splitlines(), start=1):
-        match = FIGURE.match(line)
+        if prefix and not line.startswith(prefix):
+            continue
+        match = FIGURE.match(line[len(prefix):])
         if match is None:
             continue
         name, value = match.groups()
@@ -99,7 +104,7 @@ def _value(path, index, name, text):
     return value
 
 
-def run(text, folder, expected=(), files=None, timeout=TIMEOUT):
+def run(text, folder, expected=(), files=None, timeout=TIMEOUT, prefix=""):
     """Run a deck with ngspice in a new folder of its own and return its figures by name."""
     # Check the tool and the inputs before making the folder
     folder = Path(folder)
@@ -150,7 +155,7 @@ def run(text, folder, expected=(), files=None, timeout=TIMEOUT):
         raise BenchError(deck_path, f"ngspice exited with {result.returncode}{detail} (log {log_path.name})")
     if problems:
         raise BenchError(deck_path, f"ngspice reported '{problems[0]}' (log {log_path.name})")
-    return figures(log_text, log_path, expected)
+    return figures(log_text, log_path, expected, prefix)
 
 
 def simulate(corner, body, folder, title, expected=(), files=None, mismatch=False, timeout=TIMEOUT, source=None):

@@ -1,0 +1,200 @@
+# Column bench deck
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import cells
+from .links import replace_link
+from .netlists import flatten, subcircuits
+from .runner import BenchError, number
+
+# Read sequence, ns from the start of each read, edges of 100 ps.
+# RWL rises 1 ns after PRECHARGE, and the load turns on as PRECHARGE falls.
+EDGE = 0.1
+PRECHARGE_RISE = 0.5
+RWL_RISE = 1.5
+PRECHARGE_FALL = 2.5
+DEVELOP = 10.0
+SAEN_FALL = PRECHARGE_FALL + DEVELOP
+READ_END = SAEN_FALL + 2.5
+SAMPLE_AFTER_FALL = SAEN_FALL + 2.0
+SAMPLE_AFTER_RISE = 19.5
+PERIOD = 20.0
+SETTLE_WINDOW = 5.0
+STEP = 0.01
+
+# A run of the sense flip-flop alone: one decision sets the latch, and the next one is judged
+OFFSET_SAEN_FALL = 1.0
+OFFSET_PERIOD = 4.0
+OFFSET_STOP = OFFSET_PERIOD + OFFSET_SAEN_FALL + READ_END - SAEN_FALL
+
+# Two reads a run: row 0, then the last row, which lies farthest from the loads
+FIRST, SECOND = 0.0, PERIOD
+STOP = 2 * PERIOD
+
+# Wire capacitance of one bit cell on BL and on BLb, fF: the sum of Magic's capacitances on the net in the
+# extracted efuse_bitcell (make study). A schematic column gets it times its rows on each bit line.
+BITCELL_BL_WIRE_FF = 3.19
+
+# Planned pull-down of each of PD and PDb in pd_driver, gate at VIO
+PULL_DOWN = "sg13_hv_nmos w=20u l=0.45u ng=2"
+
+# Links held fully blown, and the common values
+BLOWN_OHM = 1e6
+INTACT_OHM = 200.0
+LOW_INTACT_OHM = 50.0
+SENSED_BLOWN_OHM = 2000.0
+
+
+@dataclass
+class Column:
+    """A column netlist flattened for the benches, with every link a resistor set by a parameter."""
+
+    name: str
+    rows: int
+    lines: list
+    links: dict
+    schematic: bool
+
+    def parameter(self, row, side):
+        return f"r{side}{row}"
+
+
+def load(path, cell_name=None):
+    """Flatten the column of a netlist file and rewrite each link as a resistor of parameter rSIDEROW."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(path, f"cannot be read ({error.strerror})") from None
+    found = subcircuits(text, path)
+    names = [name for name in found if cells.efuse_column.PATTERN.match(name)]
+    if cell_name is None:
+        if len(names) != 1:
+            raise BenchError(path, f"holds {len(names)} column subcircuits, expected 1")
+        cell_name = names[0]
+    column = cells.get(cell_name, path)
+    ports, lines = flatten(text, cell_name, path)
+    if [port.lower() for port in ports] != [port.lower() for port in column.PORTS]:
+        raise BenchError(path, f"{cell_name} has ports {' '.join(ports)}, expected {' '.join(column.PORTS)}")
+
+    # One resistor for each link, found by the row's own N or NB net
+    flat = "\n".join(lines) + "\n"
+    links = {}
+    for row in range(column.rows):
+        for side, net in (("bl", "N"), ("blb", "NB")):
+            parameter = f"r{side}{row}"
+            flat = replace_link(flat, f"Xrow{row}_{net}", f"{{{parameter}}}", path)
+            resistor = next(line for line in flat.splitlines() if line.endswith(f"{{{parameter}}}"))
+            links[parameter] = tuple(resistor.split()[1:3])
+    return Column(cell_name, column.rows, flat.splitlines(), links, "efuse_bitcell" in found)
+
+
+def sources(column):
+    """Supplies, control lines and the PD pull-downs of a column under test, with two reads a run."""
+    last = column.rows - 1
+    lines = ["* Supplies", "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", "Vvio VIO 0 {vio}", ""]
+
+    # PD and PDb through the planned pd_driver pull-down
+    lines += ["* PD and PDb return through pd_driver pull-downs",
+              f"XMPD PD VIO 0 0 {PULL_DOWN}", f"XMPDb PDb VIO 0 0 {PULL_DOWN}", ""]
+
+    # Control lines; 'read' is 0 while the sense flip-flop is tested alone, and 'test' selects the test load
+    lines.append("* Control lines, two reads a run")
+    lines.append(f"Vpre PRECHARGE 0 PWL({_pulses(PRECHARGE_RISE, PRECHARGE_FALL, '0', '{vdd*read}')})")
+    lines.append(f"Vrwl0 RWL[0] 0 PWL({_pulses(RWL_RISE, READ_END, '0', '{vdd*read}', (FIRST,))})")
+    lines.append(f"Vrwl{last} RWL[{last}] 0 PWL({_pulses(RWL_RISE, READ_END, '0', '{vdd*read}', (SECOND,))})")
+    lines += [f"Vrwl{row} RWL[{row}] 0 0" for row in range(1, last)]
+    lines += [f"Vwwl{row} WWL[{row}] 0 0" for row in range(column.rows)]
+    lines.append(f"Vnormal LOADb_NORMAL 0 PWL({_pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*(1-test))}')})")
+    lines.append(f"Vtest LOADb_TEST 0 PWL({_pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*test)}')})")
+    lines.append(f"Vsaen SAEN_READ 0 PWL({_pulses(SAEN_FALL, READ_END, '{vdd}', '{vdd*(1-read)}')})")
+    offset_end = OFFSET_SAEN_FALL + READ_END - SAEN_FALL
+    lines.append(f"Vsaen_alone SAENb SAEN_READ PWL({_pulses(OFFSET_SAEN_FALL, offset_end, '0', '{-vdd*(1-read)}', (0, OFFSET_PERIOD))})")
+    lines.append("")
+
+    # Forced bit lines for the offset search, open while 'force' is 0; vprime sets the latch first
+    lines += ["* Bit lines forced for the offset search",
+              f"Vforce FORCE_BL 0 PWL({_steps('{vcommon+vprime/2}', '{vcommon+vdiff/2}')})",
+              f"Vforceb FORCE_BLb 0 PWL({_steps('{vcommon-vprime/2}', '{vcommon-vdiff/2}')})",
+              "Rforce FORCE_BL BL {force*1+(1-force)*1e12}", "Rforceb FORCE_BLb BLb {force*1+(1-force)*1e12}",
+              "Cdout DOUT 0 5f", ""]
+
+    # Bit-line wire of a schematic column
+    if column.schematic:
+        wire = BITCELL_BL_WIRE_FF * column.rows
+        lines += [f"* Bit-line wire of {column.rows} extracted bit cells, {BITCELL_BL_WIRE_FF:g} fF each, "
+                  "until the column is drawn",
+                  f"Cwire BL 0 {wire:g}f", f"Cwireb BLb 0 {wire:g}f", ""]
+    return lines
+
+
+def _steps(first, second):
+    """PWL points that hold 'first' for the latch-setting decision and then 'second'."""
+    change = OFFSET_PERIOD - EDGE
+    return f"0 {first} {number(change)}n {first} {number(change + EDGE)}n {second}"
+
+
+def _pulses(rise, fall, rest, active, reads=(FIRST, SECOND)):
+    """PWL points that leave 'rest' for 'active' from 'rise' to 'fall' in each listed read."""
+    points = [f"0 {rest}"]
+    for start in reads:
+        points += [f"{number(start + rise)}n {rest}", f"{number(start + rise + EDGE)}n {active}",
+                   f"{number(start + fall)}n {active}", f"{number(start + fall + EDGE)}n {rest}"]
+    return " ".join(points)
+
+
+def settings(column, values):
+    """Every parameter of the deck: each link at INTACT_OHM and the switches at a read, unless given.
+
+    A run sets them all, because alterparam keeps a value until it is set again.
+    """
+    every = {column.parameter(row, side): INTACT_OHM for row in range(column.rows) for side in ("bl", "blb")}
+    every.update({"read": 1, "test": 0, "force": 0, "vcommon": 0, "vprime": 0, "vdiff": 0})
+    unknown = sorted(set(values) - set(every))
+    if unknown:
+        raise BenchError("column bench", f"sets unknown parameter {unknown[0]}")
+    every.update(values)
+    return every
+
+
+def parameters(column, values):
+    """The .param line of the deck."""
+    return ".param " + " ".join(f"{name}={number(value)}" for name, value in settings(column, values).items())
+
+
+def deck(title, header, column, values, control):
+    """The whole deck: title, corner header, column, sources, parameters and control lines."""
+    lines = [title, header.rstrip("\n"), parameters(column, values), "", f"* {column.name}, flattened",
+             *column.lines, "", *sources(column), ".control", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def alter(values):
+    """Control lines that set parameters; a reset must follow."""
+    return [f"alterparam {name} = {number(value)}" for name, value in values.items()]
+
+
+def inputs():
+    """The netlist, header, folder, supplies and seed that signoff gives a command bench."""
+    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError("environment", f"{missing[0]} is not set; signoff sets it for a command bench")
+    header_path = Path(os.environ["SIGNOFF_HEADER"])
+    try:
+        header = header_path.read_text()
+    except OSError as error:
+        raise BenchError(header_path, f"cannot be read ({error.strerror})") from None
+    if not re.search(r"^\s*\.lib\s", header, re.MULTILINE):
+        raise BenchError(header_path, "holds no .lib line, so it is no corner header")
+    seed = os.environ.get("SIGNOFF_SEED") or "0"
+    if not seed.isdigit():
+        raise BenchError("environment", f"SIGNOFF_SEED is '{seed}', not a whole number")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError("environment", f"SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a number") from None
+    return Path(os.environ["SIGNOFF_NETLIST"]), header, Path(os.environ["SIGNOFF_DIR"]), vdd, int(seed)

@@ -1,0 +1,212 @@
+# Read path bench tests
+
+from pathlib import Path
+
+import pytest
+
+from khufusesizer import spec
+from khufusesizer.benches import column as bench
+from khufusesizer.benches import runner, search, sense
+from khufusesizer.benches.netlists import flatten
+from khufusesizer.benches.runner import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "read_path"
+PARTS = ("efuse_bitcell", "bl_column", "sa_dff", "efuse_column_4")
+
+
+def corners():
+    return {corner.name: corner for corner in spec.load(ROOT / "spec" / "efuse_otp_4x8.yaml").corners}
+
+
+@pytest.fixture
+def column_netlist(tmp_path):
+    """The committed netlists of efuse_column_4 and its parts in one file, as signoff hands them to a bench."""
+    path = tmp_path / "cells.spice"
+    path.write_text("".join((ROOT / "netlists" / f"{name}.spice").read_text() for name in PARTS))
+    return path
+
+
+# Flattening
+def test_flat_column_names_nets_by_instance(column_netlist):
+    ports, lines = flatten(column_netlist.read_text(), "efuse_column_4", column_netlist)
+    print(f"flat column: {len(lines)} elements")
+    assert ports[:2] == ["PD", "PDb"] and ports[-2:] == ["VDD", "VSS"]
+    assert len(lines) == 4 * 6 + 6 + 19
+    assert "XXrow3_MN2 BL RWL[3] Xrow3_N VSS sg13_lv_nmos w=1u l=0.13u ng=1" in lines
+    assert "XXsense_MP2 Xsense_P BL Xsense_TAIL VDD sg13_lv_pmos w=2u l=0.5u ng=1" in lines
+
+
+def test_column_links_become_parameters(column_netlist):
+    column = bench.load(column_netlist)
+    print(f"links: {column.links}")
+    assert column.name == "efuse_column_4" and column.rows == 4 and column.schematic
+    assert column.links["rbl3"] == ("PD", "Xrow3_N") and column.links["rblb0"] == ("PDb", "Xrow0_NB")
+    assert len(column.links) == 8
+    assert not any("rsil" in line for line in column.lines)
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt top A\nXa A B leaf\n.ends top\n", "holds no subcircuit efuse_column_4"),
+    (".subckt efuse_column_4 A\nXa A leaf\n.ends\n.subckt leaf A B\n.ends leaf\n",
+     "line 2: Xa gives 1 nodes to leaf, which has 2 ports"),
+    (".subckt efuse_column_4 A\nXa A leaf w=1\n.ends\n.subckt leaf A\n.ends leaf\n",
+     "line 2: Xa gives parameters to the own subcircuit leaf"),
+    (".subckt efuse_column_4 A\nV1 A 0 1\n.ends\n",
+     "line 2: element V1 is of a kind that the benches do not flatten (X, R and C)"),
+    (".subckt efuse_column_4 A\nXa A efuse_column_4\n.ends\n", "subcircuit efuse_column_4 instantiates itself"),
+    (".subckt efuse_column_4 A\nR1 A 0 1\n", "subcircuit efuse_column_4 has no .ends"),
+    ("R1 A 0 1\n.ends\n", "line 2: .ends without .subckt"),
+], ids=["no_top", "node_count", "parameters", "source", "recursion", "no_ends", "stray_ends"])
+def test_bad_netlist_is_refused(tmp_path, text, words):
+    path = tmp_path / "bad.spice"
+    path.write_text(text)
+    with pytest.raises(BenchError) as caught:
+        flatten(text, "efuse_column_4", path)
+    print(caught.value)
+    assert str(caught.value) == f"{path}: {words}"
+
+
+@pytest.mark.parametrize("name, count", [("two_links_column", 2), ("no_link_column", 0)])
+def test_column_rewrite_needs_one_link(name, count):
+    path = CASES / f"{name}.spice"
+    with pytest.raises(BenchError) as caught:
+        bench.load(path)
+    print(caught.value)
+    assert str(caught.value) == f"{path}: {count} rsil instances have a terminal on net Xrow0_N, expected 1"
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(BenchError) as caught:
+        bench.load(tmp_path / "absent.spice")
+    print(caught.value)
+    assert str(caught.value) == f"{tmp_path / 'absent.spice'}: cannot be read (No such file or directory)"
+
+
+# A rewritten link measures its value between its terminals
+@pytest.mark.parametrize("ohm", [50.0, 2000.0])
+def test_rewritten_link_measures_its_value(column_netlist, tmp_path, ohm, installed_kit):
+    column = bench.load(column_netlist)
+    plus, minus = column.links["rbl3"]
+    header = runner.header(corners()["tt"], "* tt")
+    control = ["op", f"let link = (v({minus}) - v({plus})) / 1e-3",
+               f'echo "{search.RESULT}link_ohm = $&link"']
+
+    # Drive 1 mA into the row's N and hold PD, which the other rows' links and the pull-down also reach, at 0 V
+    text = bench.deck("rewritten link", header, column, {"rbl3": ohm}, control)
+    text = text.replace(".control", f"Iforce 0 {minus} 1m\nVhold {plus} 0 0\n.control", 1)
+    found = runner.run(text, tmp_path / "link", ["link_ohm"], prefix=search.RESULT)
+    print(f"link set to {ohm:g} ohm measures {found['link_ohm']:.4f} ohm from {plus} to {minus}")
+    assert found["link_ohm"] == pytest.approx(ohm, rel=0.01)
+
+
+# Bisection in ngspice
+@pytest.mark.parametrize("low, high, place", [(50, 1e5, search.INSIDE), (111.2, 1e5, search.BELOW),
+                                              (50, 111.0, search.ABOVE)])
+def test_bisection_finds_divider(tmp_path, low, high, place, installed_kit):
+    lines = [*search.declare(), *search.bisection("divider_ohm", "rlow", low, high, 14, {}, 7, 2, 0.1,
+                                                    ["meas tran vout find v(out) at=2n"], "vout", 0.1)]
+    text = "divider bisection\n" + (CASES / "divider.spice").read_text() + ".control\n" + "\n".join(lines) + \
+        "\n.endc\n.end\n"
+    found = runner.run(text, tmp_path / "divider", ["divider_ohm", "divider_ohm_place"], prefix=search.RESULT)
+    print(f"range {low:g} to {high:g}: answer {found['divider_ohm']:.3f} ohm, place {found['divider_ohm_place']:g}")
+    assert found["divider_ohm_place"] == place
+    if place == search.INSIDE:
+        assert search.answer(found, "divider_ohm", low, high) == pytest.approx(1000 / 9, rel=1e-3)
+    else:
+        with pytest.raises(BenchError) as caught:
+            search.answer(found, "divider_ohm", low, high, " ohm")
+        print(caught.value)
+        assert ("above" if place == search.ABOVE else "below") in str(caught.value)
+
+
+def test_falling_measure_is_refused():
+    with pytest.raises(BenchError) as caught:
+        search.answer({"x": 5.0, "x_place": 2.0}, "x", 1, 10)
+    print(caught.value)
+    assert "falls as the parameter rises" in str(caught.value)
+
+
+@pytest.mark.parametrize("values, side", [({"bl": 1400.0, "blb": 1300.0}, "bl"),
+                                          ({"bl": 1300.0, "blb": 1400.0}, "blb")])
+def test_larger_side_is_kept(values, side):
+    assert search.larger(values) == (side, 1400.0)
+
+
+def test_empty_range_is_refused():
+    with pytest.raises(BenchError):
+        search.bisection("x", "r", 10, 10, 4, {}, 1, 1, 0.1, [], "v", 0.1)
+    with pytest.raises(BenchError):
+        search.bisection("x", "r", 0, 10, 4, {}, 1, 1, 0.1, [], "v", 0.1)
+
+
+# Figures echoed by a deck
+@pytest.mark.parametrize("name, words", [
+    ("doubled", "line 3: figure a_ohm is printed twice"),
+    ("garbled", "line 1: figure a_ohm reads '1e3x', which is not a number"),
+    ("missing", "figure a_ohm is missing"),
+    ("nan", "line 1: figure a_ohm is nan, not a finite number"),
+])
+def test_bad_results_fail(name, words):
+    path = CASES / f"{name}.log"
+    with pytest.raises(BenchError) as caught:
+        runner.figures(path.read_text(), path, ("a_ohm",), prefix=search.RESULT)
+    print(caught.value)
+    assert str(caught.value) == f"{path}: {words}"
+
+
+def test_results_leave_out_measure_lines():
+    path = CASES / "missing.log"
+    found = runner.figures(path.read_text(), path, ("b_ohm",), prefix=search.RESULT)
+    assert found == {"b_ohm": 5.0}
+
+
+# Command inputs
+@pytest.mark.parametrize("name, value, words", [
+    ("SIGNOFF_NETLIST", None, "SIGNOFF_NETLIST is not set"),
+    ("SIGNOFF_SEED", "x1", "SIGNOFF_SEED is 'x1', not a whole number"),
+    ("SIGNOFF_VDD", "1.2V", "SIGNOFF_VDD is '1.2V', not a number"),
+])
+def test_bad_environment_is_refused(monkeypatch, tmp_path, name, value, words):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib cornerMOSlv.lib mos_tt\n")
+    for key, setting in {"SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_HEADER": str(header),
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_SEED": "1"}.items():
+        monkeypatch.setenv(key, setting)
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, value)
+    with pytest.raises(BenchError) as caught:
+        bench.inputs()
+    print(caught.value)
+    assert words in str(caught.value)
+
+
+def test_header_without_libraries_is_refused(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n")
+    for key, setting in {"SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_HEADER": str(header),
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}.items():
+        monkeypatch.setenv(key, setting)
+    with pytest.raises(BenchError) as caught:
+        bench.inputs()
+    assert str(caught.value) == f"{header}: holds no .lib line, so it is no corner header"
+
+
+# One mismatch sample, searched twice
+def test_sample_repeats_and_flips_at_its_offset(column_netlist, tmp_path, installed_kit):
+    corner = corners()["tt"]
+    seed = 5
+    header = runner.header(corner, "* tt", mismatch=True, seed=seed)
+    first = sense.measure(column_netlist, header, tmp_path / "first", corner.vdd, seed)
+    second = sense.measure(column_netlist, header, tmp_path / "second", corner.vdd, seed)
+    print(f"seed {seed}: offset {first['offset_mv']:.3f} mV, then {second['offset_mv']:.3f} mV; "
+          f"hysteresis {first['hysteresis_mv']:.3f} mV")
+    assert first == second
+    offset = first["offset_mv"] / 1000
+    for after in (0, 1):
+        below, above = sense.decisions(column_netlist, header, tmp_path / f"flip_{after}", corner.vdd, seed,
+                                       first["common_mode_v"], [offset - 1e-3, offset + 1e-3], after)
+        print(f"after a {after}: DOUT {int(below)} at offset less 1 mV, {int(above)} at offset plus 1 mV")
+        assert (below, above) == (False, True)
