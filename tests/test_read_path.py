@@ -210,3 +210,23 @@ def test_sample_repeats_and_flips_at_its_offset(column_netlist, tmp_path, instal
                                        first["common_mode_v"], [offset - 1e-3, offset + 1e-3], after)
         print(f"after a {after}: DOUT {int(below)} at offset less 1 mV, {int(above)} at offset plus 1 mV")
         assert (below, above) == (False, True)
+
+
+# How the kit's mismatch sections draw across resets in ngspice
+@pytest.mark.parametrize("seed_option, repeated", [(False, False), (True, True)])
+def test_mismatch_draw_across_resets(tmp_path, seed_option, repeated, installed_kit):
+    header = runner.header(corners()["tt"], "* tt", mismatch=True, seed=11)
+    if not seed_option:
+        header = header.replace(".option seed=11\n", "")
+    control = []
+    for index in range(3):
+        control += [*(["setseed 11"] if index == 2 else []), "reset", "op", "let difference = i(Va) - i(Vb)",
+                    f'echo "{search.RESULT}difference_{index}_a = $&difference"']
+    text = "\n".join([header, "Va a 0 1.2", "Vb b 0 1.2", "XMa a a 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
+                      "XMb b b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1", ".control", *control, ".endc", ".end", ""])
+    found = runner.run(text, tmp_path / "draw", [f"difference_{index}_a" for index in range(3)],
+                       prefix=search.RESULT)
+    draws = [found[f"difference_{index}_a"] for index in range(3)]
+    print(f"{'with' if seed_option else 'without'} .option seed: {[f'{draw * 1e6:.3f} uA' for draw in draws]}")
+    assert all(draw != 0 for draw in draws)
+    assert (draws[0] == draws[1]) is repeated

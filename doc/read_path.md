@@ -1,0 +1,134 @@
+# Read path
+
+A read compares the two bit lines of a column. Both are discharged by the precharge NMOS of bl_column, then a PMOS load pulls each one up while the read NMOS of the addressed bit cell pulls it down through its link into PD or PDb, which the pd_driver pull-downs hold at VSS. The side with the blown link rises, the intact side stays near VSS, and sa_dff captures the difference on the falling edge of SAENb. DOUT is 1 when the BL link is blown.
+
+The column cell efuse_column_R stacks R bit cells over one bl_column and one sa_dff, with R the specification's rows (efuse_column_4 for 4x8, efuse_column_8 for 8x8). Row 0 sits next to bl_column, so the last row is the cell farthest from the loads, and the benches measure it. Only the schematics exist so far. The layouts, and the sign-off of the four read rows on the extracted column, come next.
+
+## Cells
+
+### bl_column
+
+| Device | Model | Drain | Gate | Source | Bulk | W/L (um) | Role |
+|---|---|---|---|---|---|---|---|
+| MN1, MN2 | sg13_lv_nmos | BL, BLb | PRECHARGE | VSS | VSS | 1/0.13 | precharge to VSS |
+| MP1, MP2 | sg13_lv_pmos | BL, BLb | LOADb_NORMAL | VDD | VDD | 1.7/0.5 | normal load |
+| MP3, MP4 | sg13_lv_pmos | BL, BLb | LOADb_TEST | VDD | VDD | 0.6/1.5 | test load |
+
+| Port | Direction | Description |
+|---|---|---|
+| BL, BLb | inout | bit lines |
+| PRECHARGE | input | high discharges both bit lines |
+| LOADb_NORMAL, LOADb_TEST | input | low turns on the normal or the test load pair |
+| VDD, VSS | supply | |
+
+The normal load sets the window between rsense_normal at the slow corner and the read current at the fast corner. A plain PMOS load's current spreads by about 2.8 between those corners, so the two rows pull against each other. At 1.7/0.5 um the intact 50 ohm link carries 151 uA steady at the fast corner, and the peak with the sense flip-flop's kickback is 183 uA. The sensing resistance at the slow corner is 1730 ohm. Both lie inside their limits by 9 to 14%. The first sizes, a 2.05/0.5 um load with a 2/0.13 um tail in sa_dff, gave 179.5 uA steady and 273.5 uA peak at the fast corner. A 0.6/0.5 um tail alone brought the peak to 210 uA, so the load was narrowed as well. These trials ran the read bench's decks on 2026-12-23, and their decks were not kept.
+
+The test load is sized for a ratio of about 6 to 8. A weaker test load raises the ratio further, which asks a blown link to be blown harder than a margin read needs. The row only requires a ratio of at least 2.
+
+### sa_dff
+
+| Device | Model | Drain | Gate | Source | Bulk | W/L (um) | Role |
+|---|---|---|---|---|---|---|---|
+| MP1 | sg13_lv_pmos | TAIL | SAENb | VDD | VDD | 0.6/0.5 | tail |
+| MP2, MP3 | sg13_lv_pmos | P, Q | BL, BLb | TAIL | VDD | 2/0.5 | input pair |
+| MP4, MP5 | sg13_lv_pmos | RESET, SET | SET, RESET | P, Q | VDD | 1/0.13 | cross-coupled PMOS |
+| MN1, MN2 | sg13_lv_nmos | RESET, SET | SET, RESET | VSS | VSS | 0.5/0.13 | cross-coupled NMOS |
+| MN3, MN4 | sg13_lv_nmos | P, Q | SAENb | VSS | VSS | 0.3/0.13 | reset |
+| MN5, MN6 | sg13_lv_nmos | RESET, SET | SAENb | VSS | VSS | 0.3/0.13 | reset |
+| MP6 to MP9, MN7 to MN10 | sg13_lv_pmos, sg13_lv_nmos | | | | | 0.6/0.13, 0.3/0.13 | NOR set-reset latch |
+
+| Port | Direction | Description |
+|---|---|---|
+| BL, BLb | input | bit lines |
+| SAENb | input | falling edge captures BL against BLb |
+| DOUT | output | 1 when BL was above BLb |
+| VDD, VSS | supply | |
+
+The input pair is a PMOS pair because the bit lines sit between about 0.01 and 0.7 V during a read. While SAENb is high, MN3 to MN6 hold P, Q, SET and RESET at VSS, so the NOR latch holds DOUT. When SAENb falls, MP1 feeds the pair, the side with the lower input draws more current, and its output (SET when BL is above BLb) regenerates high and sets the latch.
+
+The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and couples through the input pair's gate capacitance into both bit lines. The intact bit line leads to VSS through its link, so that charge flows as link current. In the trials above a 2/0.13 um tail added 94 uA to the steady current at the fast corner, and the 0.6/0.5 um tail adds 31.5 uA in the results below. The price is a slower decision. The benches sample DOUT 2 ns after SAENb falls, and read.bit_errors is 0 at the slow corner with that sample.
+
+The latch's state moves the decision by 0.5 to 1.6 mV (its hysteresis), because the NOR gates load SET and RESET differently when DOUT is 0 and when it is 1. The sense bench therefore searches the offset after a 0 and after a 1 and takes the mean.
+
+### efuse_column_R
+
+| Port | Direction | Description |
+|---|---|---|
+| PD, PDb | inout | link supplies of the column, driven by pd_driver |
+| WWL[R], RWL[R] | input | write and read word lines, one a row |
+| PRECHARGE, LOADb_NORMAL, LOADb_TEST | input | to bl_column |
+| SAENb | input | to sa_dff |
+| DOUT | output | data of the last read |
+| VDD, VSS | supply | |
+
+## Read sequence in the benches
+
+Until the read timer exists, the benches drive the control lines with ideal 100 ps edges in the order of the read sequence. Each run holds two reads of 20 ns. The first reads row 0, the second the last row.
+
+| Time in a read (ns) | Event |
+|---|---|
+| 0.5 | PRECHARGE rises |
+| 1.5 | RWL of the addressed row rises, 1 ns after PRECHARGE |
+| 2.5 | PRECHARGE falls and LOADb_NORMAL or LOADb_TEST falls |
+| 12.5 | SAENb falls, 10 ns after the loads turn on |
+| 14.5 | DOUT is sampled |
+| 15.0 | SAENb rises, the load turns off and RWL falls |
+| 19.5 | DOUT is sampled again |
+
+PD and PDb return to VSS through an sg13_hv_nmos of 20/0.45 um in 2 fingers with its gate at VIO, drawn in the bench. That is the planned pull-down of pd_driver, so the read figures will not improve when the driver arrives. A schematic column also gets, on each bit line, the wire capacitance of R extracted bit cells (3.19 fF each, the sum of Magic's capacitances on BL in the extracted efuse_bitcell of `make study`), because its own wiring is not drawn yet. Every link of the column is a resistor whose value the bench sets.
+
+## Benches
+
+Both benches are commands of `signoff/efuse_otp.toml` on efuse_column_4. signoff runs them at tt, slow and fast, with the schematic now and with the extracted column once it is drawn. Each run of the read bench is one ngspice process, and so is each sample of the sense bench, so the corner libraries load once.
+
+The read bench (`python3 -m khufusesizer.benches.read`) reads `$SIGNOFF_NETLIST`, flattens the column (a net N of instance Xrow3 becomes Xrow3_N, as in an extracted netlist) and replaces each link by a resistor. A link of X ohm is X ohm between its two terminals. A link that the rewrite finds on no instance, or on two, is an error.
+
+| Figure | Meaning |
+|---|---|
+| read.rsense_normal_ohm | blown-link resistance at which the bit lines differ by 100 mV at the SAENb falling edge in a normal read, the other link at 200 ohm; 14 bisection steps on a log scale from 200 ohm to 100 kohm, BL and BLb blown in turn, the larger kept |
+| read.rsense_test_ohm | the same with the test load |
+| read.rsense_ratio | test over normal |
+| read.peak_link_current_ua | largest current in any link over the whole of four runs, a normal and a test read of each word with the intact link at 50 ohm, each after a read of row 0 that holds the opposite word with links of 1 Mohm |
+| read.settle_mv | how far either bit line moves in the last 5 ns before SAENb falls |
+| read.bitline_max_v | highest bit-line voltage, including the lift when the loads turn off |
+| read.bit_errors | wrong DOUT samples in normal reads with 2 kohm against 200 ohm, both words, each sampled just after SAENb falls and after it rises, in both reads of the run |
+| read.developed_mv | the smaller differential at SAENb of those two reads |
+
+A search whose answer lies outside its range, a measure that falls as the resistance rises, and a missing, doubled or garbled figure stop the bench with an error.
+
+The sense bench (`python3 -m khufusesizer.benches.sense`) runs once a mismatch sample. It reads both words at 2 kohm against 200 ohm, keeps the smaller differential at SAENb and the mean bit-line voltage there (the read's common mode), and then forces the bit lines through 1 ohm at that common mode. A decision with 100 mV of one sign first sets the latch, and a 10-step bisection from -64 to 64 mV finds where DOUT changes. The search runs after a 0 and after a 1. The sample's offset is the mean of the two, and `sense.offset_per_dv` is that offset over the differential. Each transient issues `setseed` with the sample's seed before its reset. The header that signoff writes already holds `.option seed`, under which the kit's mismatch sections keep their draw across resets in ngspice 45, and without it each reset draws anew (`test_mismatch_draw_across_resets` checks both).
+
+You run them with
+
+```
+signoff run signoff/efuse_otp.toml --only spec
+signoff sim signoff/efuse_otp.toml read --corner slow --schematic
+make mc
+```
+
+`make mc` runs the sense bench with 500 samples at each of the row's corners, outside CI, and writes `doc/sense_monte_carlo.md`.
+
+## Results
+
+From `signoff run signoff/efuse_otp.toml --only spec` on 2026-12-23, on the committed netlists of commit d0336be and the benches of commit 05a2956, schematic column, 50 samples a corner for the sense bench.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| read.rsense_normal_ohm | at most 2000 | 1119 | 1730 | 777 |
+| read.rsense_test_ohm | | 7791 | 13664 | 4877 |
+| read.rsense_ratio | at least 2 | 6.96 | 7.90 | 6.28 |
+| read.peak_link_current_ua | at most 200 | 111.7 | 64.1 | 182.6 |
+| read.settle_mv | 5 (read sequence) | 0.005 | 0.007 | 0.004 |
+| read.bitline_max_v | | 1.34 | 1.20 | 1.49 |
+| read.bit_errors | | 0 | 0 | 0 |
+| read.developed_mv | | 204.4 | 118.8 | 338.3 |
+| sense.offset_per_dv, sigma of 50 | at most 0.1666 | 0.030 | 0.058 | 0.017 |
+| offset sigma (mV) | | 5.99 | 6.65 | 5.66 |
+
+All four rows hold on the schematic at the three corners. The highest bit line, 1.49 V at the fast corner, is a bit line left floating at the end of a read with a fully blown link, lifted by the gate charge of the load as it turns off and by RWL falling. It lies 0.17 V above VDD.
+
+Two second simulations check these figures (`tests/test_read_second.py`). An operating-point sweep of the blown link at the slow corner crosses 100 mV at 1726 ohm against the bisection's 1730 ohm. At the fast corner the operating point of a normal read carries 151.1 uA in the intact 50 ohm link, and the peak of 182.6 uA is 1.21 times that, the kickback at the SAENb edge. The offset sigma is compared with a Pelgrom estimate of the input pair from the kit's mismatch parameters in `tests/test_pelgrom.py`.
+
+## What is not built yet
+
+The layouts of bl_column, sa_dff and the column, and with them the rows on the extracted column. The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, test load, read NMOS and sense pair that are chosen by hand here.
