@@ -21,12 +21,12 @@ Before design work began, three reviewers read the architecture, the specificati
      - A read with VIO at 0 V. The read current returns through the PD and PDb pull-downs, which are in the VIO domain, so PD floats up to a drain diode (about 0.45 V, slow) and the sense pair keeps little overdrive.
      - high
      - VIO must be within its range for reads too, as in the paper (Table 3). The port table, datasheet and Liberty conditions state it, and the Verilog model returns X for a read with VIO off.
-     - ``efuse_otp:spec:rsense_normal*``, ``efuse_otp:spec:read_link_current*``, ``unbuilt:view:verilog``
+     - read and sense benches at each corner's VIO, through the planned pd_driver pull-down (``doc/read_path.md``); ``unbuilt:view:verilog``
    * - DR-3
      - PRECHARGE, BL_LOADb and RWL released together. RWL comes last through the decoder, so the bit line charges first and then discharges through the link. At the fast corner about 4 ps of lag exceeds 200 uA.
      - high
      - RWL rises while PRECHARGE holds the bit lines, then PRECHARGE falls, and BL_LOADb falls no earlier (the architecture, section Read sequence). The peak is taken over the whole read, edges included. RC-1 below tightens the rule.
-     - ``efuse_otp:spec:read_link_current*``
+     - read bench, ``read.peak_link_current_ua`` over the whole of each run with 100 ps edges in this order, 182.6 uA at fast on the schematic column (``doc/read_path.md``, Results); ``efuse_otp:spec:read_link_current`` for the extracted column
    * - DR-4
      - CI time was planned for 8 cores. On 2 cores the simulation steps take 73 to 139 minutes against a limit of 60.
      - high
@@ -36,7 +36,7 @@ Before design work began, three reviewers read the architecture, the specificati
      - A PMOS-input StrongARM rests with both outputs low, so a NAND set-reset latch turns a stored 0 into 1 at the end of every read. Sampling DOUT only at the SAENb falling edge misses it.
      - medium
      - NOR set-reset latch. The benches sample DOUT again after SAENb rises and just before the next RD.
-     - ``unbuilt:cell:sa_dff``, ``efuse_otp:spec:rd_to_dout*``, ``efuse_otp:spec:pattern*``
+     - sa_dff has the NOR latch; read bench, ``read.bit_errors`` samples DOUT just after SAENb falls and after it rises in both reads of a run, 0 at tt, slow and fast on the schematic column; ``efuse_otp:spec:rd_to_dout*`` and ``efuse_otp:spec:pattern*`` for the access and pattern benches
    * - DR-6
      - The mode check held PD within 5% of VIO while 10 mA flows, but the driver drops about 0.4 V at the slow corner, so mode_bias could never pass.
      - medium
@@ -66,7 +66,7 @@ Before design work began, three reviewers read the architecture, the specificati
      - Slow-corner stdcell delays were taken as twice the typical, while the kit Liberty gives about 1.56 times, so a delay chain set from the factor 2 is about 22% off at the slow corner.
      - low
      - The factor 1.56 is used, and the read bench checks at the slow corner that the bit lines settle within 5 mV before SAENb falls.
-     - ``efuse_otp:spec:rsense_normal*``, ``unbuilt:cell:read_timer``
+     - read bench, ``read.settle_mv`` at the slow corner, 0.007 mV with the bench's 10 ns between load and SAENb on the schematic column; ``unbuilt:cell:read_timer`` for the delay chain
 
 The first review also recomputed three budgets and found that they hold: the six-sigma offset (about 52 mV for the minimum pair against 147 mV developed at the slow corner), the RD to DOUT timing and the area.
 
@@ -85,7 +85,7 @@ A second reading of the architecture, with no simulation, raised five more cases
      - A read of a fully blown link leaves BL near VDD. If the next read's RWL rises before PRECHARGE has discharged BL, BL empties through an intact 50 ohm link, peaking at 584 uA at the fast corner (368 uA at tt).
      - yes, simulated
      - RWL rises only after PRECHARGE has discharged both bit lines. The read bench precedes each measured read by a read of the opposite word with fully blown links.
-     - ``efuse_otp:spec:read_link_current*``, ``unbuilt:cell:read_timer``
+     - read bench, each measured read follows a read of row 0 that holds the opposite word with 1 Mohm links, 182.6 uA at fast on the schematic column; ``efuse_otp:spec:read_link_current`` for the extracted column, ``unbuilt:cell:read_timer`` for the timer's rule
    * - RC-2
      - An RD edge that arrives during PGM and is still high when PGM falls starts a read at the fall of PGM, with WWL still high, so DOUT changes when it should hold.
      - yes, argued
@@ -106,3 +106,40 @@ A second reading of the architecture, with no simulation, raised five more cases
      - yes, argued
      - A further run, with its inverse, gives every row a different word. Its errors count in pattern.bit_errors, and it is replayed on the Verilog model.
      - ``efuse_otp:spec:pattern*``, ``unbuilt:cell:decoder``, ``unbuilt:view:verilog``
+
+A fresh reviewer then read the changed architecture after the bit cell was drawn and extracted, with the kit's model files, and ran four short operating points and one small model. Its five findings follow.
+
+.. list-table:: Review of the changed plan
+   :header-rows: 1
+   :widths: 6 34 8 34 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-12
+     - An offset search by bisection with alterparam and reset. The kit's mismatch sections draw anew at every reset, so each step of a sample's search would see another pair, and a modelled search returned 0.64 of the true sigma.
+     - high
+     - A sample issues ``setseed`` with its own seed before every reset, and its offset and developed differential come from one deck under that seed. In ngspice 45 a reset draws anew only when the deck sets no ``.option seed``. The header that signoff writes sets it, so the draw already holds across resets there.
+     - sense bench; ``tests/test_read_path.py``, ``test_sample_repeats_and_flips_at_its_offset`` (one sample searched twice gives the same offset, and DOUT is 0 at that offset less 1 mV and 1 at it plus 1 mV, after a 0 and after a 1) and ``test_mismatch_draw_across_resets`` (the draw with and without ``.option seed``)
+   * - DR-13
+     - The sizer must size against the extracted program path, but extraction exists only inside ``signoff run``, and the 8x8 has no layout when it is sized.
+     - medium
+     - The sizer estimates each candidate's path resistance and wire capacitance from the generators' geometry and the kit's sheet and cut values, and the program bench compares the estimate with the extracted 4x8 path.
+     - ``unbuilt:sizer:efuse_otp_4x8``, ``unbuilt:sizer:efuse_otp_8x8``, ``unbuilt:bench:program``
+   * - DR-14
+     - The program row replaced the rsil instance, heads included, by 200 ohm and kept the 30 ohm of extracted head contacts, and the read current row's 50 ohm link became about 80 ohm.
+     - medium
+     - A link of X ohm is X ohm between its two terminals. The benches replace the link instance itself by X. Extracted rsil instances run with postsim=1.
+     - ``tests/test_read_path.py``, ``test_rewritten_link_measures_its_value`` (50 and 2000 ohm, within 1%, on the schematic column); ``efuse_otp:spec:read_link_current`` and ``efuse_otp:spec:program_current*`` for the extracted netlists
+   * - DR-15
+     - A WWL gates 2C program NMOS, 2.9 pF with 8 columns, while the plan said 1.5 pF for 4x8, and a column slice hangs one cell.
+     - low
+     - The load is 2C gates, and the slice's WWL carries the gate load of the other C - 1 cells.
+     - ``unbuilt:cell:wl_driver``, ``efuse_otp:spec:recovery*``
+   * - DR-16
+     - The area budget used the 200/80 um program point, which misses the program row.
+     - low
+     - The area is stated at the chosen program point, and the sizer's reported area decides the stretch row.
+     - ``unbuilt:sizer:efuse_otp_4x8``, the area stretch row
