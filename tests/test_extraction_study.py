@@ -150,3 +150,18 @@ def test_bad_netlist_exits_nonzero(name, capsys):
     print(error)
     assert code != 0
     assert str(path) in error
+
+
+# Bit-line wire capacitance
+def test_wire_capacitance_of_small_cell():
+    path = CASES / "small_cell.spice"
+    print(f"small cell: PD wire {study.wire_capacitance(path, 'PD') * 1e15:.3f} fF")
+    assert study.wire_capacitance(path, "PD") == pytest.approx(1e-16)
+    assert study.wire_capacitance(path, "BL") == 0
+
+
+@pytest.mark.parametrize("femto, failures", [(3.19, 0), (3.19 * 1.0199, 0), (3.19 * 1.021, 1), (3.19 * 0.979, 1)])
+def test_wire_tolerance(femto, failures):
+    found = study.judge_wire({"BL": femto * 1e-15}, expected=3.19)
+    print(f"{femto:.4f} fF: {found}")
+    assert len(found) == failures

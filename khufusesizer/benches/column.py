@@ -35,7 +35,8 @@ FIRST, SECOND = 0.0, PERIOD
 STOP = 2 * PERIOD
 
 # Wire capacitance of one bit cell on BL and on BLb, fF: the sum of Magic's capacitances on the net in the
-# extracted efuse_bitcell (make study). A schematic column gets it times its rows on each bit line.
+# extracted efuse_bitcell, which make study prints and holds to this value within 2%. A schematic column gets it
+# times its rows on each bit line.
 BITCELL_BL_WIRE_FF = 3.19
 
 # Planned pull-down of each of PD and PDb in pd_driver, gate at VIO

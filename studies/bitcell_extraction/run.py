@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from khufusesizer import kit as kit_data  # noqa: E402
 from khufusesizer import spec as specification  # noqa: E402
+from khufusesizer.benches.column import BITCELL_BL_WIRE_FF  # noqa: E402
 from khufusesizer.benches.runner import BenchError, simulate  # noqa: E402
 from khufusesizer.cells import efuse_bitcell  # noqa: E402
 from khufusesizer.cells.common import ROLE_MODELS  # noqa: E402
@@ -42,6 +43,8 @@ POINTS = (("bcs", 25), ("bcs", -40), ("typ", 25), ("wcs", 25), ("wcs", 125), ("w
 INTACT_MIN, INTACT_MAX = 50.0, 200.0
 HAND_TOLERANCE = 0.05
 PATH_FRACTION = 1e-6
+WIRE_TOLERANCE = 0.02
+BIT_LINES = ("BL", "BLb")
 
 UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
@@ -351,6 +354,38 @@ def judge(rows):
     return failures
 
 
+def wire_capacitance(path, net):
+    """Sum of the capacitors in a netlist with one end on a piece of a net (NET or NET__*) and the other off it."""
+    total = 0.0
+
+    def on(node):
+        return node.lower() == net.lower() or node.lower().startswith(f"{net.lower()}__")
+
+    for number, line in logical_lines(path, Path(path).read_text()):
+        tokens = line.split()
+        if not tokens[0].lower().startswith("c"):
+            continue
+        if len(tokens) < 4:
+            raise InputError(path, f"line {number}: capacitor {tokens[0]} needs two nodes and a value")
+        if on(tokens[1]) != on(tokens[2]):
+            try:
+                total += spice_number(tokens[3].split("=", 1)[-1])
+            except ValueError:
+                raise InputError(path, f"line {number}: capacitor {tokens[0]} value '{tokens[3]}' is not a number")
+    return total
+
+
+def judge_wire(wires, expected=BITCELL_BL_WIRE_FF):
+    """Failures where a bit line's extracted wire capacitance differs from the read bench's figure."""
+    failures = []
+    for net, farad in wires.items():
+        femto = farad * 1e15
+        if abs(femto - expected) > WIRE_TOLERANCE * expected:
+            failures.append(f"{net} wire {femto:.3f} fF differs from the read bench's {expected:g} fF by more "
+                            f"than {100 * WIRE_TOLERANCE:g}%; set BITCELL_BL_WIRE_FF in khufusesizer/benches/column.py")
+    return failures
+
+
 def extremes(rows, key):
     """Least and greatest of one figure over the rows."""
     values = [row[key] for row in rows]
@@ -497,6 +532,10 @@ def study(extracted_path, schematic_path):
 
     least, greatest = extremes(rows, "extracted")
     figures += [("extracted_least_ohm", least), ("extracted_greatest_ohm", greatest)]
+
+    # Bit-line wire capacitance, which the read bench adds to a schematic column
+    wires = {net: wire_capacitance(extracted_path, net) for net in BIT_LINES}
+    figures += [(f"{net.lower()}.wire_ff", farad * 1e15) for net, farad in wires.items()]
     table = [
         "| link | res | temp C | hand | schematic | difference | extracted link | extracted PD to N | added |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -506,7 +545,7 @@ def study(extracted_path, schematic_path):
         table.append(f"| {row['link']} | {row['corner']} | {row['temperature']} | {row['hand']:.2f} | "
                      f"{row['schematic']:.2f} | {difference:+.1f}% | {row['extracted_link']:.2f} | "
                      f"{row['extracted']:.2f} | {row['added']:+.2f} |")
-    return figures, table, judge(rows)
+    return figures, table, judge(rows) + judge_wire(wires)
 
 
 def main(arguments=None):
@@ -527,7 +566,8 @@ def main(arguments=None):
         for failure in failures:
             print(f"FAIL: {failure}")
         return 1
-    print("PASS: schematic links within 5% of the hand calculation, extracted links within 50 to 200 ohm")
+    print("PASS: schematic links within 5% of the hand calculation, extracted links within 50 to 200 ohm, "
+          "bit-line wire within 2% of the read bench's figure")
     return 0
 
 

@@ -2,7 +2,7 @@
 
 khufusesizer sizes and checks the read and program paths of a differential paired eFuse OTP array on IHP SG13G2. Each bit is a pair of rsil links with a program NMOS and a read NMOS on each side, after the two-dimensional cell of "Design of 32-bit differential paired eFuse OTP memory in a form of two-dimensional array" (Journal of Central South University, 2012), Section 2. You describe the array in a YAML specification, and the tool gives you device sizes, a SPICE netlist per cell, layouts, and the checks that sign them off.
 
-Today the bit cell (efuse_bitcell) is built through layout, the floating n-well check, DRC, LVS and extraction. The peripheral blocks, the sizer and the benches are not built yet. `signoff/pending` lists every row, cell, bench, fault and view that is still open, and CI prints it.
+Today the bit cell (efuse_bitcell) is built through layout, the floating n-well check, DRC, LVS and extraction. The read path of one column (bl_column, sa_dff and efuse_column_R) exists as schematics, and its read and sense benches measure four rows of the specification on the schematic column (`doc/read_path.md`). The other peripheral blocks, the read path's layouts and the sizer are not built yet. `signoff/pending` lists every row, cell, bench, fault and view that is still open, and CI prints it.
 
 ## Getting started
 
@@ -104,9 +104,24 @@ Each link lies on an NWell island of its own with no tap, so the body nets NWF1 
 
 ## Cells
 
-Each cell is one module under `khufusesizer/cells/`, which holds its ports, the metal of each port label, its devices with their nodes and roles, its mirrored pairs, `netlist(devices, source)` and `draw(kit, layout, devices, source)`. The netlist and the layout are made from the same sizes, so they cannot drift. A device's model must fit its role (a program device is sg13_hv_nmos, a read device sg13_lv_nmos or sg13_hv_nmos, a link rsil), and the two devices of a mirrored pair must be equal.
+Each cell is one module under `khufusesizer/cells/`, which holds its ports, its devices with their nodes and roles, its mirrored pairs and `netlist(devices, source)`. A drawn cell also holds the metal of each port label and `draw(kit, layout, devices, source)`. The netlist and the layout are made from the same sizes, so they cannot drift. A device's model must fit its role, and the two devices of a mirrored pair must be equal.
 
-The registry in `khufusesizer/cells/__init__.py` lists the cells. `python3 -m khufusesizer cells` prints their names, and the Makefile builds what it prints. Every registered cell needs a `[[cell]]` entry with the same ports in `signoff/efuse_otp.toml`, and a test holds the two lists equal. You draw one cell with
+| Role | Models |
+|---|---|
+| program | sg13_hv_nmos |
+| read | sg13_lv_nmos or sg13_hv_nmos |
+| link | rsil |
+| precharge, core_nmos | sg13_lv_nmos |
+| load, core_pmos | sg13_lv_pmos |
+
+| Cell | Contents | Drawn |
+|---|---|---|
+| efuse_bitcell | the bit cell above | yes |
+| bl_column | precharge NMOS, normal and test load PMOS pairs | not yet |
+| sa_dff | PMOS-input StrongARM with a NOR set-reset latch | not yet |
+| efuse_column_R | R bit cells over one bl_column and one sa_dff | not yet |
+
+The column takes R from the specification's rows (efuse_column_4 for the 4x8) and has no sizes of its own. The registry in `khufusesizer/cells/__init__.py` lists the cells. `python3 -m khufusesizer cells SPEC` prints their names for a specification, `--drawn` only those with a layout and `--links` the drawn ones that hold a link, and the Makefile builds what they print. Every registered cell needs a `[[cell]]` entry with the same ports in `signoff/efuse_otp.toml` (with `layout = ""` until it is drawn), and a test holds the two lists equal. You draw one cell with
 
 ```
 make build/gds/efuse_bitcell.gds
@@ -134,8 +149,11 @@ Every simulation runs through the bench runner in `khufusesizer/benches/runner.p
 
 A bench prints its figures as `name = number`. The runner returns them by name, and a run that fails, times out, prints an ngspice error, leaves out an expected figure, prints a name twice or prints a value that is not a finite number is an error that names the deck or log. `khufusesizer/benches/links.py` replaces the one rsil instance on a net (N or NB) by a resistor of a chosen value, and refuses a netlist in which it finds none or several.
 
+The read and sense benches are commands that `signoff` runs on the column at each corner and sample (`python3 -m khufusesizer.benches.read` and `.sense`). They flatten the column netlist that signoff gives them, turn every link into a resistor whose value each run sets, and run each search inside one ngspice process with `alterparam`. `doc/read_path.md` gives their figures, timing and results.
+
 | Study | Command | Document |
 |---|---|---|
+| long Monte Carlo of the sense bench, 500 samples a corner | `make mc` | `doc/sense_monte_carlo.md` |
 | bit cell extraction | `make study` | `doc/bitcell_extraction.md` |
 | review cases | `python3 studies/review_cases/run.py` | `doc/review_cases.md` |
 | program path on-resistance | `python3 studies/sizing_budget/run.py` | `doc/sizing_budget.md` |
@@ -159,7 +177,7 @@ The committed netlists in `netlists/` are generated by `python3 -m khufusesizer 
 |---|---|
 | `khufusesizer/` | specification and sizes readers, kit data, netlist writer, n-well check |
 | `khufusesizer/cells/` | one module a cell, the registry and the drawing helpers |
-| `khufusesizer/benches/` | the bench runner and the link rewrite |
+| `khufusesizer/benches/` | the bench runner, the link rewrite, the netlist flattener, the searches and the read and sense benches |
 | `layout/` | `draw.py`, the `klayout -zz` entry point that draws any registered cell |
 | `spec/`, `sizing/` | specifications and sizes |
 | `netlists/` | generated cell netlists |

@@ -27,6 +27,9 @@ It prints figures as `name = number` (for example `r1.wcs_125c.extracted_ohm = 1
 |---|---|
 | schematic link against the hand calculation | within 5% at every point |
 | extracted PD to N, including series contacts | 50 to 200 ohm at every point |
+| wire capacitance of BL and of BLb, the sum of the capacitors from a piece of the net to any other net | within 2% of the figure that the read bench adds for each bit cell of a schematic column |
+
+The run of `make study` on 2026-12-23, on the layout of commit c093316, gave 3.185 fF on each of BL and BLb, and the read bench uses 3.19 fF.
 
 ## Series elements
 
