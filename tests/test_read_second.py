@@ -24,6 +24,7 @@ POINTS_PER_DECADE = 20
 
 # Agreement with the bench
 RSENSE_TOLERANCE = 0.05
+DEVELOPED_TOLERANCE = 0.03
 TIE = 0.005
 PEAK_CEILING = 1.25
 
@@ -93,6 +94,16 @@ def crossing(resistances, developed, target):
             return math.exp(math.log(resistances[index - 1])
                             + fraction * (math.log(resistances[index]) - math.log(resistances[index - 1])))
     raise AssertionError(f"the developed voltage never crosses {target} V: {developed}")
+
+
+def interpolated(resistances, values, resistance):
+    """The value at a resistance, interpolated on ln R between the two nearest points of a rising sweep."""
+    for index in range(1, len(resistances)):
+        if resistances[index - 1] <= resistance <= resistances[index]:
+            fraction = (math.log(resistance) - math.log(resistances[index - 1])) / \
+                (math.log(resistances[index]) - math.log(resistances[index - 1]))
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    raise AssertionError(f"{resistance:g} ohm lies outside the sweep")
 
 
 def sweep():
@@ -189,6 +200,15 @@ def test_rsense_against_operating_points(column_netlist, bench_runs):
         assert bench_side[side] == pytest.approx(points[side], rel=RSENSE_TOLERANCE), side
     assert results["rsense_normal_ohm"] == pytest.approx(max(points.values()), rel=RSENSE_TOLERANCE)
     assert larger_side(bench_side) == larger_side(points)
+
+    # Differential at 2 kohm against 200 ohm, the smaller side, against the bench's developed_mv
+    steady = min(interpolated(resistances, [found[f"{side}_{index}.{side}_v"]
+                                            - found[f"{side}_{index}.{'blb' if side == 'bl' else 'bl'}_v"]
+                                            for index in range(len(resistances))], bench.SENSED_BLOWN_OHM)
+                 for side in read.SIDES)
+    print(f"read_second: {name} developed at {bench.SENSED_BLOWN_OHM:g} ohm: bench {results['developed_mv']:.6g} mV, "
+          f"operating points {1000 * steady:.6g} mV")
+    assert results["developed_mv"] == pytest.approx(1000 * steady, rel=DEVELOPED_TOLERANCE)
 
 
 # Peak link current against the steady current
