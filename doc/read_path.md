@@ -127,7 +127,7 @@ From `signoff run signoff/efuse_otp.toml --only spec` on 2026-12-23, on the comm
 
 All four rows hold on the schematic at the three corners. The highest bit line, 1.49 V at the fast corner, is a bit line left floating at the end of a read with a fully blown link, lifted by the gate charge of the load as it turns off and by RWL falling. It lies 0.17 V above VDD.
 
-Two second simulations check these figures (`tests/test_read_second.py`). An operating-point sweep of the blown link at the slow corner crosses 100 mV at 1726 ohm against the bisection's 1730 ohm. At the fast corner the operating point of a normal read carries 151.1 uA in the intact 50 ohm link, and the peak of 182.6 uA is 1.21 times that, the kickback at the SAENb edge. The offset sigma is compared with a Pelgrom estimate of the input pair from the kit's mismatch parameters in `tests/test_pelgrom.py`.
+Two second simulations check these figures (`tests/test_read_second.py`). An operating-point sweep of the blown link at the slow corner crosses 100 mV at 1726 ohm against the bisection's 1730 ohm. At the fast corner the operating point of a normal read carries 151.1 uA in the intact 50 ohm link, and the peak of 182.6 uA is 1.21 times that, the kickback at the SAENb edge. `tests/test_pelgrom.py` reads the kit's threshold mismatch of sg13_lv_pmos (`sg13g2_lv_pmos_delvto_mm`, 2.2 mV for 1 um2) and estimates 3.11 mV of offset sigma for the 2/0.5 um pair. With mismatch on the pair alone, 12 samples of the sense bench at tt give 3.07 mV. With mismatch on every device they give 8.16 mV, so the latch devices add about as much offset as the pair. That test case stands as a listed miss in `signoff/pending` (its bounds are 0.7 to 1.9 times the estimate), and the sizer will weigh the latch sizes. Both figures come from the test's run on 2026-12-23.
 
 ## What is not built yet
 
