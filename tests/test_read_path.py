@@ -6,9 +6,10 @@ import pytest
 
 from khufusesizer import spec
 from khufusesizer.benches import column as bench
-from khufusesizer.benches import runner, search, sense
+from khufusesizer.benches import read, runner, search, sense
 from khufusesizer.benches.netlists import flatten
 from khufusesizer.benches.runner import BenchError
+from khufusesizer.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "read_path"
@@ -77,10 +78,23 @@ def test_column_rewrite_needs_one_link(name, count):
 
 
 def test_missing_netlist_is_refused(tmp_path):
-    with pytest.raises(BenchError) as caught:
+    with pytest.raises(InputError) as caught:
         bench.load(tmp_path / "absent.spice")
     print(caught.value)
-    assert str(caught.value) == f"{tmp_path / 'absent.spice'}: cannot be read (No such file or directory)"
+    assert str(caught.value) == f"{tmp_path / 'absent.spice'}: the column netlist is missing"
+
+
+def test_command_with_missing_netlist_exits_2(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib cornerMOSlv.lib mos_tt\n")
+    for key, setting in {"SIGNOFF_NETLIST": str(tmp_path / "absent.spice"), "SIGNOFF_HEADER": str(header),
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_SEED": "1"}.items():
+        monkeypatch.setenv(key, setting)
+    assert read.main() == 2 and sense.main() == 2
+    captured = capsys.readouterr()
+    print(captured.err.strip())
+    assert captured.out == ""
+    assert captured.err == f"error: {tmp_path / 'absent.spice'}: the column netlist is missing\n" * 2
 
 
 # A rewritten link measures its value between its terminals

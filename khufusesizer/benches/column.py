@@ -2,10 +2,13 @@
 
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells
+from ..errors import InputError
+from ..output import read_text
 from .links import replace_link
 from .netlists import flatten, subcircuits
 from .runner import BenchError, number
@@ -66,10 +69,7 @@ class Column:
 def load(path, cell_name=None):
     """Flatten the column of a netlist file and rewrite each link as a resistor of parameter rSIDEROW."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(path, f"cannot be read ({error.strerror})") from None
+    text = read_text(path, "column netlist")
     found = subcircuits(text, path)
     names = [name for name in found if cells.efuse_column.PATTERN.match(name)]
     if cell_name is None:
@@ -199,3 +199,16 @@ def inputs():
     except ValueError:
         raise BenchError("environment", f"SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a number") from None
     return Path(os.environ["SIGNOFF_NETLIST"]), header, Path(os.environ["SIGNOFF_DIR"]), vdd, int(seed)
+
+
+def command(measure, folder_name, figures):
+    """Run a column bench as a signoff command: print its figures, or one error line and return 2."""
+    try:
+        netlist, header, folder, vdd, seed = inputs()
+        results = measure(netlist, header, folder / folder_name, vdd, seed)
+    except (BenchError, InputError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name in figures:
+        print(f"{name} = {results[name]:.6g}")
+    return 0

@@ -4,7 +4,7 @@ import sys
 
 from . import column as bench
 from . import runner, search
-from .runner import BenchError, number
+from .runner import number
 
 # Sensing resistance search
 RANGE_OHM = (200.0, 100e3)
@@ -156,15 +156,7 @@ def measure(netlist, header, folder, vdd, seed, cell=None):
 
 
 def main():
-    try:
-        netlist, header, folder, vdd, seed = bench.inputs()
-        results = measure(netlist, header, folder / "read", vdd, seed)
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name in FIGURES:
-        print(f"{name} = {results[name]:.6g}")
-    return 0
+    return bench.command(measure, "read", FIGURES)
 
 
 if __name__ == "__main__":

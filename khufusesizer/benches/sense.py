@@ -96,15 +96,7 @@ def figures(column, found):
 
 
 def main():
-    try:
-        netlist, header, folder, vdd, seed = bench.inputs()
-        results = measure(netlist, header, folder / "sense", vdd, seed)
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name in FIGURES:
-        print(f"{name} = {results[name]:.6g}")
-    return 0
+    return bench.command(measure, "sense", FIGURES)
 
 
 if __name__ == "__main__":
