@@ -131,4 +131,4 @@ Two second simulations check these figures (`tests/test_read_second.py`). An ope
 
 ## What is not built yet
 
-The layouts of bl_column, sa_dff and the column, and with them the rows on the extracted column. The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, test load, read NMOS and sense pair that are chosen by hand here.
+The layouts of bl_column, sa_dff and the column, and with them the rows on the extracted column. The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, the test load, the read NMOS and the sense pair, whose sizes come from the trials above for now.
