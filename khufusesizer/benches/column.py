@@ -26,7 +26,6 @@ SAMPLE_AFTER_FALL = SAEN_FALL + 2.0
 SAMPLE_AFTER_RISE = 19.5
 PERIOD = 20.0
 SETTLE_WINDOW = 5.0
-STEP = 0.01
 
 # A run of the sense flip-flop alone: one decision sets the latch, and the next one is judged
 OFFSET_SAEN_FALL = 1.0
@@ -112,8 +111,9 @@ def sources(column):
     lines.append(f"Vnormal LOADb_NORMAL 0 PWL({_pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*(1-test))}')})")
     lines.append(f"Vtest LOADb_TEST 0 PWL({_pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*test)}')})")
     lines.append(f"Vsaen SAEN_READ 0 PWL({_pulses(SAEN_FALL, READ_END, '{vdd}', '{vdd*(1-read)}')})")
-    offset_end = OFFSET_SAEN_FALL + READ_END - SAEN_FALL
-    lines.append(f"Vsaen_alone SAENb SAEN_READ PWL({_pulses(OFFSET_SAEN_FALL, offset_end, '0', '{-vdd*(1-read)}', (0, OFFSET_PERIOD))})")
+    window = READ_END - SAEN_FALL
+    alone = _pulses(OFFSET_SAEN_FALL, OFFSET_SAEN_FALL + window, "0", "{-vdd*(1-read)}", (0, OFFSET_PERIOD))
+    lines.append(f"Vsaen_alone SAENb SAEN_READ PWL({alone})")
     lines.append("")
 
     # Forced bit lines for the offset search, open while 'force' is 0; vprime sets the latch first

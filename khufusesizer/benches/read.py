@@ -95,8 +95,8 @@ def search_control(column, seed):
                        f"meas tran intact_v find v({NODES[other]}) at={number(sense_time())}n",
                        "let developed = blown_v - intact_v"]
             lines += search.bisection(f"rsense_{mode}_{side}_ohm", column.parameter(last, side), *RANGE_OHM, STEPS,
-                                      bench.settings(column, fixed), seed, sense_time() + 0.5, SEARCH_STEP_NS, measure, "developed",
-                                      SENSED_MV / 1000)
+                                      bench.settings(column, fixed), seed, sense_time() + 0.5, SEARCH_STEP_NS,
+                                      measure, "developed", SENSED_MV / 1000)
     return lines
 
 

@@ -10,6 +10,7 @@ from .runner import BenchError, number
 RANGE_V = (-0.064, 0.064)
 STEPS = 10
 PRIME_V = 0.1
+STEP_NS = 0.02
 DECIDED_AT = bench.OFFSET_STOP - 0.1
 FIGURES = ("offset_per_dv", "offset_mv", "hysteresis_mv", "developed_mv", "common_mode_v")
 TIMEOUT = 1800
@@ -47,7 +48,7 @@ def offset_control(column, seed, vdd):
         fixed["vcommon"] = "$&common_mode"
         measure = [f"meas tran decision find v(DOUT) at={number(DECIDED_AT)}n"]
         lines += search.bisection(f"offset_after_{value}_v", "vdiff", *RANGE_V, STEPS, fixed, seed, bench.OFFSET_STOP,
-                                  read.FINE_STEP_NS * 2, measure, "decision", vdd / 2, log_scale=False)
+                                  STEP_NS, measure, "decision", vdd / 2, log_scale=False)
     return lines
 
 
@@ -71,7 +72,7 @@ def decisions(netlist, header, folder, vdd, seed, common_mode, differentials, af
     for index, differential in enumerate(differentials):
         values = bench.settings(column, {"read": 0, "force": 1, "vprime": PRIME_V if after else -PRIME_V,
                                          "vcommon": common_mode, "vdiff": differential})
-        control += [*search.run(values, seed, bench.OFFSET_STOP, read.FINE_STEP_NS * 2),
+        control += [*search.run(values, seed, bench.OFFSET_STOP, STEP_NS),
                     f"meas tran decision find v(DOUT) at={number(DECIDED_AT)}n",
                     f'echo "{search.RESULT}decision_{index}_v = $&decision"']
     text = bench.deck(f"sense decisions on {column.name}, seed {seed}", header, column, {}, control)
