@@ -162,7 +162,7 @@ def test_empty_range_is_refused():
     ("nan", "line 1: figure a_ohm is nan, not a finite number"),
 ])
 def test_bad_results_fail(name, words):
-    path = CASES / f"{name}.log"
+    path = CASES / f"{name}_results.txt"
     with pytest.raises(BenchError) as caught:
         runner.figures(path.read_text(), path, ("a_ohm",), prefix=search.RESULT)
     print(caught.value)
@@ -170,7 +170,7 @@ def test_bad_results_fail(name, words):
 
 
 def test_results_leave_out_measure_lines():
-    path = CASES / "missing.log"
+    path = CASES / "missing_results.txt"
     found = runner.figures(path.read_text(), path, ("b_ohm",), prefix=search.RESULT)
     assert found == {"b_ohm": 5.0}
 
