@@ -110,7 +110,7 @@ make mc
 
 ## Results
 
-From `signoff run signoff/efuse_otp.toml --only spec` on 2026-12-23, on the committed netlists of commit d0336be and the benches of commit 05a2956, schematic column, 50 samples a corner for the sense bench.
+From the `signoff run signoff/efuse_otp.toml` step of `.ci/run` on a clean clone of commit 47534cd, 2026-12-23, restricted to two cores (the spec check took 711 s). The column is the schematic, and the sense bench ran 50 samples a corner. An earlier run on the same netlists gave the same figures.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
