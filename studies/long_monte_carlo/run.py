@@ -26,18 +26,21 @@ def sigma(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
-def collect(corners, samples):
-    """Figures of every sample folder, by corner, refusing a missing sample or figure."""
+def collect(runs, corners, samples):
+    """Figures of every sample folder under runs, by corner, refusing a missing sample or figure."""
+    runs = Path(runs)
     found = {corner: {} for corner in corners}
-    for folder in sorted(RUNS.iterdir()) if RUNS.is_dir() else []:
+    for folder in sorted(runs.iterdir()) if runs.is_dir() else []:
         match = SAMPLE.match(folder.name)
         if match and match.group(1) in found:
             log = folder / "command.log"
+            if not log.is_file():
+                raise runner.BenchError(log, "is missing, so the sample gave no figures")
             found[match.group(1)][int(match.group(2))] = runner.figures(log.read_text(), log, FIGURES)
     for corner, by_sample in found.items():
         missing = sorted(set(range(1, samples + 1)) - set(by_sample))
         if missing:
-            raise runner.BenchError(RUNS, f"{corner} has no sample {missing[0]} of {samples}")
+            raise runner.BenchError(runs, f"{corner} has no sample {missing[0]} of {samples}")
     return found
 
 
@@ -77,7 +80,7 @@ def main(argv=None):
         print(f"error: {command} exited with {result.returncode}", file=sys.stderr)
         return 2
     try:
-        found = collect(corners, arguments.samples)
+        found = collect(RUNS, corners, arguments.samples)
     except runner.BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
