@@ -39,7 +39,7 @@ def develop_control(column, seed):
 def offset_control(column, seed, vdd):
     """Control lines that bisect the forced differential at the common mode for DOUT's change.
 
-    The latch holds the last read's word, which moves the decision by a fraction of a millivolt, so the search
+    The latch holds the last read's word, which moves the decision by about a millivolt, so the search
     runs once after a 0 and once after a 1.
     """
     lines = []
