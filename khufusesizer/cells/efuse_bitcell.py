@@ -1,6 +1,7 @@
 # efuse_bitcell
 
 import sys
+from dataclasses import dataclass
 
 from ..errors import InputError
 from . import common
@@ -28,6 +29,22 @@ WELL_MARGIN = 0.6
 ROW_WIDTH = 0.5
 PD_WIDTH = 2.0
 BL_WIDTH = 0.8
+LINK_X = 2.5
+LINK_Y = 2.5
+READ_LEFT = 6.0
+PROGRAM_X = RING + 1.7
+
+
+@dataclass(frozen=True)
+class Frame:
+    """The bit cell's pitch and the x spans of its Metal3 columns, in um, which cells under it continue."""
+
+    width: float
+    height: float
+    bl: tuple
+    blb: tuple
+    pd: tuple
+    pdb: tuple
 
 
 def links():
@@ -43,6 +60,30 @@ def strips(kit, layout, cell):
     index = layout.layer(*kit.layer("Metal1"))
     boxes = [shape.dbbox() for shape in cell.each_shape(index)]
     return sorted({round(box.left, 3) for box in boxes}), round(min(box.width() for box in boxes), 3)
+
+
+def frame(kit, layout, devices, source):
+    """The pitch and Metal3 columns of the bit cell that the sizes give."""
+    common.check(sys.modules[__name__], devices, source)
+    program, link = devices["MN1"], devices["R1"]
+    program_cell = pcell(kit, layout, kit.pcell(program["model"]),
+                         {"w": microns(program["w_um"]), "l": microns(program["l_um"]),
+                          "ng": str(program["fingers"]), "model": program["model"]})
+    program_active = program_cell.dbbox_per_layer(layout.layer(*kit.layer("Activ")))
+    finger = program["w_um"] / program["fingers"]
+    width = 2 * kit.snap(PROGRAM_X + program_active.width() + 0.66 + RING)
+    height = kit.snap(_wwl_bottom(link["l_um"], finger) + ROW_WIDTH + 0.4)
+    pd_centre = LINK_X + link["w_um"] / 2
+    pd = (pd_centre - PD_WIDTH / 2, pd_centre + PD_WIDTH / 2)
+    bl = (READ_LEFT + 0.1, READ_LEFT + 0.1 + BL_WIDTH)
+    return Frame(width, height, bl, (width - bl[1], width - bl[0]), pd, (width - pd[1], width - pd[0]))
+
+
+def _wwl_bottom(link_length, finger):
+    """Bottom of the WWL row, from the floorplan of the left half."""
+    ring_bottom = LINK_Y + link_length + 0.55 + 1.0 + 0.5
+    program_top = ring_bottom + RING + 0.6 + 0.9 + finger
+    return program_top + 1.3 + RING + 0.3
 
 
 def draw(kit, layout, devices, source):
@@ -71,21 +112,20 @@ def draw(kit, layout, devices, source):
 
     # Floorplan of the left half, bottom to top
     rwl_bottom = 4.4
-    link_x = 2.5
-    link_y = 2.5
-    read_left, read_bottom = 6.0, 6.0
+    link_x, link_y = LINK_X, LINK_Y
+    read_left, read_bottom = READ_LEFT, 6.0
     shelf_bottom = link_y + link_length + 0.55
     shelf_top = shelf_bottom + 1.0
     ring_bottom = shelf_top + 0.5
     bar_bottom = ring_bottom + RING + 0.6
-    program_x = RING + 1.7
+    program_x = PROGRAM_X
     program_y = bar_bottom + 0.9
     program_top = program_y + finger
     ring_top = program_top + 1.3 + RING
-    wwl_bottom = ring_top + 0.3
-    height = kit.snap(wwl_bottom + ROW_WIDTH + 0.4)
-    half = kit.snap(program_x + program_active.width() + 0.66 + RING)
-    width = 2 * half
+    wwl_bottom = _wwl_bottom(link_length, finger)
+    outline = frame(kit, layout, devices, source)
+    height, width = outline.height, outline.width
+    half = width / 2
 
     for mirror in (False, True):
         draw = Painter(kit, layout, top, width, mirror)
