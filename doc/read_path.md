@@ -2,7 +2,7 @@
 
 A read compares the two bit lines of a column. Both are discharged by the precharge NMOS of bl_column, then a PMOS load pulls each one up while the read NMOS of the addressed bit cell pulls it down through its link into PD or PDb, which the pd_driver pull-downs hold at VSS. The side with the blown link rises, the intact side stays near VSS, and sa_dff captures the difference on the falling edge of SAENb. DOUT is 1 when the BL link is blown.
 
-The column cell efuse_column_R stacks R bit cells over one bl_column and one sa_dff, with R the specification's rows (efuse_column_4 for 4x8, efuse_column_8 for 8x8). Row 0 sits next to bl_column, so the last row is the cell farthest from the loads, and the benches measure it. Only the schematics exist so far. The layouts, and the sign-off of the four read rows on the extracted column, come next.
+The column cell efuse_column_R stacks R bit cells over one bl_column and one sa_dff, with R the specification's rows (efuse_column_4 for 4x8, efuse_column_8 for 8x8). Row 0 sits next to bl_column, so the last row is the cell farthest from the loads, and the benches measure it. bl_column is drawn. The other layouts, and the sign-off of the four read rows on the extracted column, come next.
 
 ## Cells
 
@@ -60,6 +60,12 @@ The latch's state moves the decision by 0.5 to 1.6 mV (its hysteresis), because 
 | SAENb | input | to sa_dff |
 | DOUT | output | data of the last read |
 | VDD, VSS | supply | |
+
+## Layout
+
+Each read cell is drawn by its cell module with the kit's SG13_dev PCells, at the bit cell's width, so that it sits under the bit cells of a column. BL and BLb run on Metal3 at the bit cell's x positions through the whole cell, and the control inputs run on Metal2 rows across it. Metal3 carries nothing else, so PD and PDb can continue down the column later. `make gds` writes every drawn cell to `build/gds`.
+
+bl_column is 20.6 x 11.0 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well, the normal pair over the VDD rail and the test pair above it, under a VDD bus that ties the well. The two devices of each pair stand side by side in the same orientation, so that they match each other, and their drains reach BL and BLb on Metal2. The precharge pair sits under the VSS rail and its substrate tie. Metal1 straps at both ends join the VDD bus to the rail.
 
 ## Read sequence in the benches
 
@@ -131,4 +137,4 @@ Two second simulations check these figures (`tests/test_read_second.py`). An ope
 
 ## What is not built yet
 
-The layouts of bl_column, sa_dff and the column, and with them the rows on the extracted column. The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, the test load, the read NMOS and the sense pair, whose sizes come from the trials above for now.
+The layouts of sa_dff and the column, and with them the rows on the extracted column. The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, the test load, the read NMOS and the sense pair, whose sizes come from the trials above for now.
