@@ -23,6 +23,7 @@ DEVICE_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 MODELS = "libs.tech/ngspice/models"
 KLAYOUT = "libs.tech/klayout"
+MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
 CORE_LIBERTY = "libs.ref/sg13g2_stdcell/lib"
 IO_LIBERTY = "libs.ref/sg13g2_io/lib"
 
@@ -160,6 +161,11 @@ class Kit:
         return _operating(self.folder / CORE_LIBERTY, self.folder / IO_LIBERTY)
 
     @functools.cached_property
+    def contacts(self):
+        """Ohms per cut of each contact type in Magic's default extraction variant, which signoff's extraction uses."""
+        return _contacts(self.folder / MAGIC_EXTRACT)
+
+    @functools.cached_property
     def link(self):
         """rsil figures from the kit's resistor models and res corners."""
         return _link(self.models)
@@ -234,6 +240,25 @@ def _devices(path):
             except ValueError:
                 raise InputError(path, f"{key} '{value}' is not a number") from None
     return values
+
+
+def _contacts(path):
+    """{'pc': 15.0, ...} from the contact lines that apply to the variant (), values in milliohm."""
+    contacts, applies = {}, False
+    for number, line in enumerate(_read(path, "Magic extraction rules").splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if words[:1] == ["variants"]:
+            applies = len(words) > 1 and any(name in ("()", "*") for name in "".join(words[1:]).split(","))
+        elif words[:1] == ["contact"] and applies:
+            if len(words) < 3:
+                raise InputError(path, f"line {number}: contact line has no value")
+            try:
+                contacts[words[1]] = float(words[2]) / 1000
+            except ValueError:
+                raise InputError(path, f"line {number}: contact {words[1]} value '{words[2]}' is not a number") from None
+    if not contacts:
+        raise InputError(path, "gives no contact resistance for the default variant")
+    return contacts
 
 
 def _params(text, path, what):

@@ -143,6 +143,14 @@ def test_rewrite_one_link():
     assert "rsil" not in both
 
 
+def test_rewrite_finds_pieces_of_a_net():
+    path = CASES / "extracted_cell.spice"
+    text = replace_link(replace_link(path.read_text(), "N", "20", path), "NB", "170", path)
+    rewritten = [line for line in text.splitlines() if line.startswith("R1")]
+    print(f"rewritten: {rewritten}")
+    assert rewritten == ["R12 n__a_500_1500t0 PD__label2xt0 20", "R14 nb PDb__label3xt0 170"]
+
+
 @pytest.mark.parametrize("name, net, count", [("cell", "BL", 0), ("two_links", "N", 2)])
 def test_rewrite_needs_one_link(name, net, count):
     path = CASES / f"{name}.spice"

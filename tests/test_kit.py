@@ -234,3 +234,35 @@ def test_maxima_and_grid(installed_kit):
     assert installed_kit.maximum("rsil") == (1000, 1000)
     assert installed_kit.on_grid(0.45) and installed_kit.on_grid(80.01) and installed_kit.on_grid(1000)
     assert not installed_kit.on_grid(1.0013) and not installed_kit.on_grid(80 / 3) and not installed_kit.on_grid(0.4525)
+
+
+# Contact resistance of Magic's extraction rules
+def test_contacts_of_the_default_variant(installed_kit):
+    contacts = installed_kit.contacts
+    print(f"kit: Magic contacts {contacts}")
+    assert contacts["pc"] == 15.0 and contacts["via1"] == 9.0
+
+
+@pytest.mark.parametrize("first, second", [("()", "(hrhc)"), ("(hrhc)", "()")])
+def test_contacts_take_only_the_default_variant(tmp_path, first, second):
+    values = {"()": 15000, "(hrhc)": 20000}
+    path = tmp_path / "extract.tech"
+    path.write_text(f"extract\nvariants {first}\n contact pc {values[first]}\n"
+                    f"variants {second}\n contact pc {values[second]}\nend\n")
+    assert kit._contacts(path) == {"pc": 15.0}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "the kit's Magic extraction rules is missing"),
+    ("variants ()\n contact pc 15k\n", "line 2: contact pc value '15k' is not a number"),
+    ("variants ()\n contact pc\n", "line 2: contact line has no value"),
+    ("variants (lvs)\n contact pc 15000\n", "gives no contact resistance for the default variant"),
+], ids=["missing", "garbled", "no_value", "no_default"])
+def test_bad_contacts_are_refused(tmp_path, text, words):
+    path = tmp_path / "extract.tech"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(InputError) as caught:
+        kit._contacts(path)
+    print(f"kit: {caught.value}")
+    assert str(caught.value) == f"{path}: {words}"

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells
+from .. import cells, kit
 from ..errors import InputError
 from ..output import read_text
 from .links import replace_link
@@ -44,6 +44,9 @@ BITCELL_BL_WIRE_FF = 3.19
 # Planned pull-down of each of PD and PDb in pd_driver, gate at VIO
 PULL_DOWN = "sg13_hv_nmos w=20u l=0.45u ng=2"
 
+# An extracted rsil, whose head term the model drops
+POSTSIM = re.compile(r"^x\S*\s.*\srsil\s.*\bpostsim\s*=\s*1\b", re.IGNORECASE | re.MULTILINE)
+
 # Links held fully blown, and the common values
 BLOWN_OHM = 1e6
 INTACT_OHM = 200.0
@@ -60,6 +63,7 @@ class Column:
     lines: list
     links: dict
     schematic: bool
+    heads: float = 0.0
 
     def parameter(self, row, side):
         return f"r{side}{row}"
@@ -80,16 +84,20 @@ def load(path, cell_name=None):
     if [port.lower() for port in ports] != [port.lower() for port in column.PORTS]:
         raise BenchError(path, f"{cell_name} has ports {' '.join(ports)}, expected {' '.join(column.PORTS)}")
 
-    # One resistor for each link, found by the row's own N or NB net
+    # One resistor for each link, found by the row's own N or NB net. Magic gives each head contact a resistor of
+    # its own, so an extracted link's resistor is set that much lower to measure its value from Metal1 to Metal1.
     flat = "\n".join(lines) + "\n"
+    extracted = bool(POSTSIM.search(flat))
+    heads = 2 * kit.load().contacts["pc"] if extracted else 0.0
     links = {}
     for row in range(column.rows):
         for side, net in (("bl", "N"), ("blb", "NB")):
             parameter = f"r{side}{row}"
-            flat = replace_link(flat, f"Xrow{row}_{net}", f"{{{parameter}}}", path)
-            resistor = next(line for line in flat.splitlines() if line.endswith(f"{{{parameter}}}"))
+            value = f"{{{parameter}-{number(heads)}}}" if extracted else f"{{{parameter}}}"
+            flat = replace_link(flat, f"Xrow{row}_{net}", value, path)
+            resistor = next(line for line in flat.splitlines() if line.endswith(value))
             links[parameter] = tuple(resistor.split()[1:3])
-    return Column(cell_name, column.rows, flat.splitlines(), links, "efuse_bitcell" in found)
+    return Column(cell_name, column.rows, flat.splitlines(), links, "efuse_bitcell" in found, heads)
 
 
 def sources(column):

@@ -6,6 +6,12 @@ from .runner import BenchError
 LINK_MODELS = tuple(model.lower() for model in ROLE_MODELS["link"])
 
 
+def on_net(node, net):
+    """True when a node is the net or, in a Magic netlist, one of its pieces (net__...)."""
+    node, net = node.lower(), net.lower()
+    return node == net or node.startswith(net + "__")
+
+
 def replace_link(text, net, value, source):
     """Netlist text with the one link on a net replaced by a resistor of that value."""
     lines = text.splitlines()
@@ -29,7 +35,7 @@ def replace_link(text, net, value, source):
         if len(positional) < 3 or positional[-1].lower() not in LINK_MODELS:
             continue
         terminals = positional[:2]
-        if net.lower() in (terminal.lower() for terminal in terminals):
+        if any(on_net(terminal, net) for terminal in terminals):
             matches.append((first, last, tokens[0], terminals))
     if len(matches) != 1:
         raise BenchError(source, f"{len(matches)} {' or '.join(LINK_MODELS)} instances have a terminal on net "
