@@ -2,7 +2,7 @@
 
 A read compares the two bit lines of a column. Both are discharged by the precharge NMOS of bl_column, then a PMOS load pulls each one up while the read NMOS of the addressed bit cell pulls it down through its link into PD or PDb, which the pd_driver pull-downs hold at VSS. The side with the blown link rises, the intact side stays near VSS, and sa_dff captures the difference on the falling edge of SAENb. DOUT is 1 when the BL link is blown.
 
-The column cell efuse_column_R stacks R bit cells over one bl_column and one sa_dff, with R the specification's rows (efuse_column_4 for 4x8, efuse_column_8 for 8x8). Row 0 sits next to bl_column, so the last row is the cell farthest from the loads, and the benches measure it. Only the schematics exist so far. The layouts, and the sign-off of the four read rows on the extracted column, come next.
+The column cell efuse_column_R stacks R bit cells over one bl_column and one sa_dff, with R the specification's rows (efuse_column_4 for 4x8, efuse_column_8 for 8x8). Row 0 sits next to bl_column, so the last row is the cell farthest from the loads, and the benches measure it. Of their layouts only sa_dff is drawn so far. The layouts of bl_column and the column, and the sign-off of the four read rows on the extracted column, come next.
 
 ## Cells
 
@@ -49,6 +49,8 @@ The input pair is a PMOS pair because the bit lines sit between about 0.01 and 0
 The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and couples through the input pair's gate capacitance into both bit lines. The intact bit line leads to VSS through its link, so that charge flows as link current. In the trials above a 2/0.13 um tail added 94 uA to the steady current at the fast corner, and the 0.6/0.5 um tail adds 31.5 uA in the results below. The price is a slower decision. The benches sample DOUT 2 ns after SAENb falls, and read.bit_errors is 0 at the slow corner with that sample.
 
 The latch's state moves the decision by 0.5 to 1.6 mV (its hysteresis), because the NOR gates load SET and RESET differently when DOUT is 0 and when it is 1. The sense bench therefore searches the offset after a 0 and after a 1 and takes the mean.
+
+The layout is 20.6 um wide, the bit cell's pitch, and 12.44 um tall, so it sits under bl_column in the column. VSS runs on Metal1 along the bottom edge and VDD along the top, and BL and BLb come down on Metal3 in the bit cell's columns to the input pair's gates. Three matched rows hold MP2 and MP3, then MP4 and MP5, then MN1 and MN2. Each device is two parallel halves in the order D A B B A D, all with their source on the left, and a dummy at each end whose terminals are tied to VDD (PMOS) or VSS (NMOS), so LVS drops it. MN1 and MN2 split into halves of 0.25 um, which the PCell still contacts. Each half of MP4 and MP5 stands over its NMOS partner and shares its gate and drain. One NOR gate sits on each side of the latch rows, beside the reset pair of that side (MN3 and MN5 on the left, MN4 and MN6 on the right), and MP1 sits on the left. MN3 and MN5 (and MN4 and MN6), the two PMOS of each NOR gate and its two NMOS are drawn as the two fingers of one PCell, so the layout refuses sizes that make them differ. SAENb runs on Metal2 across the whole width, and DOUT is a Metal2 track between the NOR gates, labelled in the middle. Everything else keeps 0.3 um inside the edges, except the NWell, which reaches the top edge.
 
 ### efuse_column_R
 
@@ -131,4 +133,4 @@ Two second simulations check these figures (`tests/test_read_second.py`). An ope
 
 ## What is not built yet
 
-The layouts of bl_column, sa_dff and the column, and with them the rows on the extracted column. The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, the test load, the read NMOS and the sense pair, whose sizes come from the trials above for now.
+The layouts of bl_column and the column, and with them the rows on the extracted column. The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, the test load, the read NMOS and the sense pair, whose sizes come from the trials above for now.
