@@ -2,7 +2,6 @@
 
 import sys
 
-from .. import sizes as sizes_file
 from . import common, efuse_bitcell
 from .common import Device
 from .drawing import Painter, microns, pcell
@@ -91,7 +90,7 @@ def place_pair(draw, kit, layout, size, bottom, gate_below, supply_y, centre, li
 def draw(kit, layout, devices, source):
     """Draw the cell into a layout and return its top cell."""
     common.check(sys.modules[__name__], devices, source)
-    frame = efuse_bitcell.frame(kit, layout, sizes_file.load(source).get("efuse_bitcell"), source)
+    frame = efuse_bitcell.sized_frame(kit, source)
     width, centre = frame.width, frame.width / 2
     normal, test, precharge = devices["MP1"], devices["MP3"], devices["MN1"]
     top = layout.create_cell(NAME)

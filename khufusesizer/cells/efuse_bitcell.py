@@ -3,6 +3,9 @@
 import sys
 from dataclasses import dataclass
 
+import klayout.db as db
+
+from .. import sizes as sizes_file
 from ..errors import InputError
 from . import common
 from .common import Device
@@ -62,10 +65,14 @@ def strips(kit, layout, cell):
     return sorted({round(box.left, 3) for box in boxes}), round(min(box.width() for box in boxes), 3)
 
 
-def frame(kit, layout, devices, source):
+def frame(kit, devices, source):
     """The pitch and Metal3 columns of the bit cell that the sizes give."""
     common.check(sys.modules[__name__], devices, source)
     program, link = devices["MN1"], devices["R1"]
+
+    # Measure the program NMOS in a layout of its own, so that no unused cell is left in the caller's layout
+    layout = db.Layout()
+    layout.dbu = 0.001
     program_cell = pcell(kit, layout, kit.pcell(program["model"]),
                          {"w": microns(program["w_um"]), "l": microns(program["l_um"]),
                           "ng": str(program["fingers"]), "model": program["model"]})
@@ -77,6 +84,11 @@ def frame(kit, layout, devices, source):
     pd = (pd_centre - PD_WIDTH / 2, pd_centre + PD_WIDTH / 2)
     bl = (READ_LEFT + 0.1, READ_LEFT + 0.1 + BL_WIDTH)
     return Frame(width, height, bl, (width - bl[1], width - bl[0]), pd, (width - pd[1], width - pd[0]))
+
+
+def sized_frame(kit, source):
+    """The frame of the bit cell in a sizes file, for the cells drawn under it."""
+    return frame(kit, sizes_file.load(source).get(NAME), source)
 
 
 def _wwl_bottom(link_length, finger):
@@ -123,7 +135,7 @@ def draw(kit, layout, devices, source):
     program_top = program_y + finger
     ring_top = program_top + 1.3 + RING
     wwl_bottom = _wwl_bottom(link_length, finger)
-    outline = frame(kit, layout, devices, source)
+    outline = frame(kit, devices, source)
     height, width = outline.height, outline.width
     half = width / 2
 

@@ -3,8 +3,6 @@
 import sys
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from ..errors import InputError
 from . import common, efuse_bitcell
 from .common import Device
@@ -108,16 +106,6 @@ def _half(kit, source, devices, name):
     return half
 
 
-def _frame(kit, source):
-    """The bit cell's frame, measured in a scratch layout."""
-    from .. import sizes as sizes_file
-
-    # Measure in a layout of its own, so that the bit cell's device cell does not become a second top cell here
-    scratch = db.Layout()
-    scratch.dbu = 0.001
-    return efuse_bitcell.frame(kit, scratch, sizes_file.load(source).get("efuse_bitcell"), source)
-
-
 class Router:
     """Metal2 tracks at fixed heights, each drawn over the span of the Via1 stacks that land on it."""
 
@@ -148,7 +136,7 @@ def draw(kit, layout, devices, source):
         if devices[first] != devices[second]:
             raise InputError(source, f"{NAME} {first} and {second} are drawn as the two fingers of one device, "
                                      "so they must be equal")
-    outline = _frame(kit, source)
+    outline = efuse_bitcell.sized_frame(kit, source)
     width = outline.width
     middle = width / 2
     contact = kit.rule("Cnt.a")

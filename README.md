@@ -2,7 +2,7 @@
 
 khufusesizer sizes and checks the read and program paths of a differential paired eFuse OTP array on IHP SG13G2. Each bit is a pair of rsil links with a program NMOS and a read NMOS on each side, after the two-dimensional cell of "Design of 32-bit differential paired eFuse OTP memory in a form of two-dimensional array" (Journal of Central South University, 2012), Section 2. You describe the array in a YAML specification, and the tool gives you device sizes, a SPICE netlist per cell, layouts, and the checks that sign them off.
 
-Today the bit cell (efuse_bitcell) is built through layout, the floating n-well check, DRC, LVS and extraction, and the sense flip-flop (sa_dff) through layout, DRC, LVS and extraction. The read path of one column (bl_column, sa_dff and efuse_column_R) exists as schematics, and its read and sense benches measure four rows of the specification on the schematic column (`doc/read_path.md`). The other peripheral blocks, the layouts of bl_column and the column, and the sizer are not built yet. `signoff/pending` lists every row, cell, bench, fault and view that is still open, and CI prints it.
+Today the bit cell (efuse_bitcell) is built through layout, the floating n-well check, DRC, LVS and extraction, and the loads (bl_column) and the sense flip-flop (sa_dff) through layout, DRC, LVS and extraction. The read path of one column (bl_column, sa_dff and efuse_column_R) exists as schematics, and its read and sense benches measure four rows of the specification on the schematic column (`doc/read_path.md`). The other peripheral blocks, the layout of the column and the sizer are not built yet. `signoff/pending` lists every row, cell, bench, fault and view that is still open, and CI prints it.
 
 ## Getting started
 
