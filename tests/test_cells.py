@@ -3,6 +3,7 @@
 import os
 import subprocess
 import tomllib
+import types
 from pathlib import Path
 
 import klayout.db as db
@@ -10,6 +11,7 @@ import pytest
 
 from copies import sizes_file
 from khufusesizer import cells, kit, nwell
+from khufusesizer.cells import drawing
 from khufusesizer.__main__ import main
 from khufusesizer.errors import InputError
 
@@ -179,12 +181,13 @@ def test_asymmetric_sizes_leave_no_netlist(name, tmp_path, capsys):
 
 @pytest.mark.parametrize("name", DRAWN)
 def test_asymmetric_sizes_leave_no_gds(name, tmp_path):
-    sizes, left, right = narrowed(name, tmp_path)
+    part = name if name in SIZED else "efuse_bitcell"
+    sizes, left, right = narrowed(part, tmp_path)
     gds = tmp_path / "out" / f"{name}.gds"
     result = draw(name, sizes, gds)
     print(f"layout: {result.stderr.strip()}")
     assert result.returncode == 2
-    assert f"efuse_otp_4x8.sizes.yaml: {name} {left} and {right} must be equal" in result.stderr
+    assert f"efuse_otp_4x8.sizes.yaml: {part} {left} and {right} must be equal" in result.stderr
     assert not gds.parent.exists()
 
 
@@ -202,12 +205,14 @@ def test_gds_that_cannot_be_written_is_refused(tmp_path, target):
     assert (tmp_path / "blocker").is_dir() if target == "file" else (tmp_path / "blocker").read_text() == "a file\n"
 
 
-def test_undrawn_cell_is_refused(tmp_path):
-    name = next(name for name in NAMES if name not in DRAWN)
-    result = draw(name, SIZES, tmp_path / f"{name}.gds")
-    print(f"layout: {result.stderr.strip()}")
-    assert result.returncode == 2 and f"{name} has no layout generator yet" in result.stderr
-    assert not (tmp_path / f"{name}.gds").exists()
+def test_undrawn_cell_is_refused(tmp_path, monkeypatch):
+    # Register a cell with no generator, because every cell of the registry is drawn
+    monkeypatch.setitem(cells.CELLS, "undrawn", types.SimpleNamespace(NAME="undrawn"))
+    with pytest.raises(InputError) as caught:
+        drawing.build("undrawn", SIZES, tmp_path / "undrawn.gds")
+    print(f"layout: {caught.value}")
+    assert str(caught.value) == "layout: undrawn has no layout generator yet"
+    assert not (tmp_path / "undrawn.gds").exists()
 
 
 @pytest.mark.parametrize("name", DRAWN)

@@ -1,5 +1,6 @@
 # Read path bench tests
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ import pytest
 from khufusesizer import spec
 from khufusesizer.benches import column as bench
 from khufusesizer.benches import read, runner, search, sense
+from khufusesizer.benches.links import on_net
 from khufusesizer.benches.netlists import flatten
 from khufusesizer.benches.runner import BenchError
 from khufusesizer.errors import InputError
@@ -26,6 +28,17 @@ def column_netlist(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text("".join((ROOT / "netlists" / f"{name}.spice").read_text() for name in PARTS))
     return path
+
+
+@pytest.fixture(scope="module")
+def extracted_column(installed_kit):
+    """The Magic netlist of the drawn efuse_column_4, made by make gds and signoff extract in the project."""
+    for command in (["make", "--no-print-directory", "gds"],
+                    ["signoff", "extract", "signoff/efuse_otp.toml", "efuse_column_4"]):
+        print(f"read path: {' '.join(command)}")
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "extracted" / "efuse_column_4.spice"
 
 
 # Flattening
@@ -98,20 +111,41 @@ def test_command_with_missing_netlist_exits_2(tmp_path, monkeypatch, capsys):
 
 
 # A rewritten link measures its value between its terminals
+def link_ohms(column, ohm, folder):
+    """The rewritten rbl3 between its two terminals, from an operating point with 1 mA forced through it."""
+    minus, plus = sorted(column.links["rbl3"], key=lambda node: on_net(node, "PD"))
+    header = runner.header(corners()["tt"], "* tt")
+    control = ["op", f"let link = (v({minus}) - v({plus})) / 1e-3", f'echo "{search.RESULT}link_ohm = $&link"']
+
+    # Drive 1 mA into the N side and hold the PD side, which the other rows' links and the pull-down also reach
+    text = bench.deck("rewritten link", header, column, {"rbl3": ohm}, control)
+    text = text.replace(".control", f"Iforce 0 {minus} 1m\nVhold {plus} 0 0\n.control", 1)
+    found = runner.run(text, folder, ["link_ohm"], prefix=search.RESULT)
+    print(f"link set to {ohm:g} ohm measures {found['link_ohm']:.4f} ohm from {plus} to {minus}")
+    return found["link_ohm"]
+
+
 @pytest.mark.parametrize("ohm", [50.0, 2000.0])
 def test_rewritten_link_measures_its_value(column_netlist, tmp_path, ohm, installed_kit):
     column = bench.load(column_netlist)
-    plus, minus = column.links["rbl3"]
-    header = runner.header(corners()["tt"], "* tt")
-    control = ["op", f"let link = (v({minus}) - v({plus})) / 1e-3",
-               f'echo "{search.RESULT}link_ohm = $&link"']
+    assert column.heads == 0
+    assert link_ohms(column, ohm, tmp_path / "link") == pytest.approx(ohm, rel=0.01)
 
-    # Drive 1 mA into the row's N and hold PD, which the other rows' links and the pull-down also reach, at 0 V
-    text = bench.deck("rewritten link", header, column, {"rbl3": ohm}, control)
-    text = text.replace(".control", f"Iforce 0 {minus} 1m\nVhold {plus} 0 0\n.control", 1)
-    found = runner.run(text, tmp_path / "link", ["link_ohm"], prefix=search.RESULT)
-    print(f"link set to {ohm:g} ohm measures {found['link_ohm']:.4f} ohm from {plus} to {minus}")
-    assert found["link_ohm"] == pytest.approx(ohm, rel=0.01)
+
+@pytest.mark.parametrize("ohm", [50.0, 2000.0])
+def test_extracted_link_measures_its_value_from_metal1(extracted_column, tmp_path, ohm, installed_kit):
+    column = bench.load(extracted_column)
+    contact = installed_kit.contacts["pc"]
+    print(f"extracted column: {column.heads:g} ohm of head contacts outside each link")
+    assert column.heads == pytest.approx(2 * contact) and not column.schematic
+
+    # Each terminal's own wiring resistor holds at least its head contact
+    for terminal in column.links["rbl3"]:
+        wiring = [float(line.split()[3]) for line in column.lines if line.startswith("R") and
+                  terminal in line.split()[1:3] and "{" not in line]
+        print(f"extracted column: wiring at {terminal} {wiring} ohm")
+        assert len(wiring) == 1 and wiring[0] >= contact
+    assert link_ohms(column, ohm, tmp_path / "link") + column.heads == pytest.approx(ohm, rel=0.01)
 
 
 # Bisection in ngspice

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import common, efuse_bitcell
+from . import common, efuse_bitcell, sa_dff
 from .common import Device
 from .drawing import Painter, microns, pcell
 
@@ -124,7 +124,8 @@ def draw(kit, layout, devices, source):
         draw.box("Metal1", left, 0, left + STRAP, bus_top)
     tap = pcell(kit, layout, "ntap1", {"w": microns(kit.snap(width - 2.0)), "l": microns(TAP)})
     draw.place(tap, 1.0, bus_bottom)
-    draw.box("NWell", 0.3, 0, width - 0.3, well_top)
+    # Take sa_dff's well edges, because a step where the two wells meet leaves a notch in the generated nBuLay
+    draw.box("NWell", sa_dff.EDGE, 0, width - sa_dff.EDGE, well_top)
 
     # VSS rail over the substrate tie
     draw.box("Metal1", 0, vss_bottom, width, height)
