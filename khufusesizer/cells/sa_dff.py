@@ -162,7 +162,8 @@ def draw(kit, layout, devices, source):
     gate_row = channel + 2.37
     latch_p_bottom = channel + 3.7
     latch_p_top = latch_p_bottom + latch_p.active.height()
-    side_p_bottom = latch_p_top - max(tail.active.height(), nor_p.active.height())
+    side_p_bottom = latch_p_top - nor_p.active.height()
+    tail_bottom = latch_p_top - tail.active.height()
     tracks.update({"Q": latch_p_top + 0.45, "P": latch_p_top + 1.05, "TAIL": latch_p_top + 1.65})
     input_bottom = latch_p_top + 2.2
     input_top = input_bottom + inputs.active.height()
@@ -200,7 +201,7 @@ def draw(kit, layout, devices, source):
         net = {name: names.get(name, name) for name in ("RESET", "DOUT", "DOUTb", "P")}
         _side(side, router, resets, nor_p, nor_n, net, latch_n_bottom, side_p_bottom, gate_row, height, contact)
     stub = RESET_X + (resets.strips[1][0] + resets.strips[1][1]) / 2
-    _tail(draw, router, tail, stub, side_p_bottom, latch_n_top, height, contact)
+    _tail(draw, router, tail, stub, tail_bottom, latch_n_top, height, contact)
 
     # Bring the bit lines down
     for net, span in (("BL", outline.bl), ("BLb", outline.blb)):
