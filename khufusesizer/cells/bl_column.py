@@ -49,9 +49,9 @@ def device_cell(kit, layout, size):
 def place_pair(draw, kit, layout, size, bottom, gate_below, supply_y, centre, lines):
     """Place two equal devices side by side in the same orientation and wire them.
 
-    Each device's left strip is its source, run to supply_y, and its right strip its drain, taken on Metal2
-    to its bit line in 'lines'. The gate is contacted above the active, or below it when gate_below is set,
-    and the contact's y is returned.
+    Both drains face the middle and are taken on Metal2 over the device's gate to its bit line in 'lines', so
+    that BL and BLb see the same wiring. The outer strips are the sources, run to supply_y. The gate is
+    contacted above the active, or below it when gate_below is set, and the contact's y is returned.
     """
     cell = device_cell(kit, layout, size)
     active = cell.dbbox_per_layer(layout.layer(*kit.layer("Activ")))
@@ -62,11 +62,11 @@ def place_pair(draw, kit, layout, size, bottom, gate_below, supply_y, centre, li
     enclosure = kit.rule("Cnt.c")
     pad_width = max(size["l_um"], contact + 2 * enclosure)
     middle = (bottom + top) / 2
-    for left, line in zip((centre - GAP / 2 - active.width(), centre + GAP / 2), lines):
+    for left, line, inner in zip((centre - GAP / 2 - active.width(), centre + GAP / 2), lines, (-1, 0)):
         draw.place(cell, left, bottom)
 
         # Source to the supply
-        source = left + lefts[0]
+        source = left + lefts[-1 - inner]
         draw.box("Metal1", source, min(supply_y, bottom), source + strip, max(supply_y, top))
 
         # Gate contact on a poly pad
@@ -79,7 +79,7 @@ def place_pair(draw, kit, layout, size, bottom, gate_below, supply_y, centre, li
         draw.via(1, gate - PAD, gate_y - PAD, gate + PAD, gate_y + PAD)
 
         # Drain to the bit line
-        drain = left + lefts[-1] + strip / 2
+        drain = left + lefts[inner] + strip / 2
         reach = min(PAD, size["w_um"] / 2 - 0.05)
         draw.via(1, drain - 0.18, middle - reach, drain + 0.18, middle + reach)
         draw.box("Metal2", min(drain - 0.18, line[0]), middle - reach, max(drain + 0.18, line[1]), middle + reach)

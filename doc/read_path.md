@@ -67,7 +67,7 @@ The layout is 20.6 um wide, the bit cell's pitch, and 12.44 um tall, so it sits 
 
 Each read cell is drawn by its cell module with the kit's SG13_dev PCells, at the bit cell's width, so that it sits under the bit cells of a column. BL and BLb run on Metal3 at the bit cell's x positions through the whole cell, and the control inputs run on Metal2 rows across it. Metal3 carries nothing else, so PD and PDb can continue down the column later. `make gds` writes every drawn cell to `build/gds`.
 
-bl_column is 20.6 x 11.0 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well, the normal pair over the VDD rail and the test pair above it, under a VDD bus that ties the well. The two devices of each pair stand side by side in the same orientation, so that they match each other, and their drains reach BL and BLb on Metal2. The precharge pair sits under the VSS rail and its substrate tie. Metal1 straps at both ends join the VDD bus to the rail.
+bl_column is 20.6 x 11.0 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well, the normal pair over the VDD rail and the test pair above it, under a VDD bus that ties the well. The two devices of each pair stand side by side in the same orientation, so that they match each other. Both drains face the middle and reach BL and BLb on Metal2 over their own gates, so the two bit lines see the same wiring (3.48 fF each in the extraction of bl_column alone). The precharge pair sits under the VSS rail and its substrate tie. Metal1 straps at both ends join the VDD bus to the rail.
 
 ## Read sequence in the benches
 
