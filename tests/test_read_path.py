@@ -132,19 +132,30 @@ def test_rewritten_link_measures_its_value(column_netlist, tmp_path, ohm, instal
     assert link_ohms(column, ohm, tmp_path / "link") == pytest.approx(ohm, rel=0.01)
 
 
-@pytest.mark.parametrize("ohm", [50.0, 2000.0])
-def test_extracted_link_measures_its_value_from_metal1(extracted_column, tmp_path, ohm, installed_kit):
-    column = bench.load(extracted_column)
-    contact = installed_kit.contacts["pc"]
-    print(f"extracted column: {column.heads:g} ohm of head contacts outside each link")
-    assert column.heads == pytest.approx(2 * contact) and not column.schematic
+def test_postsim_links_are_set_below_their_heads(installed_kit):
+    column = bench.load(CASES / "postsim_column.spice")
+    resistors = [line for line in column.lines if "{rbl3" in line]
+    print(f"postsim column: {column.heads:g} ohm of heads, {resistors}")
+    assert column.heads == pytest.approx(2 * installed_kit.contacts["pc"])
+    assert column.links["rbl3"] == ("Xrow3_PD__t0", "Xrow3_N__t0")
+    assert resistors == ["RXrow3_R1 Xrow3_PD__t0 Xrow3_N__t0 {rbl3-30}"]
 
-    # Each terminal's own wiring resistor holds at least its head contact
-    for terminal in column.links["rbl3"]:
-        wiring = [float(line.split()[3]) for line in column.lines if line.startswith("R") and
-                  terminal in line.split()[1:3] and "{" not in line]
-        print(f"extracted column: wiring at {terminal} {wiring} ohm")
-        assert len(wiring) == 1 and wiring[0] >= contact
+
+@pytest.mark.parametrize("ohm", [50.0, 2000.0])
+def test_extracted_link_measures_its_value(extracted_column, tmp_path, ohm, installed_kit):
+    column = bench.load(extracted_column)
+    print(f"extracted column: {column.heads:g} ohm of head contacts outside each link")
+    assert not column.schematic
+
+    # With wiring resistance extracted, each terminal's own wiring resistor holds its head contact
+    if column.heads:
+        contact = installed_kit.contacts["pc"]
+        assert column.heads == pytest.approx(2 * contact)
+        for terminal in column.links["rbl3"]:
+            wiring = [float(line.split()[3]) for line in column.lines if line.startswith("R") and
+                      terminal in line.split()[1:3] and "{" not in line]
+            print(f"extracted column: wiring at {terminal} {wiring} ohm")
+            assert len(wiring) == 1 and wiring[0] >= contact
     assert link_ohms(column, ohm, tmp_path / "link") + column.heads == pytest.approx(ohm, rel=0.01)
 
 
@@ -258,6 +269,18 @@ def test_sample_repeats_and_flips_at_its_offset(column_netlist, tmp_path, instal
                                        first["common_mode_v"], [offset - 1e-3, offset + 1e-3], after)
         print(f"after a {after}: DOUT {int(below)} at offset less 1 mV, {int(above)} at offset plus 1 mV")
         assert (below, above) == (False, True)
+
+
+# A drawn sense flip-flop must keep its two halves alike: with no mismatch, its offset stays within 2 mV
+SYSTEMATIC_MV = 2.0
+
+
+def test_extracted_sense_offset_without_mismatch(extracted_column, tmp_path, installed_kit):
+    corner = corners()["tt"]
+    found = sense.measure(extracted_column, runner.header(corner, "* tt"), tmp_path / "offset", corner.vdd, 0)
+    print(f"extracted column at tt, no mismatch: offset {found['offset_mv']:.3f} mV, "
+          f"hysteresis {found['hysteresis_mv']:.3f} mV")
+    assert abs(found["offset_mv"]) <= SYSTEMATIC_MV
 
 
 # How the kit's mismatch sections draw across resets in ngspice

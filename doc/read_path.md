@@ -69,6 +69,10 @@ Each read cell is drawn by its cell module with the kit's SG13_dev PCells, at th
 
 bl_column is 20.6 x 11.0 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well, the normal pair over the VDD rail and the test pair above it, under a VDD bus that ties the well. The two devices of each pair stand side by side in the same orientation, so that they match each other. Both drains face the middle and reach BL and BLb on Metal2 over their own gates, so the two bit lines see the same wiring (3.48 fF each in the extraction of bl_column alone). The precharge pair sits under the VSS rail and its substrate tie. Metal1 straps at both ends join the VDD bus to the rail.
 
+efuse_column_R stacks its parts from the bottom up: sa_dff, bl_column, then the R bit cells at the bit cell's pitch of 24.55 um, row 0 first. efuse_column_4 is 20.6 x 121.64 um (2513 um2). VDD of sa_dff and bl_column meet at their common edge. VSS of every part reaches a Metal4 strap at the left edge through a via stack on the part's VSS pin. Every port of the column is labelled in its top cell, at the pin of the first part that carries it. The column's generator refuses parts of different widths.
+
+The generator takes R from the specification, so efuse_column_8 comes from the same code. It was drawn once outside CI, on 2026-12-23 from the 4x8 sizes (the 8x8 sizes do not exist until the sizer writes them), with a netlist from the same cell module and its own `[[cell]]` entry in a copy of the sign-off configuration. It is 20.6 x 219.84 um and passed DRC, LVS and extraction there. CI does not build it.
+
 ## Read sequence in the benches
 
 Until the read timer exists, the benches drive the control lines with ideal 100 ps edges in the order of the read sequence. Each run holds two reads of 20 ns. The first reads row 0, the second the last row.
