@@ -41,7 +41,7 @@ PAIRS = (("MP2", "MP3"), ("MP4", "MP5"), ("MN1", "MN2"), ("MN3", "MN4"), ("MN5",
 NOTES = ("A lower BL draws less current in MP2, so SET rises when BL is above BLb and DOUT becomes 1.",
          "SET and RESET rest low while SAENb is high, and the NOR latch holds DOUT.")
 
-# Devices drawn as the two fingers of one PCell, which share a diffusion
+# Devices drawn as fingers of one PCell, which share a diffusion
 FINGER_PAIRS = (("MN5", "MN3"), ("MP6", "MP7"), ("MN7", "MN8"))
 
 # Floorplan, um
@@ -53,9 +53,12 @@ PITCH = 1.6
 PAD = 0.3
 TAP = 0.6
 MATCHED_ROW = 6
-NOR_X = 1.5
-RESET_X = 4.25
-TAIL_X = 3.9
+NOR_X = 0.75
+RESET_X = 2.35
+TAIL_X = 3.1
+
+# The two inner halves stand this far apart, which leaves room between them for the crossings of the track pairs
+CENTRE_GAP = 2.9
 
 # The ntap1 PCell draws nBuLay round its tap, which must stay NBL.b from the next column's, so the tap stops
 # this far from the sides.
@@ -63,6 +66,9 @@ NTAP_INSET = 1.5
 
 # The PCell leaves out the contacts of a finger narrower than this that is no whole number of 10 nm
 CONTACTED = 0.3
+
+# Mirror of each side's nets on the other side
+MIRRORED = {"RESET": "SET", "SET": "RESET", "DOUT": "DOUTb", "DOUTb": "DOUT", "P": "Q", "Q": "P"}
 
 
 @dataclass(frozen=True)
@@ -95,7 +101,7 @@ def _mos(kit, layout, size, width, fingers=1):
 
 
 def _half(kit, source, devices, name):
-    """Half the width of a matched device, which the layout draws as two parallel devices."""
+    """Half the width of a device that the layout draws as two parallel devices."""
     size = devices[name]
     half = kit.snap(size["w_um"] / 2)
     least = kit.minimum(size["model"])[0]
@@ -107,23 +113,36 @@ def _half(kit, source, devices, name):
 
 
 class Router:
-    """Metal2 tracks at fixed heights, each drawn over the span of the Via1 stacks that land on it."""
+    """Metal2 tracks at fixed heights, each drawn over the span of the Via1 stacks that land on it.
 
-    def __init__(self, tracks):
-        self.tracks = tracks
-        self.spans = {net: [] for net in tracks}
+    A net given two heights lies on the first left of the middle and on the second right of it."""
+
+    def __init__(self, tracks, middle):
+        self.tracks = {net: height if isinstance(height, tuple) else (height, height)
+                       for net, height in tracks.items()}
+        self.middle = middle
+        self.spans = {(net, right): [] for net in tracks for right in (False, True)}
+
+    def height(self, draw, net, x):
+        return self.tracks[net][draw.x(x) > self.middle]
 
     def land(self, draw, net, left, right):
-        bottom = self.tracks[net]
+        bottom = self.height(draw, net, (left + right) / 2)
         draw.via(1, left, bottom, right, bottom + TRACK)
-        self.spans[net] += [draw.x(left), draw.x(right)]
+        self.spans[net, draw.x((left + right) / 2) > self.middle] += [draw.x(left), draw.x(right)]
 
     def finish(self, draw, full=()):
-        for net, bottom in self.tracks.items():
+        for net, (left, right) in self.tracks.items():
+            spans = self.spans[net, False] + self.spans[net, True]
             if net in full:
-                draw.box("Metal2", 0, bottom, draw.width, bottom + TRACK)
-            elif self.spans[net]:
-                draw.box("Metal2", min(self.spans[net]), bottom, max(self.spans[net]), bottom + TRACK)
+                draw.box("Metal2", 0, left, draw.width, left + TRACK)
+            elif left == right and spans:
+                draw.box("Metal2", min(spans), left, max(spans), left + TRACK)
+            else:
+                for side, bottom in ((False, left), (True, right)):
+                    if self.spans[net, side]:
+                        draw.box("Metal2", min(self.spans[net, side]), bottom, max(self.spans[net, side]),
+                                 bottom + TRACK)
 
 
 def draw(kit, layout, devices, source):
@@ -134,7 +153,7 @@ def draw(kit, layout, devices, source):
             raise InputError(source, f"{NAME} {name} must have one finger in this layout")
     for first, second in FINGER_PAIRS:
         if devices[first] != devices[second]:
-            raise InputError(source, f"{NAME} {first} and {second} are drawn as the two fingers of one device, "
+            raise InputError(source, f"{NAME} {first} and {second} are drawn as fingers of one device, "
                                      "so they must be equal")
     outline = efuse_bitcell.sized_frame(kit, source)
     width = outline.width
@@ -145,26 +164,30 @@ def draw(kit, layout, devices, source):
     # Make the device cells
     # Split each matched device into two parallel halves. The MN1 and MN2 halves of 0.25 um lie above the kit's
     # least width and on 10 nm steps, so the PCell still contacts them, on a dogbone, and no interleaving is needed.
+    # The tail and the reset NMOS of P and Q split as well, one half on each side, so that both sides carry the same
+    # devices. Each side's reset PCell holds half of MN3, MN5 in two fingers and half of MN4.
     inputs = _mos(kit, layout, devices["MP2"], _half(kit, source, devices, "MP2"))
     latch_p = _mos(kit, layout, devices["MP4"], _half(kit, source, devices, "MP4"))
     latch_n = _mos(kit, layout, devices["MN1"], _half(kit, source, devices, "MN1"))
-    tail = _mos(kit, layout, devices["MP1"], devices["MP1"]["w_um"])
-    resets = _mos(kit, layout, devices["MN3"], kit.snap(2 * devices["MN3"]["w_um"]), 2)
+    tail = _mos(kit, layout, devices["MP1"], _half(kit, source, devices, "MP1"))
+    resets = _mos(kit, layout, devices["MN3"], kit.snap(4 * _half(kit, source, devices, "MN3")), 4)
     nor_p = _mos(kit, layout, devices["MP6"], kit.snap(2 * devices["MP6"]["w_um"]), 2)
     nor_n = _mos(kit, layout, devices["MN7"], kit.snap(2 * devices["MN7"]["w_um"]), 2)
 
     # Stack the rows and tracks, bottom to top
+    # Each pair of tracks swaps its nets in the middle, so both nets of a pair run the same length on each track.
     latch_n_bottom = 1.5
     latch_n_top = latch_n_bottom + latch_n.active.height()
     channel = latch_n_top + 0.5
-    tracks = {"SAENb": channel, "DOUTb": channel + 0.6, "DOUT": channel + 1.2, "RESET": channel + 1.8,
-              "SET": channel + 2.8}
+    tracks = {"SAENb": channel, "DOUT": (channel + 0.6, channel + 1.2), "DOUTb": (channel + 1.2, channel + 0.6),
+              "RESET": (channel + 1.8, channel + 2.8), "SET": (channel + 2.8, channel + 1.8)}
     gate_row = channel + 2.37
     latch_p_bottom = channel + 3.7
     latch_p_top = latch_p_bottom + latch_p.active.height()
     side_p_bottom = latch_p_top - nor_p.active.height()
     tail_bottom = latch_p_top - tail.active.height()
-    tracks.update({"Q": latch_p_top + 0.45, "P": latch_p_top + 1.05, "TAIL": latch_p_top + 1.65})
+    tracks.update({"P": (latch_p_top + 0.45, latch_p_top + 1.05), "Q": (latch_p_top + 1.05, latch_p_top + 0.45),
+                   "TAIL": latch_p_top + 1.65})
     input_bottom = latch_p_top + 2.2
     input_top = input_bottom + inputs.active.height()
     tracks.update({"BLb": input_top + 0.45, "BL": input_top + 1.0})
@@ -173,7 +196,7 @@ def draw(kit, layout, devices, source):
     buried = ntap.dbbox_per_layer(layout.layer(*kit.layer("nBuLay")))
     height = kit.snap(tap_bottom + buried.top + INSIDE)
     well_bottom = latch_n_top + 1.2
-    router = Router(tracks)
+    router = Router(tracks, middle)
     draw = Painter(kit, layout, top, width)
 
     # Draw the rails and ties
@@ -188,34 +211,39 @@ def draw(kit, layout, devices, source):
 
     # Draw the matched rows
     # Order the halves D A B B A D about the middle, all in one orientation with the source on the left.
-    centres = [middle + (index - (MATCHED_ROW - 1) / 2) * PITCH for index in range(MATCHED_ROW)]
+    half_row = [CENTRE_GAP / 2 + index * PITCH for index in range(MATCHED_ROW // 2)]
+    centres = [middle - offset for offset in reversed(half_row)] + [middle + offset for offset in half_row]
     roles = ("dummy", "A", "B", "B", "A", "dummy")
     _input_row(kit, draw, router, inputs, centres, roles, input_bottom, height, contact)
     _latch_rows(kit, draw, router, latch_p, latch_n, inputs, centres, roles, latch_p_bottom, latch_n_bottom,
                 input_bottom, gate_row, contact)
 
-    # Mirror the left side with its nets exchanged
+    # Draw the left side and mirror it with its nets exchanged
     for mirror in (False, True):
         side = Painter(kit, layout, top, width, mirror)
-        names = {"RESET": "SET", "DOUT": "DOUTb", "DOUTb": "DOUT", "P": "Q"} if mirror else {}
-        net = {name: names.get(name, name) for name in ("RESET", "DOUT", "DOUTb", "P")}
+        net = {name: MIRRORED.get(name, name) if mirror else name for name in MIRRORED}
         _side(side, router, resets, nor_p, nor_n, net, latch_n_bottom, side_p_bottom, gate_row, height, contact)
-    stub = RESET_X + (resets.strips[1][0] + resets.strips[1][1]) / 2
-    _tail(draw, router, tail, stub, tail_bottom, latch_n_top, height, contact)
+        _tail(side, router, tail, resets, tail_bottom, latch_n_bottom, height, contact)
+
+    # Swap the nets of each track pair in the middle
+    for rising, falling in (("DOUT", "DOUTb"), ("RESET", "SET"), ("P", "Q")):
+        _cross(draw, router, rising, falling)
 
     # Bring the bit lines down
     for net, span in (("BL", outline.bl), ("BLb", outline.blb)):
-        draw.box("Metal3", span[0], tracks[net], span[1], height)
-        draw.via(2, span[0], tracks[net], span[1], tracks[net] + TRACK)
-        router.spans[net] += list(span)
+        bottom = tracks[net]
+        draw.box("Metal3", span[0], bottom, span[1], height)
+        draw.via(2, span[0], bottom, span[1], bottom + TRACK)
+        router.spans[net, False] += list(span)
     router.finish(draw, full=("SAENb",))
 
     # Label the ports
+    dout = router.tracks["DOUT"][0]
     places = {
         "BL": (outline.bl[0], height - 1.0, outline.bl[1], height),
         "BLb": (outline.blb[0], height - 1.0, outline.blb[1], height),
         "SAENb": (0, tracks["SAENb"], 1.0, tracks["SAENb"] + TRACK),
-        "DOUT": (middle - 0.5, tracks["DOUT"], middle + 0.5, tracks["DOUT"] + TRACK),
+        "DOUT": (middle - 2.0, dout, middle - 1.0, dout + TRACK),
         "VDD": (0, height - RAIL, 1.0, height),
         "VSS": (0, 0, 1.0, RAIL),
     }
@@ -225,6 +253,19 @@ def draw(kit, layout, devices, source):
     # Mark the cell boundary
     draw.box("prBoundary.boundary", 0, 0, width, height)
     return top
+
+
+def _cross(draw, router, rising, falling):
+    """Swap two nets between their tracks at the middle: rising climbs on Metal2, falling passes under on Metal1."""
+    middle = router.middle
+    low, high = router.tracks[rising]
+    draw.box("Metal2", middle - 0.15, low, middle + 0.15, high + TRACK)
+    router.spans[rising, False].append(middle + 0.15)
+    router.spans[rising, True].append(middle - 0.15)
+    draw.box("Metal1", middle - 0.66, low, middle - 0.37, high + TRACK)
+    draw.box("Metal1", middle - 0.66, low, middle + 0.66, low + TRACK)
+    router.land(draw, falling, middle - 0.66, middle - 0.37)
+    router.land(draw, falling, middle + 0.37, middle + 0.66)
 
 
 def _gate_pad(draw, left, bottom, right, contact_x, contact):
@@ -237,7 +278,7 @@ def _gate_pad(draw, left, bottom, right, contact_x, contact):
 def _gate_stub(draw, router, net, left, pad_bottom, contact):
     """Metal1 from a gate contact on a pad at pad_bottom to the track of its net, above or below."""
     middle = pad_bottom + PAD / 2
-    track = router.tracks[net]
+    track = router.height(draw, net, left + 0.145)
     bottom = min(middle - contact / 2 - 0.05, track)
     top = max(middle + contact / 2 + 0.05, track + TRACK)
     draw.box("Metal1", left, bottom, left + 0.29, top)
@@ -272,7 +313,7 @@ def _input_row(kit, draw, router, mos, centres, roles, bottom, height, contact):
         # Take the gate to BL or BLb, source to TAIL, drain to P or Q
         net = "BL" if role == "A" else "BLb"
         pad_bottom = top + 0.07 + PAD / 2 - contact / 2 - 0.05
-        draw.box("Metal1", centre - 0.15, pad_bottom, centre + 0.15, router.tracks[net] + TRACK)
+        draw.box("Metal1", centre - 0.15, pad_bottom, centre + 0.15, router.height(draw, net, centre) + TRACK)
         router.land(draw, net, centre - 0.15, centre + 0.15)
         _strip_down(draw, router, "TAIL", left + source_left, left + source_right, bottom)
         _strip_down(draw, router, "P" if role == "A" else "Q", left + drain_left, left + drain_right, bottom)
@@ -280,14 +321,14 @@ def _input_row(kit, draw, router, mos, centres, roles, bottom, height, contact):
 
 def _strip_down(draw, router, net, left, right, start):
     """Run a Metal1 strip down from start to a track and land on it."""
-    bottom = router.tracks[net]
+    bottom = router.height(draw, net, (left + right) / 2)
     draw.box("Metal1", left, bottom, right, start + 0.1)
     router.land(draw, net, (left + right) / 2 - 0.145, (left + right) / 2 + 0.145)
 
 
 def _strip_up(draw, router, net, left, right, start):
     """Run a Metal1 strip up from start to a track and land on it."""
-    top = router.tracks[net] + TRACK
+    top = router.height(draw, net, (left + right) / 2) + TRACK
     draw.box("Metal1", left, start - 0.1, right, top)
     router.land(draw, net, (left + right) / 2 - 0.145, (left + right) / 2 + 0.145)
 
@@ -337,7 +378,7 @@ def _latch_rows(kit, draw, router, pmos, nmos, inputs, centres, roles, p_bottom,
 
 
 def _side(draw, router, resets, nor_p, nor_n, net, n_bottom, p_bottom, gate_row, height, contact):
-    """One NOR gate of the latch and the two reset NMOS on its side, drawn for the left and mirrored."""
+    """One NOR gate of the latch and the reset NMOS on its side, drawn for the left and mirrored."""
     n_top = n_bottom + nor_n.active.height()
     nor_p_top = p_bottom + nor_p.active.height()
     x = NOR_X
@@ -366,28 +407,33 @@ def _side(draw, router, resets, nor_p, nor_n, net, n_bottom, p_bottom, gate_row,
     outer = x + first[0] - 0.64
     _gate_pad(draw, outer, gate_row, x + first[1], outer + 0.15, contact)
     _gate_stub(draw, router, net["RESET"], outer, gate_row, contact)
-    inner = x + second[1] + 0.56
+    inner = x + second[1] + 0.2
     _gate_pad(draw, x + second[0], gate_row, inner + 0.3, inner + 0.145, contact)
     _gate_stub(draw, router, net["DOUTb"], inner, gate_row, contact)
 
-    # Place the reset pair
-    # Its drains P and RESET lie outside and VSS between, and one poly bar joins its gates.
+    # Place the reset NMOS
+    # Its strips are P, VSS, RESET, VSS and Q from the outside in. A poly bar above the device joins the gates,
+    # high enough that its contact keeps clear of the strips.
     x = RESET_X
     draw.place(resets.cell, x, n_bottom)
-    (first_left, _), (_, second_right) = resets.gates
-    draw.box("GatPoly", x + first_left, n_top + 0.18, x + second_right, n_top + 0.18 + PAD)
+    bar = n_top + 0.3
+    for left, right in resets.gates:
+        draw.box("GatPoly", x + left, n_top, x + right, bar)
+    draw.box("GatPoly", x + resets.gates[0][0], bar, x + resets.gates[-1][1], bar + PAD)
     strips = resets.strips
-    middle = x + (strips[1][0] + strips[1][1]) / 2
-    draw.box("Cont", middle - contact / 2, n_top + 0.25, middle + contact / 2, n_top + 0.25 + contact)
-    draw.box("Metal1", middle - 0.145, n_top + 0.2, middle + 0.145, router.tracks["SAENb"] + TRACK)
-    router.land(draw, "SAENb", middle - 0.145, middle + 0.145)
-    draw.box("Metal1", x + strips[1][0], RAIL - 0.1, x + strips[1][1], n_bottom + 0.1)
-    _strip_up(draw, router, net["RESET"], x + strips[0][0], x + strips[0][1], n_top)
-    _strip_up(draw, router, net["P"], x + strips[-1][0], x + strips[-1][1], n_top)
+    saenb = x + (strips[3][0] + strips[3][1]) / 2
+    draw.box("Cont", saenb - contact / 2, bar + PAD / 2 - contact / 2, saenb + contact / 2, bar + PAD / 2 + contact / 2)
+    draw.box("Metal1", saenb - 0.145, bar + 0.02, saenb + 0.145, router.height(draw, "SAENb", saenb) + TRACK)
+    router.land(draw, "SAENb", saenb - 0.145, saenb + 0.145)
+    for left, right in (strips[1], strips[3]):
+        draw.box("Metal1", x + left, RAIL - 0.1, x + right, n_bottom + 0.1)
+    _strip_up(draw, router, net["P"], x + strips[0][0], x + strips[0][1], n_top)
+    _strip_up(draw, router, net["RESET"], x + strips[2][0], x + strips[2][1], n_top)
+    _strip_up(draw, router, net["Q"], x + strips[4][0], x + strips[4][1], n_top)
 
 
-def _tail(draw, router, mos, stub, bottom, n_top, height, contact):
-    """The tail PMOS beside the latch row: drain up to TAIL, source up to VDD, gate down to SAENb."""
+def _tail(draw, router, mos, resets, bottom, n_bottom, height, contact):
+    """Half the tail PMOS beside the latch row: drain up to TAIL, source up to VDD, gate down to SAENb."""
     x = TAIL_X
     top = bottom + mos.active.height()
     draw.place(mos.cell, x, bottom)
@@ -395,8 +441,10 @@ def _tail(draw, router, mos, stub, bottom, n_top, height, contact):
     draw.box("Metal1", x + source[0], top - 0.1, x + source[1], height - RAIL)
     _strip_up(draw, router, "TAIL", x + drain[0], x + drain[1], top)
 
-    # Reach the reset pair's SAENb stub
+    # Reach the SAENb stub of the reset NMOS
+    strip = resets.strips[3]
+    stub = RESET_X + (strip[0] + strip[1]) / 2
     gate_left, gate_right = x + mos.gates[0][0], x + mos.gates[0][1]
     draw.box("GatPoly", gate_left, bottom - 0.46, gate_right, bottom)
     _gate_pad(draw, gate_left, bottom - 0.53, stub + 0.145 + 0.075, stub, contact)
-    draw.box("Metal1", stub - 0.145, n_top + 0.2, stub + 0.145, bottom - 0.2)
+    draw.box("Metal1", stub - 0.145, n_bottom + resets.active.height() + 0.32, stub + 0.145, bottom - 0.2)
