@@ -60,6 +60,10 @@ TAIL_X = 3.1
 # The two inner halves stand this far apart, which leaves room between them for the crossings of the track pairs
 CENTRE_GAP = 2.9
 
+# The outer halves of the input pair stand next to the dummies, which couple P a little more to VDD than Q, so Q's
+# track runs this much further out at both ends to make up the difference
+Q_TRIM = 0.6
+
 # The ntap1 PCell draws nBuLay round its tap, which must stay NBL.b from the next column's, so the tap stops
 # this far from the sides.
 NTAP_INSET = 1.5
@@ -176,10 +180,12 @@ def draw(kit, layout, devices, source):
 
     # Stack the rows and tracks, bottom to top
     # Each pair of tracks swaps its nets in the middle, so both nets of a pair run the same length on each track.
+    # SAENb runs between the DOUT pair and the SET pair, because a coupling from DOUT into SET or RESET makes the
+    # decision depend on the last one.
     latch_n_bottom = 1.5
     latch_n_top = latch_n_bottom + latch_n.active.height()
     channel = latch_n_top + 0.5
-    tracks = {"SAENb": channel, "DOUT": (channel + 0.6, channel + 1.2), "DOUTb": (channel + 1.2, channel + 0.6),
+    tracks = {"DOUT": (channel, channel + 0.6), "DOUTb": (channel + 0.6, channel), "SAENb": channel + 1.2,
               "RESET": (channel + 1.8, channel + 2.8), "SET": (channel + 2.8, channel + 1.8)}
     gate_row = channel + 2.37
     latch_p_bottom = channel + 3.7
@@ -235,6 +241,10 @@ def draw(kit, layout, devices, source):
         draw.box("Metal3", span[0], bottom, span[1], height)
         draw.via(2, span[0], bottom, span[1], bottom + TRACK)
         router.spans[net, False] += list(span)
+
+    # Lengthen both ends of Q
+    router.spans["Q", False].append(min(router.spans["Q", False]) - Q_TRIM)
+    router.spans["Q", True].append(max(router.spans["Q", True]) + Q_TRIM)
     router.finish(draw, full=("SAENb",))
 
     # Label the ports
