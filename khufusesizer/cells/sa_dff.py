@@ -61,8 +61,9 @@ TAIL_X = 3.1
 CENTRE_GAP = 2.9
 
 # The outer halves of the input pair stand next to the dummies, which couple P a little more to VDD than Q, so Q's
-# track runs this much further out at both ends to make up the difference
-Q_TRIM = 0.6
+# track runs this much further out at both ends. A longer Q moves the offset up by about 3 mV per um at every corner,
+# and the slow corner sits about 2.5 mV above the others, so this length centres the three.
+Q_TRIM = 0.2
 
 # The ntap1 PCell draws nBuLay round its tap, which must stay NBL.b from the next column's, so the tap stops
 # this far from the sides.
@@ -185,10 +186,10 @@ def draw(kit, layout, devices, source):
     latch_n_bottom = 1.5
     latch_n_top = latch_n_bottom + latch_n.active.height()
     channel = latch_n_top + 0.5
-    tracks = {"DOUT": (channel, channel + 0.6), "DOUTb": (channel + 0.6, channel), "SAENb": channel + 1.2,
-              "RESET": (channel + 1.8, channel + 2.8), "SET": (channel + 2.8, channel + 1.8)}
-    gate_row = channel + 2.37
-    latch_p_bottom = channel + 3.7
+    tracks = {"DOUT": (channel, channel + 0.9), "DOUTb": (channel + 0.9, channel), "SAENb": channel + 1.8,
+              "RESET": (channel + 2.4, channel + 3.4), "SET": (channel + 3.4, channel + 2.4)}
+    gate_row = channel + 2.97
+    latch_p_bottom = channel + 4.3
     latch_p_top = latch_p_bottom + latch_p.active.height()
     side_p_bottom = latch_p_top - nor_p.active.height()
     tail_bottom = latch_p_top - tail.active.height()
@@ -232,8 +233,11 @@ def draw(kit, layout, devices, source):
         _tail(side, router, tail, resets, tail_bottom, latch_n_bottom, height, contact)
 
     # Swap the nets of each track pair in the middle
-    for rising, falling in (("DOUT", "DOUTb"), ("RESET", "SET"), ("P", "Q")):
-        _cross(draw, router, rising, falling)
+    # Take DOUTb under DOUT along the high track, next to SAENb, which keeps it away from the SET drains of the
+    # inner latch halves.
+    _cross(draw, router, "DOUT", "DOUTb", along_high=True)
+    _cross(draw, router, "RESET", "SET")
+    _cross(draw, router, "P", "Q")
 
     # Bring the bit lines down
     for net, span in (("BL", outline.bl), ("BLb", outline.blb)):
@@ -265,15 +269,22 @@ def draw(kit, layout, devices, source):
     return top
 
 
-def _cross(draw, router, rising, falling):
-    """Swap two nets between their tracks at the middle: rising climbs on Metal2, falling passes under on Metal1."""
+def _cross(draw, router, rising, falling, along_high=False):
+    """Swap two nets between their tracks at the middle: rising climbs on Metal2, falling passes under on Metal1.
+
+    The Metal1 of falling runs along the low track and climbs on the left, or along the high track and drops on the
+    right."""
     middle = router.middle
     low, high = router.tracks[rising]
     draw.box("Metal2", middle - 0.15, low, middle + 0.15, high + TRACK)
     router.spans[rising, False].append(middle + 0.15)
     router.spans[rising, True].append(middle - 0.15)
-    draw.box("Metal1", middle - 0.66, low, middle - 0.37, high + TRACK)
-    draw.box("Metal1", middle - 0.66, low, middle + 0.66, low + TRACK)
+    if along_high:
+        draw.box("Metal1", middle + 0.37, low, middle + 0.66, high + TRACK)
+        draw.box("Metal1", middle - 0.66, high, middle + 0.66, high + TRACK)
+    else:
+        draw.box("Metal1", middle - 0.66, low, middle - 0.37, high + TRACK)
+        draw.box("Metal1", middle - 0.66, low, middle + 0.66, low + TRACK)
     router.land(draw, falling, middle - 0.66, middle - 0.37)
     router.land(draw, falling, middle + 0.37, middle + 0.66)
 
