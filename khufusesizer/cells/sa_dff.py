@@ -233,8 +233,8 @@ def draw(kit, layout, devices, source):
         _tail(side, router, tail, resets, tail_bottom, latch_n_bottom, height, contact)
 
     # Swap the nets of each track pair in the middle
-    # Take DOUTb under DOUT along the high track, next to SAENb, which keeps it away from the SET drains of the
-    # inner latch halves.
+    # Take DOUTb under DOUT along the high track, so that it drops on the right, away from the SET drain of the left
+    # inner latch half.
     _cross(draw, router, "DOUT", "DOUTb", along_high=True)
     _cross(draw, router, "RESET", "SET")
     _cross(draw, router, "P", "Q")

@@ -50,7 +50,7 @@ The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and c
 
 The latch's state moves the decision by 0.5 to 1.6 mV (its hysteresis), because the NOR gates load SET and RESET differently when DOUT is 0 and when it is 1. The sense bench therefore searches the offset after a 0 and after a 1 and takes the mean.
 
-The layout is 20.6 um wide, the bit cell's pitch, and 12.44 um tall, so it sits under bl_column in the column. VSS runs on Metal1 along the bottom edge and VDD along the top, and BL and BLb come down on Metal3 in the bit cell's columns to the input pair's gates. Three matched rows hold MP2 and MP3, then MP4 and MP5, then MN1 and MN2. Each device is two parallel halves in the order D A B B A D, all with their source on the left, and a dummy at each end whose terminals are tied to VDD (PMOS) or VSS (NMOS), so LVS drops it. MN1 and MN2 split into halves of 0.25 um, which the PCell still contacts. Each half of MP4 and MP5 stands over its NMOS partner and shares its gate and drain. One NOR gate sits on each side of the latch rows, beside the reset pair of that side (MN3 and MN5 on the left, MN4 and MN6 on the right), and MP1 sits on the left. MN3 and MN5 (and MN4 and MN6), the two PMOS of each NOR gate and its two NMOS are drawn as the two fingers of one PCell, so the layout refuses sizes that make them differ. SAENb runs on Metal2 across the whole width, and DOUT is a Metal2 track between the NOR gates, labelled in the middle. Everything else keeps 0.3 um inside the edges, except the NWell, which reaches the top edge.
+The layout is 20.6 um wide, the bit cell's pitch, and 13.04 um tall, so it sits under bl_column in the column. VSS runs on Metal1 along the bottom edge and VDD along the top, and BL and BLb come down on Metal3 in the bit cell's columns to the input pair's gates. Three matched rows hold MP2 and MP3, then MP4 and MP5, then MN1 and MN2. Each device is two parallel halves in the order D A B B A D, all with their source on the left, and a dummy at each end whose terminals are tied to VDD (PMOS) or VSS (NMOS), so LVS drops it. The two inner halves stand 2.9 um apart to leave room for the track crossings between them. MN1 and MN2 split into halves of 0.25 um, which the PCell still contacts. Each half of MP4 and MP5 stands over its NMOS partner and shares its gate and drain. Everything beside the matched rows is drawn for the left side and mirrored to the right with the nets of each pair exchanged, so the two halves of the comparator see the same wiring. Each side holds one NOR gate, half of MP1, and one four-finger NMOS with half of MN3, MN5 in two fingers, and half of MN4, so the layout refuses sizes in which MN3 and MN5 differ. The two PMOS of each NOR gate and its two NMOS are the two fingers of one PCell. P and Q, SET and RESET, and DOUT and DOUTb each run on a pair of Metal2 tracks and swap tracks in the middle, so each net spends half its length on each track. TAIL runs next to the input row, and SAENb runs across the whole width between the DOUT pair and the SET pair, which keeps DOUT from coupling into SET and RESET. Q's track reaches 0.2 um further out than P's at both ends, which offsets the extra coupling of the outer halves to the dummies and centres the extracted offset over the corners. DOUT is labelled on its track left of the middle. Everything else keeps 0.3 um inside the edges, except the NWell, which reaches the top edge.
 
 ### efuse_column_R
 
