@@ -212,8 +212,8 @@ def test_rsense_against_operating_points(column_netlist, bench_runs):
 
 
 # Peak link current against the steady current
-def test_peak_current_against_operating_points(column_netlist, bench_runs):
-    name = "fast"
+@pytest.mark.parametrize("name", ["fast"], ids=["peak_fast_schematic"])
+def test_peak_current_against_operating_points(column_netlist, bench_runs, name):
     corner = corners()[name]
     results, _ = bench_runs(name)
 

@@ -2,7 +2,7 @@
 
 khufusesizer sizes and checks the read and program paths of a differential paired eFuse OTP array on IHP SG13G2. Each bit is a pair of rsil links with a program NMOS and a read NMOS on each side, after the two-dimensional cell of "Design of 32-bit differential paired eFuse OTP memory in a form of two-dimensional array" (Journal of Central South University, 2012), Section 2. You describe the array in a YAML specification, and the tool gives you device sizes, a SPICE netlist per cell, layouts, and the checks that sign them off.
 
-Today the bit cell (efuse_bitcell) is built through layout, the floating n-well check, DRC, LVS and extraction, and the loads (bl_column) and the sense flip-flop (sa_dff) through layout, DRC, LVS and extraction. The read path of one column (bl_column, sa_dff and efuse_column_R) exists as schematics, and its read and sense benches measure four rows of the specification on the schematic column (`doc/read_path.md`). The other peripheral blocks, the layout of the column and the sizer are not built yet. `signoff/pending` lists every row, cell, bench, fault and view that is still open, and CI prints it.
+Today the bit cell (efuse_bitcell) is built through layout, the floating n-well check, DRC, LVS and extraction, and so is the read path of one column (bl_column, sa_dff and efuse_column_R). Its read and sense benches sign off four rows of the specification on the extracted column (`doc/read_path.md`). The other peripheral blocks and the sizer are not built yet. `signoff/pending` lists every row, cell, bench, fault and view that is still open, and CI prints it.
 
 ## Getting started
 
@@ -117,11 +117,11 @@ Each cell is one module under `khufusesizer/cells/`, which holds its ports, its 
 | Cell | Contents | Drawn |
 |---|---|---|
 | efuse_bitcell | the bit cell above | yes |
-| bl_column | precharge NMOS, normal and test load PMOS pairs | not yet |
-| sa_dff | PMOS-input StrongARM with a NOR set-reset latch | not yet |
-| efuse_column_R | R bit cells over one bl_column and one sa_dff | not yet |
+| bl_column | precharge NMOS, normal and test load PMOS pairs | yes |
+| sa_dff | PMOS-input StrongARM with a NOR set-reset latch | yes |
+| efuse_column_R | R bit cells over one bl_column and one sa_dff | yes |
 
-The column takes R from the specification's rows (efuse_column_4 for the 4x8) and has no sizes of its own. The registry in `khufusesizer/cells/__init__.py` lists the cells. `python3 -m khufusesizer cells SPEC` prints their names for a specification, `--drawn` only those with a layout and `--links` the drawn ones that hold a link, and the Makefile builds what they print. Every registered cell needs a `[[cell]]` entry with the same ports in `signoff/efuse_otp.toml` (with `layout = ""` until it is drawn), and a test holds the two lists equal. You draw one cell with
+The column takes R from the specification's rows (efuse_column_4 for the 4x8) and has no sizes of its own. The registry in `khufusesizer/cells/__init__.py` lists the cells. `python3 -m khufusesizer cells SPEC` prints their names for a specification, `--drawn` only those with a layout and `--links` the drawn ones that hold a link, and the Makefile builds what they print. Every registered cell needs a `[[cell]]` entry with the same ports in `signoff/efuse_otp.toml` , and a test holds the two lists equal. You draw one cell with
 
 ```
 make build/gds/efuse_bitcell.gds

@@ -2,7 +2,7 @@
 
 A read compares the two bit lines of a column. Both are discharged by the precharge NMOS of bl_column, then a PMOS load pulls each one up while the read NMOS of the addressed bit cell pulls it down through its link into PD or PDb, which the pd_driver pull-downs hold at VSS. The side with the blown link rises, the intact side stays near VSS, and sa_dff captures the difference on the falling edge of SAENb. DOUT is 1 when the BL link is blown.
 
-The column cell efuse_column_R stacks R bit cells over one bl_column and one sa_dff, with R the specification's rows (efuse_column_4 for 4x8, efuse_column_8 for 8x8). Row 0 sits next to bl_column, so the last row is the cell farthest from the loads, and the benches measure it. bl_column and sa_dff are drawn. The column's layout, and the sign-off of the four read rows on the extracted column, come next.
+The column cell efuse_column_R stacks R bit cells over one bl_column and one sa_dff, with R the specification's rows (efuse_column_4 for 4x8, efuse_column_8 for 8x8). Row 0 sits next to bl_column, so the last row is the cell farthest from the loads, and the benches measure it. All three are drawn, and the four read rows are signed off on the extracted efuse_column_4.
 
 ## Cells
 
@@ -29,7 +29,7 @@ The test load is sized for a ratio of about 6 to 8. A weaker test load raises th
 
 | Device | Model | Drain | Gate | Source | Bulk | W/L (um) | Role |
 |---|---|---|---|---|---|---|---|
-| MP1 | sg13_lv_pmos | TAIL | SAENb | VDD | VDD | 0.6/0.5 | tail |
+| MP1 | sg13_lv_pmos | TAIL | SAENb | VDD | VDD | 1.2/0.5 | tail |
 | MP2, MP3 | sg13_lv_pmos | P, Q | BL, BLb | TAIL | VDD | 2/0.5 | input pair |
 | MP4, MP5 | sg13_lv_pmos | RESET, SET | SET, RESET | P, Q | VDD | 1/0.13 | cross-coupled PMOS |
 | MN1, MN2 | sg13_lv_nmos | RESET, SET | SET, RESET | VSS | VSS | 0.5/0.13 | cross-coupled NMOS |
@@ -46,7 +46,7 @@ The test load is sized for a ratio of about 6 to 8. A weaker test load raises th
 
 The input pair is a PMOS pair because the bit lines sit between about 0.01 and 0.7 V during a read. While SAENb is high, MN3 to MN6 hold P, Q, SET and RESET at VSS, so the NOR latch holds DOUT. When SAENb falls, MP1 feeds the pair, the side with the lower input draws more current, and its output (SET when BL is above BLb) regenerates high and sets the latch.
 
-The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and couples through the input pair's gate capacitance into both bit lines. The intact bit line leads to VSS through its link, so that charge flows as link current. In the trials above a 2/0.13 um tail added 94 uA to the steady current at the fast corner, and the 0.6/0.5 um tail adds 31.5 uA in the results below. The price is a slower decision. The benches sample DOUT 2 ns after SAENb falls, and read.bit_errors is 0 at the slow corner with that sample.
+The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and couples through the input pair's gate capacitance into both bit lines. The intact bit line leads to VSS through its link, so that charge flows as link current. In the trials above a 2/0.13 um tail added 94 uA to the steady current at the fast corner, and the 0.6/0.5 um tail adds 31.5 uA in the results below. The price is a slower decision. The benches sample DOUT 2 ns after SAENb falls, and read.bit_errors is 0 at the slow corner with that sample. The extracted column decides more slowly, and with 0.6/0.5 um two DOUT samples at the slow corner were still wrong 2 ns after SAENb fell, so the tail is now 1.2/0.5 um, which raises the fast-corner peak (see Results on the extracted column).
 
 The latch's state moves the decision by 0.5 to 1.6 mV (its hysteresis), because the NOR gates load SET and RESET differently when DOUT is 0 and when it is 1. The sense bench therefore searches the offset after a 0 and after a 1 and takes the mean.
 
@@ -141,6 +141,39 @@ All four rows hold on the schematic at the three corners. The highest bit line, 
 
 Two second simulations check these figures (`tests/test_read_second.py`). An operating-point sweep of the blown link at the slow corner crosses 100 mV at 1726 ohm against the bisection's 1730 ohm. At the fast corner the operating point of a normal read carries 151.1 uA in the intact 50 ohm link, and the peak of 182.6 uA is 1.21 times that, the kickback at the SAENb edge. `tests/test_pelgrom.py` reads the kit's threshold mismatch of sg13_lv_pmos (`sg13g2_lv_pmos_delvto_mm`, 2.2 mV for 1 um2) and estimates 3.11 mV of offset sigma for the 2/0.5 um pair. With mismatch on the pair alone, 12 samples of the sense bench at tt give 3.07 mV. With mismatch on every device they give 8.16 mV, so the latch devices add about as much offset as the pair. That test case stands as a listed miss in `signoff/pending` (its bounds are 0.7 to 1.9 times the estimate), and the sizer will weigh the latch sizes. Both figures come from the test's run on 2026-12-23.
 
+## Results on the extracted column
+
+From `signoff run signoff/efuse_otp.toml --only drc,lvs,pex,spec,rebuilt,lock` on commit 201c1e1 in a working copy, 2026-12-23, on six cores (the spec check took 555 s). The column is extracted by Magic with capacitance only (`parasitics = "c"`), and the sense bench ran 50 samples a corner. The sense tail is 1.2/0.5 um here. The schematic table above was made with a 0.6/0.5 um tail, which let the extracted column's DOUT still be deciding 2 ns after SAENb fell at the slow corner (read.bit_errors 2), so the tail was widened.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| read.rsense_normal_ohm | at most 2000 | 1119 | 1729 | 777 |
+| read.rsense_ratio | at least 2 | 6.96 | 7.90 | 6.28 |
+| read.peak_link_current_ua | at most 200 | 117.6 | 66.9 | 191.8 |
+| read.settle_mv | 5 (read sequence) | 0.003 | 0.004 | 0.002 |
+| read.bitline_max_v | | 1.33 | 1.18 | 1.47 |
+| read.bit_errors | | 0 | 0 | 0 |
+| read.developed_mv | | 204.5 | 118.8 | 338.3 |
+| sense.offset_per_dv, sigma of 50 | at most 0.1666 | 0.033 | 0.058 | 0.020 |
+| sense.offset_per_dv, mean of 50 | | -0.001 | 0.019 | -0.001 |
+| offset sigma (mV) | | 6.62 | 6.64 | 6.53 |
+
+All four rows hold after extraction at the three corners. The sensing resistances agree with the schematic within 0.2%, because the bit line's wiring adds capacitance but the bench's schematic column already carried the extracted bit cell's 3.19 fF a row. The peak link current is set by the sense flip-flop's kickback, and the wider tail raises it to 191.8 uA at fast, 4% inside the limit (197.8 uA on the schematic column with the same tail).
+
+The bit line carries 18.1 fF of wiring in efuse_column_4 (17.2 fF on BLb), from an extraction of the column with `signoff extract` on 2026-12-23 before the sense flip-flop was rebalanced. Each bit cell adds 3.19 fF, bl_column 3.48 fF and sa_dff 2.4 fF (BLb 2.1 fF). The sizer takes 3.19 fF a row and these two parts as its estimate.
+
+The first sa_dff layout balanced its devices but not its wiring. P carried 1.5 fF more than Q and RESET 1.4 fF more than SET, and with no mismatch the extracted flip-flop had an offset of -79 mV at tt, which the sense bench's 64 mV search range refused. The layout now mirrors everything outside the matched rows, crosses each pair of tracks in the middle and trims Q, and the offset without mismatch is -1.06, 1.50 and -1.00 mV at tt, slow and fast (`test_extracted_sense_offset_without_mismatch` holds it within 2 mV at tt). The specification judges the sigma of the offset over the differential about its mean, so a systematic offset would not show in that row, and this test stands for it.
+
+## Faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| test and normal loads swapped | `tests/faults/loads_swapped.patch` | spec rsense_ratio (0.14, 0.13 and 0.16 at tt, slow and fast in its simulation on 2026-12-23) |
+| BL shorted to BLb | `tests/faults/bl_shorted_to_blb.patch` | lvs |
+| read NMOS at a quarter width | `studies/read_nmos_quarter_width/read_nmos_quarter_width.patch` | no row, see below |
+
+The quarter-width read NMOS was simulated at every corner on the extracted column and fails no row (rsense_normal 1545 ohm at slow against 1729). The plain PMOS load behaves nearly as a current source, so the differential hardly depends on the read NMOS in series. Only read.bit_errors sees it (4 at tt and slow), and that figure is not a row. The patch is kept with its figures in `studies/read_nmos_quarter_width`, and its pending row stays open.
+
 ## What is not built yet
 
-The layout of the column, and with it the rows on the extracted column. The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, the test load, the read NMOS and the sense pair, whose sizes come from the trials above for now.
+The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, the test load, the read NMOS and the sense pair, whose sizes come from the trials above for now.
