@@ -26,7 +26,7 @@ Before design work began, three reviewers read the architecture, the specificati
      - PRECHARGE, BL_LOADb and RWL released together. RWL comes last through the decoder, so the bit line charges first and then discharges through the link. At the fast corner about 4 ps of lag exceeds 200 uA.
      - high
      - RWL rises while PRECHARGE holds the bit lines, then PRECHARGE falls, and BL_LOADb falls no earlier (the architecture, section Read sequence). The peak is taken over the whole read, edges included. RC-1 below tightens the rule.
-     - read bench, ``read.peak_link_current_ua`` over the whole of each run with 100 ps edges in this order, 182.6 uA at fast on the schematic column (``doc/read_path.md``, Results); ``efuse_otp:spec:read_link_current`` for the extracted column
+     - read bench, ``read.peak_link_current_ua`` over the whole of each run with 100 ps edges in this order, 182.6 uA at fast on the schematic column and 191.8 uA on the extracted column with the wider tail (``doc/read_path.md``, Results on the extracted column)
    * - DR-4
      - CI time was planned for 8 cores. On 2 cores the simulation steps take 73 to 139 minutes against a limit of 60.
      - high
@@ -36,7 +36,7 @@ Before design work began, three reviewers read the architecture, the specificati
      - A PMOS-input StrongARM rests with both outputs low, so a NAND set-reset latch turns a stored 0 into 1 at the end of every read. Sampling DOUT only at the SAENb falling edge misses it.
      - medium
      - NOR set-reset latch. The benches sample DOUT again after SAENb rises and just before the next RD.
-     - sa_dff has the NOR latch; read bench, ``read.bit_errors`` samples DOUT just after SAENb falls and after it rises in both reads of a run, 0 at tt, slow and fast on the schematic column; ``efuse_otp:spec:rd_to_dout*`` and ``efuse_otp:spec:pattern*`` for the access and pattern benches
+     - sa_dff has the NOR latch; read bench, ``read.bit_errors`` samples DOUT just after SAENb falls and after it rises in both reads of a run, 0 at tt, slow and fast on the schematic column and on the extracted column; ``efuse_otp:spec:rd_to_dout*`` and ``efuse_otp:spec:pattern*`` for the access and pattern benches
    * - DR-6
      - The mode check held PD within 5% of VIO while 10 mA flows, but the driver drops about 0.4 V at the slow corner, so mode_bias could never pass.
      - medium
@@ -61,12 +61,12 @@ Before design work began, three reviewers read the architecture, the specificati
      - A quarter-width read NMOS planted in the netlist generator changes only the schematic, while spec rows run on the extracted GDS. Below 0.6 um a quarter would also break the kit's minimum width, so the build fails instead of a row.
      - medium
      - The fault patches the sizes file and rebuilds netlists and GDS. Device variables keep at least four times the kit's minimum width. Each fault is simulated once at every corner before its entry is written, and one that fails no row stays as a listed miss.
-     - ``unbuilt:fault:read_nmos_quarter_width``
+     - ``studies/read_nmos_quarter_width``: the patch on the sizes file, rebuilt netlists and GDS, simulated on the extracted column at every corner on 2026-12-23; rsense_normal falls to 1545 ohm at slow, so no row fails, and the row ``unbuilt:fault:read_nmos_quarter_width`` stays open
    * - DR-11
      - Slow-corner stdcell delays were taken as twice the typical, while the kit Liberty gives about 1.56 times, so a delay chain set from the factor 2 is about 22% off at the slow corner.
      - low
      - The factor 1.56 is used, and the read bench checks at the slow corner that the bit lines settle within 5 mV before SAENb falls.
-     - read bench, ``read.settle_mv`` at the slow corner, 0.007 mV with the bench's 10 ns between load and SAENb on the schematic column; ``unbuilt:cell:read_timer`` for the delay chain
+     - read bench, ``read.settle_mv`` at the slow corner, 0.007 mV with the bench's 10 ns between load and SAENb on the schematic column and 0.004 mV on the extracted column; ``unbuilt:cell:read_timer`` for the delay chain
 
 The first review also recomputed three budgets and found that they hold: the six-sigma offset (about 52 mV for the minimum pair against 147 mV developed at the slow corner), the RD to DOUT timing and the area.
 
@@ -85,7 +85,7 @@ A second reading of the architecture, with no simulation, raised five more cases
      - A read of a fully blown link leaves BL near VDD. If the next read's RWL rises before PRECHARGE has discharged BL, BL empties through an intact 50 ohm link, peaking at 584 uA at the fast corner (368 uA at tt).
      - yes, simulated
      - RWL rises only after PRECHARGE has discharged both bit lines. The read bench precedes each measured read by a read of the opposite word with fully blown links.
-     - read bench, each measured read follows a read of row 0 that holds the opposite word with 1 Mohm links, 182.6 uA at fast on the schematic column; ``efuse_otp:spec:read_link_current`` for the extracted column, ``unbuilt:cell:read_timer`` for the timer's rule
+     - read bench, each measured read follows a read of row 0 that holds the opposite word with 1 Mohm links, 182.6 uA at fast on the schematic column and 191.8 uA on the extracted column, ``unbuilt:cell:read_timer`` for the timer's rule
    * - RC-2
      - An RD edge that arrives during PGM and is still high when PGM falls starts a read at the fall of PGM, with WWL still high, so DOUT changes when it should hold.
      - yes, argued
@@ -132,7 +132,7 @@ A fresh reviewer then read the changed architecture after the bit cell was drawn
      - The program row replaced the rsil instance, heads included, by 200 ohm and kept the 30 ohm of extracted head contacts, and the read current row's 50 ohm link became about 80 ohm.
      - medium
      - A link of X ohm is X ohm between its two terminals. The benches replace the link instance itself by X. Extracted rsil instances run with postsim=1.
-     - ``tests/test_read_path.py``, ``test_rewritten_link_measures_its_value`` (50 and 2000 ohm, within 1%, on the schematic column); ``efuse_otp:spec:read_link_current`` and ``efuse_otp:spec:program_current*`` for the extracted netlists
+     - ``tests/test_read_path.py``, ``test_rewritten_link_measures_its_value`` (50 and 2000 ohm, within 1%, on the schematic column), ``test_extracted_link_measures_its_value`` (the same on the extracted column) and ``test_postsim_links_are_set_below_their_heads`` (a link set 30 ohm below its value where Magic's head contacts are extracted); ``efuse_otp:spec:program_current*`` for the extracted netlists
    * - DR-15
      - A WWL gates 2C program NMOS, 2.9 pF with 8 columns, while the plan said 1.5 pF for 4x8, and a column slice hangs one cell.
      - low

@@ -121,7 +121,7 @@ Each cell is one module under `khufusesizer/cells/`, which holds its ports, its 
 | sa_dff | PMOS-input StrongARM with a NOR set-reset latch | yes |
 | efuse_column_R | R bit cells over one bl_column and one sa_dff | yes |
 
-The column takes R from the specification's rows (efuse_column_4 for the 4x8) and has no sizes of its own. The registry in `khufusesizer/cells/__init__.py` lists the cells. `python3 -m khufusesizer cells SPEC` prints their names for a specification, `--drawn` only those with a layout and `--links` the drawn ones that hold a link, and the Makefile builds what they print. Every registered cell needs a `[[cell]]` entry with the same ports in `signoff/efuse_otp.toml` , and a test holds the two lists equal. You draw one cell with
+The column takes R from the specification's rows (efuse_column_4 for the 4x8) and has no sizes of its own. The registry in `khufusesizer/cells/__init__.py` lists the cells. `python3 -m khufusesizer cells SPEC` prints their names for a specification, `--drawn` only those with a layout and `--links` the drawn ones that hold a link, and the Makefile builds what they print. Every registered cell needs a `[[cell]]` entry with the same ports in `signoff/efuse_otp.toml`, and a test holds the two lists equal. You draw one cell with
 
 ```
 make build/gds/efuse_bitcell.gds
