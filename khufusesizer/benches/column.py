@@ -9,8 +9,8 @@ from pathlib import Path
 from .. import cells, kit
 from ..errors import InputError
 from ..output import read_text
-from .links import replace_link
-from .netlists import flatten, subcircuits
+from .links import on_net, replace_link
+from .netlists import flatten, merge_parallel, subcircuits
 from .runner import BenchError, number
 
 # Read sequence, ns from the start of each read, edges of 100 ps.
@@ -54,6 +54,10 @@ LOW_INTACT_OHM = 50.0
 SENSED_BLOWN_OHM = 2000.0
 
 
+# Prefix of the zero-volt source and node in series with each link
+PROBE = "link_"
+
+
 @dataclass
 class Column:
     """A column netlist flattened for the benches, with every link a resistor set by a parameter."""
@@ -68,6 +72,10 @@ class Column:
     def parameter(self, row, side):
         return f"r{side}{row}"
 
+    def current(self, parameter):
+        """The ngspice vector of a link's current, positive from PD or PDb into the cell."""
+        return f"i(V{PROBE}{parameter})"
+
 
 def load(path, cell_name=None):
     """Flatten the column of a netlist file and rewrite each link as a resistor of parameter rSIDEROW."""
@@ -81,11 +89,13 @@ def load(path, cell_name=None):
         cell_name = names[0]
     column = cells.get(cell_name, path)
     ports, lines = flatten(text, cell_name, path)
+    lines = merge_parallel(lines)
     if [port.lower() for port in ports] != [port.lower() for port in column.PORTS]:
         raise BenchError(path, f"{cell_name} has ports {' '.join(ports)}, expected {' '.join(column.PORTS)}")
 
     # One resistor for each link, found by the row's own N or NB net. Magic gives each head contact a resistor of
     # its own, so an extracted link's resistor is set that much lower to measure its value from Metal1 to Metal1.
+    # A zero-volt source in series at the N side carries the link's current, whatever the resistor is set to.
     flat = "\n".join(lines) + "\n"
     extracted = bool(POSTSIM.search(flat))
     heads = 2 * kit.load().contacts["pc"] if extracted else 0.0
@@ -94,14 +104,25 @@ def load(path, cell_name=None):
         for side, net in (("bl", "N"), ("blb", "NB")):
             parameter = f"r{side}{row}"
             value = f"{{{parameter}-{number(heads)}}}" if extracted else f"{{{parameter}}}"
-            flat = replace_link(flat, f"Xrow{row}_{net}", value, path)
-            resistor = next(line for line in flat.splitlines() if line.endswith(value))
-            links[parameter] = tuple(resistor.split()[1:3])
+            node = f"Xrow{row}_{net}"
+            flat = replace_link(flat, node, value, path)
+            lines = flat.splitlines()
+            index = next(index for index, line in enumerate(lines) if line.endswith(value))
+            name, plus, minus = lines[index].split()[:3]
+            if on_net(plus, node):
+                plus, minus = minus, plus
+            probe = f"{PROBE}{parameter}"
+            lines[index:index + 1] = [f"{name} {plus} {probe} {value}", f"V{probe} {probe} {minus} 0"]
+            flat = "\n".join(lines) + "\n"
+            links[parameter] = (plus, minus)
     return Column(cell_name, column.rows, flat.splitlines(), links, "efuse_bitcell" in found, heads)
 
 
-def sources(column):
-    """Supplies, control lines and the PD pull-downs of a column under test, with two reads a run."""
+def sources(column, offset=None):
+    """Supplies, control lines and the PD pull-downs of a column under test, with two reads a run.
+
+    'offset' holds the lines that drive SAENb and the forced bit lines while the flip-flop is tested alone.
+    """
     last = column.rows - 1
     lines = ["* Supplies", "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", "Vvio VIO 0 {vio}", ""]
 
@@ -119,15 +140,10 @@ def sources(column):
     lines.append(f"Vnormal LOADb_NORMAL 0 PWL({_pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*(1-test))}')})")
     lines.append(f"Vtest LOADb_TEST 0 PWL({_pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*test)}')})")
     lines.append(f"Vsaen SAEN_READ 0 PWL({_pulses(SAEN_FALL, READ_END, '{vdd}', '{vdd*(1-read)}')})")
-    window = READ_END - SAEN_FALL
-    alone = _pulses(OFFSET_SAEN_FALL, OFFSET_SAEN_FALL + window, "0", "{-vdd*(1-read)}", (0, OFFSET_PERIOD))
-    lines.append(f"Vsaen_alone SAENb SAEN_READ PWL({alone})")
     lines.append("")
 
-    # Forced bit lines for the offset search, open while 'force' is 0; vprime sets the latch first
-    lines += ["* Bit lines forced for the offset search",
-              f"Vforce FORCE_BL 0 PWL({_steps('{vcommon+vprime/2}', '{vcommon+vdiff/2}')})",
-              f"Vforceb FORCE_BLb 0 PWL({_steps('{vcommon-vprime/2}', '{vcommon-vdiff/2}')})",
+    # Sense flip-flop alone, bit lines forced through 1 ohm while 'force' is 1
+    lines += ["* Sense flip-flop tested alone", *(offset or primed_offset()),
               "Rforce FORCE_BL BL {force*1+(1-force)*1e12}", "Rforceb FORCE_BLb BLb {force*1+(1-force)*1e12}",
               "Cdout DOUT 0 5f", ""]
 
@@ -138,6 +154,15 @@ def sources(column):
                   "until the column is drawn",
                   f"Cwire BL 0 {wire:g}f", f"Cwireb BLb 0 {wire:g}f", ""]
     return lines
+
+
+def primed_offset():
+    """One decision at vprime that sets the latch, then one at vdiff, both about vcommon."""
+    window = READ_END - SAEN_FALL
+    alone = _pulses(OFFSET_SAEN_FALL, OFFSET_SAEN_FALL + window, "0", "{-vdd*(1-read)}", (0, OFFSET_PERIOD))
+    return [f"Vsaen_alone SAENb SAEN_READ PWL({alone})",
+            f"Vforce FORCE_BL 0 PWL({_steps('{vcommon+vprime/2}', '{vcommon+vdiff/2}')})",
+            f"Vforceb FORCE_BLb 0 PWL({_steps('{vcommon-vprime/2}', '{vcommon-vdiff/2}')})"]
 
 
 def _steps(first, second):
@@ -174,10 +199,10 @@ def parameters(column, values):
     return ".param " + " ".join(f"{name}={number(value)}" for name, value in settings(column, values).items())
 
 
-def deck(title, header, column, values, control):
+def deck(title, header, column, values, control, offset=None):
     """The whole deck: title, corner header, column, sources, parameters and control lines."""
     lines = [title, header.rstrip("\n"), parameters(column, values), "", f"* {column.name}, flattened",
-             *column.lines, "", *sources(column), ".control", *control, ".endc", ".end", ""]
+             *column.lines, "", *sources(column, offset), ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 

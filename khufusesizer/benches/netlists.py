@@ -99,3 +99,68 @@ def _expand(found, name, nets, prefix, lines, source, path):
         mapped = [net(node) for node in tokens[1:1 + count]]
         element = tokens[0][0] + prefix + tokens[0][1:] if prefix else tokens[0]
         lines.append(" ".join([element, *mapped, *tokens[1 + count:]]))
+
+
+# Geometry parameters that add up when parallel fingers become one device
+ADDED = ("w", "ad", "as", "pd", "ps")
+
+
+def merge_parallel(lines):
+    """Flat elements with every set of kit MOS instances that share model, nodes and other parameters merged.
+
+    Magic writes each finger of a device as an instance of its own. Parallel fingers become one instance with
+    their widths, areas and perimeters added and ng counting the fingers, which the kit's models take as one
+    device of that many fingers. A finger that Magic wrote with drain and source exchanged joins the others.
+    """
+    groups = {}
+    merged = []
+    for line in lines:
+        tokens = line.split()
+        positional = [token for token in tokens[1:] if "=" not in token]
+        if tokens[0][0].lower() != "x" or not positional[-1].lower().startswith("sg13_"):
+            merged.append(line)
+            continue
+        values = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+        if len(positional) != 5 or not all(name in values for name in ("w", "l")):
+            merged.append(line)
+            continue
+
+        # Turn each finger to one orientation, since the kit's MOS models are symmetric in drain and source
+        if positional[2].lower() < positional[0].lower():
+            positional = [positional[2], positional[1], positional[0], *positional[3:]]
+            for drain, source in (("ad", "as"), ("pd", "ps")):
+                if drain in values or source in values:
+                    values[drain], values[source] = values.get(source, "0"), values.get(drain, "0")
+        key = (tuple(node.lower() for node in positional),
+               tuple(sorted((name, value) for name, value in values.items() if name not in ADDED + ("ng",))))
+        if key in groups:
+            groups[key][1].append(values)
+            continue
+        groups[key] = [tokens[0], [values], positional]
+        merged.append(key)
+    return [_merged(*groups[item]) if isinstance(item, tuple) else item for item in merged]
+
+
+def _merged(name, fingers, positional):
+    if len(fingers) == 1:
+        values = fingers[0]
+    else:
+        values = dict(fingers[0])
+        for parameter in ADDED:
+            if parameter in values:
+                values[parameter] = _si(sum(_value(finger[parameter]) for finger in fingers))
+        values["ng"] = str(sum(int(float(finger.get("ng", "1"))) for finger in fingers))
+    return " ".join([name, *positional, *(f"{parameter}={value}" for parameter, value in values.items())])
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _value(text):
+    if text[-1:] in SUFFIXES:
+        return float(text[:-1]) * SUFFIXES[text[-1]]
+    return float(text)
+
+
+def _si(value):
+    return f"{value:.6g}"

@@ -12,7 +12,7 @@ STEPS = 14
 SENSED_MV = 100.0
 
 FIGURES = ("rsense_normal_ohm", "rsense_test_ohm", "rsense_ratio", "peak_link_current_ua", "settle_mv",
-           "bitline_max_v", "bit_errors", "developed_mv")
+           "bitline_max_v", "bit_errors", "developed_mv", "common_mode_v")
 MODES = ("normal", "test")
 SIDES = ("bl", "blb")
 NODES = {"bl": "BL", "blb": "BLb"}
@@ -58,9 +58,8 @@ def fixed_control(column, seed):
     at = sense_time()
     for name, values, _ in fixed_runs(column):
         lines += [f"* {name}", *search.run(values, seed, bench.STOP, FINE_STEP_NS)]
-        for link, (plus, minus) in column.links.items():
-            resistance = values[link]
-            lines.append(f"let link_ua = vecmax(abs(v({plus}) - v({minus}))) / {number(resistance)} * 1e6")
+        for link in column.links:
+            lines.append(f"let link_ua = vecmax(abs({column.current(link)})) * 1e6")
             lines.append(f'echo "{search.RESULT}{name}.{link}_ua = $&link_ua"')
         for side, node in NODES.items():
             lines += [f"meas tran {side}_early find v({node}) at={number(at - bench.SETTLE_WINDOW)}n",
@@ -122,16 +121,17 @@ def figures(column, found, vdd):
         results[f"rsense_{mode}_ohm"] = search.larger(sides)[1]
     results["rsense_ratio"] = results["rsense_test_ohm"] / results["rsense_normal_ohm"]
 
-    # Link current, bit lines and settling over every fixed run
+    # Link current over the reads with the intact link at 50 ohm, and bit lines and settling over every fixed run
     runs = fixed_runs(column)
-    results["peak_link_current_ua"] = max(found[f"{name}.{link}_ua"] for name, _, _ in runs for link in column.links)
+    results["peak_link_current_ua"] = max(found[f"{name}.{link}_ua"] for name, _, _ in runs if name.startswith("peak_")
+                                          for link in column.links)
     results["bitline_max_v"] = max(found[f"{name}.{side}_max_v"] for name, _, _ in runs for side in SIDES)
     results["settle_mv"] = 1000 * max(abs(found[f"{name}.{side}_sensed_v"] - found[f"{name}.{side}_early_v"])
                                       for name, _, _ in runs for side in SIDES)
 
     # DOUT against the word read, first row 0's opposite word and then the last row's
     errors = 0
-    developed = []
+    developed, common = [], []
     for name, values, counted in runs:
         if not counted:
             continue
@@ -141,8 +141,10 @@ def figures(column, found, vdd):
         errors += sum(1 for got, want in zip(read, wanted) if got != want)
         blown, intact = ("bl", "blb") if value else ("blb", "bl")
         developed.append(1000 * (found[f"{name}.{blown}_sensed_v"] - found[f"{name}.{intact}_sensed_v"]))
+        common.append((found[f"{name}.{blown}_sensed_v"] + found[f"{name}.{intact}_sensed_v"]) / 2)
     results["bit_errors"] = errors
     results["developed_mv"] = min(developed)
+    results["common_mode_v"] = max(common)
     return results
 
 

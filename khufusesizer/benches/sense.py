@@ -12,6 +12,17 @@ STEPS = 10
 PRIME_V = 0.1
 STEP_NS = 0.02
 DECIDED_AT = bench.OFFSET_STOP - 0.1
+
+# One-transient search: a cycle of SAENb for each decision, ns
+LEAD_NS = 1.5
+LOW_NS = 4.0
+SAMPLE_BEFORE_RISE_NS = 0.1
+PULSE_NS = 0.3
+SETUP_AFTER_RISE_NS = 0.6
+FORCE_NS = 0.4
+CYCLE_NS = LOW_NS + 1.8
+ACCUMULATOR_F = 1e-12
+FORCE_OHM = 100
 FIGURES = ("offset_per_dv", "offset_mv", "hysteresis_mv", "developed_mv", "common_mode_v")
 TIMEOUT = 1800
 
@@ -52,13 +63,133 @@ def offset_control(column, seed, vdd):
     return lines
 
 
+def cycles():
+    """(end or step, latch word before the decision) of each decision of the one-transient search.
+
+    Both ends of the range come first, after a 0 and after a 1, and then the steps of the two searches alternate.
+    """
+    ends = [(end, after) for end in ("high", "low") for after in (0, 1)]
+    return ends + [(step, after) for step in range(STEPS) for after in (0, 1)]
+
+
+def cycle_start(index):
+    return LEAD_NS + index * CYCLE_NS
+
+
+def search_stop():
+    return cycle_start(len(cycles()) - 1) + LOW_NS + SETUP_AFTER_RISE_NS + bench.EDGE
+
+
+def _levels(initial, changes):
+    """PWL points of a line that holds 'initial' and moves to each (time, value) of 'changes' over one edge."""
+    points = [f"0 {initial}"]
+    for time, value in changes:
+        points += [f"{number(time)}n {points[-1].split()[1]}", f"{number(time + bench.EDGE)}n {value}"]
+    return " ".join(points)
+
+
+def search_sources(vdd):
+    """Sources of the one-transient search.
+
+    Each decision's differential is the range's middle plus the accumulator of its search (ACC0 after a 0, ACC1
+    after a 1), or one end of the range. After each step's decision a current pulse moves that accumulator by
+    the next bisection step, down when DOUT is 1 and up when it is 0, so the accumulator ends at the answer that
+    a bisection of the same range and count gives. While SAENb is high before each decision, DOUT is forced to
+    the latch word that the decision must follow through FORCE_OHM.
+    """
+    low, high = RANGE_V
+    middle, width = (low + high) / 2, high - low
+    plan = cycles()
+    saen, word, force, end, rate = [], [], [], [], {0: [], 1: []}
+    select = {0: [], 1: []}
+
+    def setup(time, index):
+        kind, after = plan[index]
+        word.append((time, "{vdd}" if after else "0"))
+        end.append((time, number(high - middle if kind == "high" else low - middle if kind == "low" else 0)))
+        for value in (0, 1):
+            select[value].append((time, int(kind not in ("high", "low") and after == value)))
+        force.extend([(time + bench.EDGE, 1), (time + bench.EDGE + FORCE_NS, 0)])
+
+    # Lead: set up the first decision with SAENb high
+    setup(bench.EDGE, 0)
+    for index, (kind, after) in enumerate(plan):
+        start = cycle_start(index)
+        saen.extend([(start, "{-vdd*(1-read)}"), (start + LOW_NS, "0")])
+        if kind not in ("high", "low"):
+            amplitude = width / 2 ** (kind + 2) / (PULSE_NS * 1e-9)
+            rise = start + LOW_NS + bench.EDGE
+            rate[after].extend([(rise, number(amplitude)), (rise + PULSE_NS, 0)])
+        if index + 1 < len(plan):
+            setup(start + LOW_NS + SETUP_AFTER_RISE_NS, index + 1)
+
+    sign = f"(v(DOUT) > {number(vdd / 2)} ? -1 : 1)"
+    lines = [f"Vsaen_alone SAENb SAEN_READ PWL({_levels(0, saen)})",
+             f"Vforce_word FORCE_WORD 0 PWL({_levels(0, word)})",
+             f"Vforce_on FORCE_ON 0 PWL({_levels(0, force)})",
+             f"Bforce_dout DOUT 0 I = v(FORCE_ON) * (v(DOUT) - v(FORCE_WORD)) / {FORCE_OHM}",
+             f"Vend END 0 PWL({_levels(0, end)})"]
+    for value in (0, 1):
+        lines += [f"Vselect{value} SELECT{value} 0 PWL({_levels(0, select[value])})",
+                  f"Vrate{value} RATE{value} 0 PWL({_levels(0, rate[value])})",
+                  f"Cacc{value} ACC{value} 0 {number(ACCUMULATOR_F)}",
+                  f"Bstep{value} 0 ACC{value} I = {number(ACCUMULATOR_F)} * v(RATE{value}) * {sign}"]
+    lines += [f"Bdiff DIFF 0 V = {number(middle)} + v(END) + v(SELECT0) * v(ACC0) + v(SELECT1) * v(ACC1)",
+              "Bforce FORCE_BL 0 V = {vcommon} + v(DIFF) / 2", "Bforceb FORCE_BLb 0 V = {vcommon} - v(DIFF) / 2"]
+    return lines
+
+
+def search_control(column, seed):
+    """Control lines of the one-transient search: echo each end's decision and each accumulator at the end."""
+    values = bench.settings(column, {"read": 0, "force": 1})
+    values["vcommon"] = "$&common_mode"
+    lines = ["* Offset search in one transient", *search.run(values, seed, search_stop(), STEP_NS)]
+    for index, (kind, after) in enumerate(cycles()):
+        if kind in ("high", "low"):
+            at = cycle_start(index) + LOW_NS - SAMPLE_BEFORE_RISE_NS
+            lines += [f"meas tran end_{kind}_{after} find v(DOUT) at={number(at)}n",
+                      f'echo "{search.RESULT}end_{kind}_{after}_v = $&end_{kind}_{after}"']
+    for value in (0, 1):
+        lines += [f"meas tran accumulator_{value} find v(ACC{value}) at={number(search_stop())}n",
+                  f'echo "{search.RESULT}accumulator_{value}_v = $&accumulator_{value}"']
+    return lines
+
+
+def search_answers(found, vdd):
+    """The searched offsets after a 0 and after a 1, with their place against the range, as a bisection gives."""
+    middle = sum(RANGE_V) / 2
+    answers = {}
+    for value in (0, 1):
+        above = found[f"end_high_{value}_v"] < vdd / 2
+        below = found[f"end_low_{value}_v"] >= vdd / 2
+        answers[f"offset_after_{value}_v"] = middle + found[f"accumulator_{value}_v"]
+        answers[f"offset_after_{value}_v_place"] = 2 if above and below else search.ABOVE if above \
+            else search.BELOW if below else search.INSIDE
+    return answers
+
+
 def measure(netlist, header, folder, vdd, seed, cell=None):
-    """Run the sense bench for one sample at one corner and return its figures."""
+    """Run the sense bench for one sample at one corner and return its figures, searching in one transient."""
+    column = bench.load(netlist, cell)
+    developed, names = develop_control(column, seed)
+    control = [*search.declare(), *[f"let {name} = 0" for name in names], "let common_mode = 0", *developed,
+               *search_control(column, seed)]
+    text = bench.deck(f"sense bench on {column.name}, seed {seed}", header, column, {}, control,
+                      search_sources(vdd))
+    expected = [f"{name}.{side}_sensed_v" for name, _ in developed_runs(column) for side in read.NODES]
+    searched = [f"end_{end}_{value}_v" for end in ("high", "low") for value in (0, 1)]
+    searched += [f"accumulator_{value}_v" for value in (0, 1)]
+    found = runner.run(text, folder, [*expected, "common_mode_v", *searched], timeout=TIMEOUT, prefix=search.RESULT)
+    return figures(column, {**found, **search_answers(found, vdd)})
+
+
+def measure_by_bisection(netlist, header, folder, vdd, seed, cell=None):
+    """The same sample's figures with a transient for each step of the offset search, the second method."""
     column = bench.load(netlist, cell)
     developed, names = develop_control(column, seed)
     control = [*search.declare(), *[f"let {name} = 0" for name in names], "let common_mode = 0", *developed,
                *offset_control(column, seed, vdd)]
-    text = bench.deck(f"sense bench on {column.name}, seed {seed}", header, column, {}, control)
+    text = bench.deck(f"sense bench on {column.name}, seed {seed}, by bisection", header, column, {}, control)
     expected = [f"{name}.{side}_sensed_v" for name, _ in developed_runs(column) for side in read.NODES]
     offsets = [f"offset_after_{value}_v{place}" for value in (0, 1) for place in ("", "_place")]
     found = runner.run(text, folder, [*expected, "common_mode_v", *offsets], timeout=TIMEOUT, prefix=search.RESULT)
