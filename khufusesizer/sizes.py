@@ -42,7 +42,13 @@ def load_with_specification(path):
             raise InputError(path, f"cells.{cell} is not a registered cell (cells: {', '.join(cells.CELLS)})")
         if not isinstance(devices, dict) or not devices:
             raise InputError(path, f"cells.{cell} must map device names to sizes")
-        sizes[cell] = {name: _device(kit, path, f"cells.{cell}.{name}", size) for name, size in devices.items()}
+        module = cells.CELLS[cell]
+        extra = [name for name in devices if name not in module.DEVICES]
+        if extra:
+            raise InputError(path, f"{module.NAME} has no device {extra[0]}")
+        sizes[cell] = {name: _device(kit, path, f"cells.{cell}.{name}", size, f"{module.NAME} {name}",
+                                     module.DEVICES[name].role)
+                       for name, size in devices.items()}
     for name, module in cells.CELLS.items():
         cells.common.check(module, sizes.get(name), path)
         _follows(specification, module, sizes[name], path)
@@ -78,7 +84,7 @@ def _follows(specification, module, devices, path):
                                    f"width is {specification.link_width_um:g} um")
 
 
-def _device(kit, path, key, size):
+def _device(kit, path, key, size, label, role):
     if not isinstance(size, dict):
         raise InputError(path, f"{key} must be a mapping")
     missing = sorted({"model", "w_um", "l_um"} - set(size))
@@ -92,8 +98,14 @@ def _device(kit, path, key, size):
         raise InputError(path, f"{key}.model {model!r} is not a device of this kit "
                                f"({', '.join(kit_data.PCELLS)})")
 
-    # Fingers, which a resistor does not have
-    if model == "rsil" and "fingers" in size:
+    # Model that the role allows
+    allowed = cells.common.ROLE_MODELS[role]
+    if model not in allowed:
+        raise InputError(path, f"{label} is the {role} device, so its model must be {' or '.join(allowed)}, "
+                               f"not {model}")
+
+    # Fingers, which a link does not have
+    if role == "link" and "fingers" in size:
         raise InputError(path, f"{key}.fingers is given, but an rsil link has no fingers")
     fingers = size.get("fingers", 1)
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:

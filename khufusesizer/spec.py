@@ -125,8 +125,10 @@ class _Reader:
 
     def number(self, data, key, name, low=None, positive=False):
         value = data[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
             self.fail(_join(key, name), f"must be a number, not {_kind(value)}")
+        if not math.isfinite(value):
+            self.fail(_join(key, name), f"must be a finite number, not {value}")
         if positive and value <= 0:
             self.fail(_join(key, name), f"must be above 0, not {value}")
         if low is not None and value < low - SLACK:

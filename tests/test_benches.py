@@ -6,7 +6,7 @@ import pytest
 
 from khufusesizer import kit as kit_data
 from khufusesizer import spec
-from khufusesizer.benches import runner
+from khufusesizer.benches import netlists, runner
 from khufusesizer.benches.links import replace_link
 from khufusesizer.benches.runner import BenchError
 from khufusesizer.errors import InputError
@@ -177,3 +177,26 @@ def test_report_refuses_a_failed_study(capsys, error):
     captured = capsys.readouterr()
     print(f"report: {captured.err.strip()}")
     assert captured.err == f"error: {error}\n" and " = " not in captured.out
+
+
+# Parallel fingers merged
+@pytest.mark.parametrize("lines, merged", [
+    (["X1 D G S B sg13_lv_nmos w=1u l=0.13u ad=1p as=2p", "X2 D G S B sg13_lv_nmos w=1u l=0.13u ad=1p as=2p"],
+     ["X1 D G S B sg13_lv_nmos w=2e-06 l=0.13u ad=2e-12 as=4e-12 ng=2"]),
+    (["X1 D G S B sg13_hv_nmos w=10u l=0.45u ad=3p as=1p pd=4u ps=2u",
+      "X2 S G D B sg13_hv_nmos w=10u l=0.45u ad=1p as=3p pd=2u ps=4u"],
+     ["X1 D G S B sg13_hv_nmos w=2e-05 l=0.45u ad=6e-12 as=2e-12 pd=8e-06 ps=4e-06 ng=2"]),
+    (["X1 D G S B sg13_lv_nmos w=1u l=0.13u", "X2 D G S B sg13_lv_nmos w=1u l=0.5u"],
+     ["X1 D G S B sg13_lv_nmos w=1u l=0.13u", "X2 D G S B sg13_lv_nmos w=1u l=0.5u"]),
+    (["X1 D G S B sg13_lv_nmos w=1u l=0.13u", "X2 D G S VSS sg13_lv_nmos w=1u l=0.13u"],
+     ["X1 D G S B sg13_lv_nmos w=1u l=0.13u", "X2 D G S VSS sg13_lv_nmos w=1u l=0.13u"]),
+    (["R1 A B 10", "R2 A B 10", "C1 A 0 1f"], ["R1 A B 10", "R2 A B 10", "C1 A 0 1f"]),
+    (["X1 D G S B sg13_lv_pmos w=1u l=0.13u ng=2", "C1 D 0 1f", "X2 D G S B sg13_lv_pmos w=0.5u l=0.13u"],
+     ["X1 D G S B sg13_lv_pmos w=1.5e-06 l=0.13u ng=3", "C1 D 0 1f"]),
+    (["X1 D G S B sg13_lv_pmos w=0.5u l=0.13u ng=2", "X2 D G S B sg13_lv_pmos w=0.5u l=0.13u"],
+     ["X1 D G S B sg13_lv_pmos w=0.5u l=0.13u ng=2", "X2 D G S B sg13_lv_pmos w=0.5u l=0.13u"]),
+], ids=["same_nodes", "drain_source_exchanged", "other_length", "other_bulk", "not_mos", "fingers_counted",
+        "other_finger_width"])
+def test_parallel_fingers_merge(lines, merged):
+    print(f"{lines} -> {netlists.merge_parallel(lines)}")
+    assert netlists.merge_parallel(lines) == merged

@@ -1,6 +1,7 @@
 # Read path bench tests
 
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -134,11 +135,11 @@ def test_rewritten_link_measures_its_value(column_netlist, tmp_path, ohm, instal
 
 def test_postsim_links_are_set_below_their_heads(installed_kit):
     column = bench.load(CASES / "postsim_column.spice")
-    resistors = [line for line in column.lines if "{rbl3" in line]
+    resistors = [line for line in column.lines if "rbl3" in line]
     print(f"postsim column: {column.heads:g} ohm of heads, {resistors}")
     assert column.heads == pytest.approx(2 * installed_kit.contacts["pc"])
     assert column.links["rbl3"] == ("Xrow3_PD__t0", "Xrow3_N__t0")
-    assert resistors == ["RXrow3_R1 Xrow3_PD__t0 Xrow3_N__t0 {rbl3-30}"]
+    assert resistors == ["RXrow3_R1 Xrow3_PD__t0 link_rbl3 {rbl3-30}", "Vlink_rbl3 link_rbl3 Xrow3_N__t0 0"]
 
 
 @pytest.mark.parametrize("ohm", [50.0, 2000.0])
@@ -157,6 +158,30 @@ def test_extracted_link_measures_its_value(extracted_column, tmp_path, ohm, inst
             print(f"extracted column: wiring at {terminal} {wiring} ohm")
             assert len(wiring) == 1 and wiring[0] >= contact
     assert link_ohms(column, ohm, tmp_path / "link") + column.heads == pytest.approx(ohm, rel=0.01)
+
+
+# Parallel fingers merged: the same read on the extracted column, merged and as Magic wrote it
+MERGE_TOLERANCE_V = 1e-4
+
+
+def test_merged_fingers_read_alike(extracted_column, tmp_path, installed_kit):
+    corner = corners()["slow"]
+    header = runner.header(corner, "* slow")
+    found = {}
+    for merge in (True, False):
+        column = bench.load(extracted_column, merge=merge)
+        devices = sum(1 for line in column.lines if line.split()[0][0] in "xX")
+        name, values, _ = next(run for run in read.fixed_runs(column) if run[0] == "errors_1")
+        control = [*search.run(values, 1, read.sense_time() + 0.5, read.SEARCH_STEP_NS)]
+        for node in ("BL", "BLb"):
+            control += [f"meas tran {node}_v find v({node}) at={runner.number(read.sense_time())}n",
+                        f'echo "{search.RESULT}{node}_v = $&{node}_v"']
+        text = bench.deck("merged fingers", header, column, {}, control)
+        found[merge] = runner.run(text, tmp_path / f"merge_{merge}", ["BL_v", "BLb_v"], prefix=search.RESULT)
+        print(f"{'merged' if merge else 'as extracted'}: {devices} devices, BL {found[merge]['BL_v']:.6f} V, "
+              f"BLb {found[merge]['BLb_v']:.6f} V")
+    for node in ("BL_v", "BLb_v"):
+        assert abs(found[True][node] - found[False][node]) <= MERGE_TOLERANCE_V
 
 
 # Bisection in ngspice
@@ -269,6 +294,37 @@ def test_sample_repeats_and_flips_at_its_offset(column_netlist, tmp_path, instal
                                        first["common_mode_v"], [offset - 1e-3, offset + 1e-3], after)
         print(f"after a {after}: DOUT {int(below)} at offset less 1 mV, {int(above)} at offset plus 1 mV")
         assert (below, above) == (False, True)
+
+
+# One-transient search against the bisection, ten seeds at two corners
+COMPARED_SEEDS = range(1, 11)
+
+
+def searched_offsets(results):
+    """The offsets after a 0 and after a 1, mV, from a sample's figures."""
+    return (results["offset_mv"] - results["hysteresis_mv"] / 2, results["offset_mv"] + results["hysteresis_mv"] / 2)
+
+
+@pytest.mark.parametrize("name", ["tt", "slow"])
+def test_one_transient_search_matches_bisection(column_netlist, tmp_path, name, installed_kit):
+    corner = corners()[name]
+    step_mv = 1000 * (sense.RANGE_V[1] - sense.RANGE_V[0]) / 2 ** sense.STEPS
+
+    def sample(method, seed):
+        header = runner.header(corner, f"* {name}", mismatch=True, seed=seed)
+        return method(column_netlist, header, tmp_path / f"{method.__name__}_{seed}", corner.vdd, seed)
+
+    # Run the samples two at a time, each ngspice process on one thread
+    jobs = [(method, seed) for seed in COMPARED_SEEDS for method in (sense.measure, sense.measure_by_bisection)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = dict(zip(jobs, pool.map(lambda job: sample(*job), jobs)))
+    for seed in COMPARED_SEEDS:
+        one = searched_offsets(found[(sense.measure, seed)])
+        bisected = searched_offsets(found[(sense.measure_by_bisection, seed)])
+        print(f"{name} seed {seed}: one transient {one[0]:.4f} and {one[1]:.4f} mV, "
+              f"bisection {bisected[0]:.4f} and {bisected[1]:.4f} mV")
+        for after in (0, 1):
+            assert abs(one[after] - bisected[after]) <= step_mv + 1e-9, (seed, after)
 
 
 # A drawn sense flip-flop must keep its two halves alike: with no mismatch, its offset stays within 2 mV

@@ -27,11 +27,6 @@ SAMPLE_AFTER_RISE = 19.5
 PERIOD = 20.0
 SETTLE_WINDOW = 5.0
 
-# A run of the sense flip-flop alone: one decision sets the latch, and the next one is judged
-OFFSET_SAEN_FALL = 1.0
-OFFSET_PERIOD = 4.0
-OFFSET_STOP = OFFSET_PERIOD + OFFSET_SAEN_FALL + READ_END - SAEN_FALL
-
 # Two reads a run: row 0, then the last row, which lies farthest from the loads
 FIRST, SECOND = 0.0, PERIOD
 STOP = 2 * PERIOD
@@ -77,8 +72,11 @@ class Column:
         return f"i(V{PROBE}{parameter})"
 
 
-def load(path, cell_name=None):
-    """Flatten the column of a netlist file and rewrite each link as a resistor of parameter rSIDEROW."""
+def load(path, cell_name=None, merge=True):
+    """Flatten the column of a netlist file and rewrite each link as a resistor of parameter rSIDEROW.
+
+    With 'merge', parallel fingers become one device each, which halves the devices of an extracted column.
+    """
     path = Path(path)
     text = read_text(path, "column netlist")
     found = subcircuits(text, path)
@@ -89,7 +87,8 @@ def load(path, cell_name=None):
         cell_name = names[0]
     column = cells.get(cell_name, path)
     ports, lines = flatten(text, cell_name, path)
-    lines = merge_parallel(lines)
+    if merge:
+        lines = merge_parallel(lines)
     if [port.lower() for port in ports] != [port.lower() for port in column.PORTS]:
         raise BenchError(path, f"{cell_name} has ports {' '.join(ports)}, expected {' '.join(column.PORTS)}")
 
@@ -143,7 +142,8 @@ def sources(column, offset=None):
     lines.append("")
 
     # Sense flip-flop alone, bit lines forced through 1 ohm while 'force' is 1
-    lines += ["* Sense flip-flop tested alone", *(offset or primed_offset()),
+    idle = ["Vsaen_alone SAENb SAEN_READ 0", "Vforce FORCE_BL 0 0", "Vforceb FORCE_BLb 0 0"]
+    lines += ["* Sense flip-flop tested alone", *(offset or idle),
               "Rforce FORCE_BL BL {force*1+(1-force)*1e12}", "Rforceb FORCE_BLb BLb {force*1+(1-force)*1e12}",
               "Cdout DOUT 0 5f", ""]
 
@@ -154,21 +154,6 @@ def sources(column, offset=None):
                   "until the column is drawn",
                   f"Cwire BL 0 {wire:g}f", f"Cwireb BLb 0 {wire:g}f", ""]
     return lines
-
-
-def primed_offset():
-    """One decision at vprime that sets the latch, then one at vdiff, both about vcommon."""
-    window = READ_END - SAEN_FALL
-    alone = _pulses(OFFSET_SAEN_FALL, OFFSET_SAEN_FALL + window, "0", "{-vdd*(1-read)}", (0, OFFSET_PERIOD))
-    return [f"Vsaen_alone SAENb SAEN_READ PWL({alone})",
-            f"Vforce FORCE_BL 0 PWL({_steps('{vcommon+vprime/2}', '{vcommon+vdiff/2}')})",
-            f"Vforceb FORCE_BLb 0 PWL({_steps('{vcommon-vprime/2}', '{vcommon-vdiff/2}')})"]
-
-
-def _steps(first, second):
-    """PWL points that hold 'first' for the latch-setting decision and then 'second'."""
-    change = OFFSET_PERIOD - EDGE
-    return f"0 {first} {number(change)}n {first} {number(change + EDGE)}n {second}"
 
 
 def _pulses(rise, fall, rest, active, reads=(FIRST, SECOND)):

@@ -108,9 +108,10 @@ ADDED = ("w", "ad", "as", "pd", "ps")
 def merge_parallel(lines):
     """Flat elements with every set of kit MOS instances that share model, nodes and other parameters merged.
 
-    Magic writes each finger of a device as an instance of its own. Parallel fingers become one instance with
-    their widths, areas and perimeters added and ng counting the fingers, which the kit's models take as one
-    device of that many fingers. A finger that Magic wrote with drain and source exchanged joins the others.
+    Magic writes each finger of a device as an instance of its own. Parallel fingers of one width become one
+    instance with their widths, areas and perimeters added and ng counting the fingers, which the kit's models
+    take as one device of that many fingers. A finger that Magic wrote with drain and source exchanged joins the
+    others.
     """
     groups = {}
     merged = []
@@ -131,7 +132,8 @@ def merge_parallel(lines):
             for drain, source in (("ad", "as"), ("pd", "ps")):
                 if drain in values or source in values:
                     values[drain], values[source] = values.get(source, "0"), values.get(drain, "0")
-        key = (tuple(node.lower() for node in positional),
+        finger = _value(values["w"]) / int(float(values.get("ng", "1")))
+        key = (tuple(node.lower() for node in positional), f"{finger:.6g}",
                tuple(sorted((name, value) for name, value in values.items() if name not in ADDED + ("ng",))))
         if key in groups:
             groups[key][1].append(values)

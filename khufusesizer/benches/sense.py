@@ -9,14 +9,22 @@ from .runner import BenchError, number
 # Offset search on the forced bit lines, after a decision that leaves the latch at 0 or at 1
 RANGE_V = (-0.064, 0.064)
 STEPS = 10
-PRIME_V = 0.1
 STEP_NS = 0.02
-DECIDED_AT = bench.OFFSET_STOP - 0.1
+
+# SAENb low for each decision, ns. At the slow corner a decision near the offset takes longer than 2.5 ns, and a
+# sample taken before it ends reads the latch's old word, so the window is longer than in a read.
+LOW_NS = 4.0
+SAMPLE_BEFORE_RISE_NS = 0.1
+
+# Bisection: one transient a step, a decision at PRIME_V first to set the latch
+PRIME_V = 0.1
+PRIMED_FALL_NS = 1.0
+PRIMED_PERIOD_NS = LOW_NS + 1.5
+PRIMED_STOP_NS = PRIMED_PERIOD_NS + PRIMED_FALL_NS + LOW_NS
+DECIDED_AT = PRIMED_STOP_NS - SAMPLE_BEFORE_RISE_NS
 
 # One-transient search: a cycle of SAENb for each decision, ns
 LEAD_NS = 1.5
-LOW_NS = 4.0
-SAMPLE_BEFORE_RISE_NS = 0.1
 PULSE_NS = 0.3
 SETUP_AFTER_RISE_NS = 0.6
 FORCE_NS = 0.4
@@ -58,9 +66,26 @@ def offset_control(column, seed, vdd):
         fixed = bench.settings(column, {"read": 0, "force": 1, "vprime": PRIME_V if value else -PRIME_V})
         fixed["vcommon"] = "$&common_mode"
         measure = [f"meas tran decision find v(DOUT) at={number(DECIDED_AT)}n"]
-        lines += search.bisection(f"offset_after_{value}_v", "vdiff", *RANGE_V, STEPS, fixed, seed, bench.OFFSET_STOP,
+        lines += search.bisection(f"offset_after_{value}_v", "vdiff", *RANGE_V, STEPS, fixed, seed, PRIMED_STOP_NS,
                                   STEP_NS, measure, "decision", vdd / 2, log_scale=False)
     return lines
+
+
+def primed_sources():
+    """SAENb and the forced bit lines of a bisection step: a decision at vprime, then one at vdiff."""
+    edge = bench.EDGE
+    saen = ["0 0"]
+    for fall in (PRIMED_FALL_NS, PRIMED_FALL_NS + PRIMED_PERIOD_NS):
+        saen += [f"{number(fall)}n 0", f"{number(fall + edge)}n {{-vdd*(1-read)}}",
+                 f"{number(fall + LOW_NS)}n {{-vdd*(1-read)}}", f"{number(fall + LOW_NS + edge)}n 0"]
+    change = PRIMED_PERIOD_NS - edge
+
+    def steps(first, second):
+        return f"0 {first} {number(change)}n {first} {number(change + edge)}n {second}"
+
+    return [f"Vsaen_alone SAENb SAEN_READ PWL({' '.join(saen)})",
+            f"Vforce FORCE_BL 0 PWL({steps('{vcommon+vprime/2}', '{vcommon+vdiff/2}')})",
+            f"Vforceb FORCE_BLb 0 PWL({steps('{vcommon-vprime/2}', '{vcommon-vdiff/2}')})"]
 
 
 def cycles():
@@ -189,7 +214,8 @@ def measure_by_bisection(netlist, header, folder, vdd, seed, cell=None):
     developed, names = develop_control(column, seed)
     control = [*search.declare(), *[f"let {name} = 0" for name in names], "let common_mode = 0", *developed,
                *offset_control(column, seed, vdd)]
-    text = bench.deck(f"sense bench on {column.name}, seed {seed}, by bisection", header, column, {}, control)
+    text = bench.deck(f"sense bench on {column.name}, seed {seed}, by bisection", header, column, {}, control,
+                      primed_sources())
     expected = [f"{name}.{side}_sensed_v" for name, _ in developed_runs(column) for side in read.NODES]
     offsets = [f"offset_after_{value}_v{place}" for value in (0, 1) for place in ("", "_place")]
     found = runner.run(text, folder, [*expected, "common_mode_v", *offsets], timeout=TIMEOUT, prefix=search.RESULT)
@@ -203,10 +229,11 @@ def decisions(netlist, header, folder, vdd, seed, common_mode, differentials, af
     for index, differential in enumerate(differentials):
         values = bench.settings(column, {"read": 0, "force": 1, "vprime": PRIME_V if after else -PRIME_V,
                                          "vcommon": common_mode, "vdiff": differential})
-        control += [*search.run(values, seed, bench.OFFSET_STOP, STEP_NS),
+        control += [*search.run(values, seed, PRIMED_STOP_NS, STEP_NS),
                     f"meas tran decision find v(DOUT) at={number(DECIDED_AT)}n",
                     f'echo "{search.RESULT}decision_{index}_v = $&decision"']
-    text = bench.deck(f"sense decisions on {column.name}, seed {seed}", header, column, {}, control)
+    text = bench.deck(f"sense decisions on {column.name}, seed {seed}", header, column, {}, control,
+                      primed_sources())
     found = runner.run(text, folder, [f"decision_{index}_v" for index in range(len(differentials))],
                        timeout=TIMEOUT, prefix=search.RESULT)
     return [found[f"decision_{index}_v"] > vdd / 2 for index in range(len(differentials))]
