@@ -61,7 +61,7 @@ Before design work began, three reviewers read the architecture, the specificati
      - A quarter-width read NMOS planted in the netlist generator changes only the schematic, while spec rows run on the extracted GDS. Below 0.6 um a quarter would also break the kit's minimum width, so the build fails instead of a row.
      - medium
      - The fault patches the sizes file and rebuilds netlists and GDS. Device variables keep at least four times the kit's minimum width. Each fault is simulated once at every corner before its entry is written, and one that fails no row stays as a listed miss.
-     - ``studies/read_nmos_quarter_width``: the patch on the sizes file, rebuilt netlists and GDS, simulated on the extracted column at every corner on 2026-12-23; rsense_normal falls to 1545 ohm at slow, so no row fails, and the row ``unbuilt:fault:read_nmos_quarter_width`` stays open
+     - The fault read_nmos_quarter_width, which patches the sizes file and rebuilds the netlists and GDS. It fails the project's row read_bit_errors (read.bit_errors at most 0 at tt, slow and fast) and not rsense_normal. On the extracted column the patched build gives read.bit_errors 4, 4 and 0 at tt, slow and fast, while rsense_normal falls to 771, 1545 and 600 ohm against 2000. The mean bit-line voltage at SAENb rises to 0.77, 0.73 and 0.83 V (0.20, 0.14 and 0.30 V without the fault), and at tt and slow DOUT stays high in every sample. These figures come from ``signoff sim signoff/efuse_otp.toml read --corner tt`` (then slow and fast) in a copy of commit 034391e with the working tree's uncommitted changes, the patch applied and the committed netlists replaced by the rebuilt ones
    * - DR-11
      - Slow-corner stdcell delays were taken as twice the typical, while the kit Liberty gives about 1.56 times, so a delay chain set from the factor 2 is about 22% off at the slow corner.
      - low

@@ -1,6 +1,7 @@
 # Read path bench tests
 
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -182,6 +183,73 @@ def test_merged_fingers_read_alike(extracted_column, tmp_path, installed_kit):
               f"BLb {found[merge]['BLb_v']:.6f} V")
     for node in ("BL_v", "BLb_v"):
         assert abs(found[True][node] - found[False][node]) <= MERGE_TOLERANCE_V
+
+
+# With wiring resistance extracted, the intact link carries the same current as on the capacitance-only extraction
+RC_AGREEMENT = 0.01
+
+
+def rc_configuration(folder):
+    """A copy of signoff/efuse_otp.toml in folder in which efuse_column_4 is extracted with resistance.
+
+    The include of the locked limits stays as it is, because signoff reads it from the project's root.
+    """
+    source = ROOT / "signoff" / "efuse_otp.toml"
+    text = source.read_text()
+    blocks = text.split("\n[[")
+    entries = [index for index, block in enumerate(blocks)
+               if block.startswith("cell]]") and '\nname = "efuse_column_4"\n' in block]
+    assert len(entries) == 1, f"{source}: {len(entries)} [[cell]] entries name efuse_column_4, expected 1"
+    block = blocks[entries[0]]
+    assert block.count('\nparasitics = "c"\n') == 1, f"{source}: efuse_column_4 has no parasitics = \"c\""
+    blocks[entries[0]] = block.replace('\nparasitics = "c"\n', '\nparasitics = "rc"\n')
+    copy = Path(folder) / "efuse_otp.toml"
+    copy.write_text("\n[[".join(blocks))
+
+    # Nothing else differs
+    original, changed = tomllib.loads(text), tomllib.loads(copy.read_text())
+    cell = next(entry for entry in changed["cell"] if entry["name"] == "efuse_column_4")
+    assert cell["parasitics"] == "rc"
+    cell["parasitics"] = "c"
+    assert changed == original
+    return copy
+
+
+def extract_column(configuration, folder):
+    """The Magic netlist of efuse_column_4 by signoff extract, written to folder with its logs beside it."""
+    command = ["signoff", "extract", str(configuration), "efuse_column_4", "--out", str(folder / "logs"),
+               "--to", str(folder)]
+    print(f"read path: {' '.join(command)}")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "efuse_column_4.spice"
+
+
+def test_rc_extraction_reads_the_same_peak_link_current(tmp_path, installed_kit):
+    print("read path: make gds")
+    result = subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    netlists = {"c": extract_column(ROOT / "signoff" / "efuse_otp.toml", tmp_path / "c"),
+                "rc": extract_column(rc_configuration(tmp_path), tmp_path / "rc")}
+    assert bench.load(netlists["c"]).heads == 0
+    assert bench.load(netlists["rc"]).heads == pytest.approx(2 * installed_kit.contacts["pc"])
+
+    # Both read benches at the fast corner, one on each core
+    corner = corners()["fast"]
+    header = runner.header(corner, "* fast")
+
+    def peak(kind):
+        print(f"read path: read bench at fast on the {kind} extraction")
+        found = read.measure(netlists[kind], header, tmp_path / f"read_{kind}", corner.vdd, 0)
+        print(f"read path: {kind} extraction, read.peak_link_current_ua = {found['peak_link_current_ua']:.2f}")
+        return found["peak_link_current_ua"]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = dict(zip(netlists, pool.map(peak, netlists)))
+    difference = (found["rc"] - found["c"]) / found["c"]
+    print(f"read path: peak link current at fast {found['c']:.2f} uA on c, {found['rc']:.2f} uA on rc, "
+          f"{100 * difference:+.2f}%")
+    assert abs(difference) <= RC_AGREEMENT
 
 
 # Bisection in ngspice

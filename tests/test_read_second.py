@@ -462,9 +462,8 @@ def test_peak_current_across_link_resistor(extracted_column, extracted_runs, nam
     print(f"read_second: {label} rerun at {name} in steps of {PEAK_STEP_NS * 1000:g} ps")
     header = runner.header(corner, f"* {label} across the {link} resistor at {name}")
     text = bench.deck(f"link current across the resistor on {column.name}", header, column, {}, control)
-    second = runner.run(text, folder.parent / f"across_{name}", ["whole_ua", *(f"window_{index}_ua"
-                                                                               for index in range(len(windows)))],
-                        prefix=search.RESULT)
+    expected = ["whole_ua", *(f"window_{index}_ua" for index in range(len(windows)))]
+    second = runner.run(text, folder.parent / f"across_{name}", expected, prefix=search.RESULT)
 
     # The peak lies in a window about a SAENb falling edge and agrees with the bench's
     window = max(second[f"window_{index}_ua"] for index in range(len(windows)))

@@ -249,11 +249,25 @@ key = "efuse_bitcell MN2"
 reason = "is the read device, so its model must be sg13_lv_nmos or sg13_hv_nmos, not sg13_lv_pmos"
 
 [[case]]
+id = "read_as_rsil"
+old = ["MN2: {model: sg13_lv_nmos", "MN4: {model: sg13_lv_nmos"]
+new = ["MN2: {model: rsil", "MN4: {model: rsil"]
+key = "efuse_bitcell MN2"
+reason = "is the read device, so its model must be sg13_lv_nmos or sg13_hv_nmos, not rsil"
+
+[[case]]
 id = "link_as_nmos"
 old = ["R1: {model: rsil", "R2: {model: rsil"]
 new = ["R1: {model: sg13_lv_nmos", "R2: {model: sg13_lv_nmos"]
 key = "efuse_bitcell R1"
 reason = "is the link device, so its model must be rsil"
+
+[[case]]
+id = "extra_device"
+old = ["    R2: {model: rsil, w_um: 0.5, l_um: 5.0}\n"]
+new = ["    R2: {model: rsil, w_um: 0.5, l_um: 5.0}\n    R3: {model: rsil, w_um: 0.5, l_um: 5.0, fingers: 4}\n"]
+key = "efuse_bitcell"
+reason = "has no device R3"
 
 [[case]]
 id = "program_pair_unequal"

@@ -288,7 +288,7 @@ id = "link_nan"
 old = "width_um: 0.5"
 new = "width_um: .nan"
 key = "link.width_um"
-reason = "must be a number, not float"
+reason = "must be a finite number, not nan"
 
 # Read device and sizer bounds
 [[case]]
@@ -407,6 +407,27 @@ old = "figure: recovery.bit_errors, max: 0}"
 new = "figure: recovery.bit_errors}"
 key = "limits.recovery"
 reason = "has neither min nor max"
+
+[[case]]
+id = "row_min_nan"
+old = "min: 10, unit: mA}"
+new = "min: .nan, unit: mA}"
+key = "limits.program_current.min"
+reason = "must be a finite number, not nan"
+
+[[case]]
+id = "row_min_inf"
+old = "min: 10, unit: mA}"
+new = "min: .inf, unit: mA}"
+key = "limits.program_current.min"
+reason = "must be a finite number, not inf"
+
+[[case]]
+id = "row_max_minus_inf"
+old = "max: 2000, unit: ohm"
+new = "max: -.inf, unit: ohm"
+key = "limits.rsense_normal.max"
+reason = "must be a finite number, not -inf"
 
 [[case]]
 id = "row_corner"

@@ -6,12 +6,20 @@ Today the bit cell (efuse_bitcell) is built through layout, the floating n-well 
 
 ## Getting started
 
-On a fresh machine of the project's kind, two commands do all the set-up:
+Set PDK_ROOT first. It names the folder that holds the ihp-sg13g2 kit and has no default. On the project's machines it is `/opt/pdk`, and `.ci/run` sets that value when it is unset.
+
+```
+export PDK_ROOT=/opt/pdk
+```
+
+On a fresh machine of the project's kind, two commands then do all the set-up:
 
 ```
 make        # the main job on spec/efuse_otp_4x8.yaml
 make test   # the unit tests
 ```
+
+On two cores, `make` takes about MAKE_TIME and `make test` about TEST_TIME.
 
 Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
@@ -31,7 +39,7 @@ The sizes are read from `sizing/NAME.sizes.yaml`, where NAME is the specificatio
 | signoff | the machine | DRC, LVS, extraction, the specification's rows and the faults |
 | PyYAML, pytest | PyPI | the specification loader and the tests |
 
-The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. PDK_ROOT has no default, so your environment must set it (`/opt/pdk` on the project's machines, and `.ci/run` sets that value when it is unset). Without it, `make` stops before it runs anything with `PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit`, and every test that reads the kit fails with that message. If PDK_ROOT names a folder without the kit, `make` stops in the same way and names the folder it looked in (`$PDK_ROOT/ihp-sg13g2`). The Makefile sets PDK to ihp-sg13g2 for the tools it runs, whatever your environment holds. The sizer will use optuna and scipy, which PyPI serves.
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Without it, `make` stops before it runs anything with `PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit`, and every test that reads the kit fails with that message. If PDK_ROOT names a folder without the kit, `make` stops in the same way and names the folder it looked in (`$PDK_ROOT/ihp-sg13g2`). The Makefile sets PDK to ihp-sg13g2 for the tools it runs, whatever your environment holds. The sizer will use optuna and scipy, which PyPI serves.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `SIGNOFF PARTIAL` means that `--only` or `--early` left checks out, which is what `make` and `make cells` print, because they run only DRC, LVS and extraction. Both OPEN and PARTIAL exit 0, so a `make` that succeeds has not signed anything off. Run it whole with `make signoff`.
 

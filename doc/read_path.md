@@ -91,24 +91,31 @@ PD and PDb return to VSS through an sg13_hv_nmos of 20/0.45 um in 2 fingers with
 
 ## Benches
 
-Both benches are commands of `signoff/efuse_otp.toml` on efuse_column_4. signoff runs them at tt, slow and fast, with the schematic now and with the extracted column once it is drawn. Each run of the read bench is one ngspice process, and so is each sample of the sense bench, so the corner libraries load once.
+Both benches are commands of `signoff/efuse_otp.toml` on efuse_column_4. signoff runs them on the extracted column at tt, slow and fast. Each run of the read bench is one ngspice process, and so is each sample of the sense bench, so the corner libraries load once.
 
-The read bench (`python3 -m khufusesizer.benches.read`) reads `$SIGNOFF_NETLIST`, flattens the column (a net N of instance Xrow3 becomes Xrow3_N, as in an extracted netlist) and replaces each link by a resistor. A link of X ohm is X ohm between its two terminals. A link that the rewrite finds on no instance, or on two, is an error.
+The read bench (`python3 -m khufusesizer.benches.read`) reads `$SIGNOFF_NETLIST`, flattens the column (a net N of instance Xrow3 becomes Xrow3_N, as in an extracted netlist) and replaces each link by a resistor. A link of X ohm is X ohm between its two terminals. A link that the rewrite finds on no instance, or on two, is an error. Each link's current is measured in a zero-volt source in series with it, so the figure does not depend on the value that the resistor is set to (on an rc extraction the resistor is X less Magic's two head contacts).
+
+Magic writes each finger of a device as an instance of its own, so the extracted column holds 114 MOS instances, 64 of them the fingers of the program NMOS. The benches merge parallel fingers of one width that share all their nets into one instance with the fingers' widths, areas and perimeters added and ng set to their count, which leaves 44. A read at the slow corner gives the same bit-line voltages at SAENb, to 1 uV, merged and as extracted (`test_merged_fingers_read_alike`), and the merged column runs about 2.5 times faster. Under mismatch a merged device draws once for its whole area, which has the same spread as its fingers drawn apart.
 
 | Figure | Meaning |
 |---|---|
 | read.rsense_normal_ohm | blown-link resistance at which the bit lines differ by 100 mV at the SAENb falling edge in a normal read, the other link at 200 ohm; 14 bisection steps on a log scale from 200 ohm to 100 kohm, BL and BLb blown in turn, the larger kept |
 | read.rsense_test_ohm | the same with the test load |
 | read.rsense_ratio | test over normal |
-| read.peak_link_current_ua | largest current in any link over the whole of four runs, a normal and a test read of each word with the intact link at 50 ohm, each after a read of row 0 that holds the opposite word with links of 1 Mohm |
+| read.peak_link_current_ua | largest current in any link over the whole of four runs, a normal and a test read of each word with the intact link at 50 ohm, each after a read of row 0 that holds the opposite word with links of 1 Mohm. The two runs at 200 ohm that count bit errors carry less current and are left out, because the row defines the figure at 50 ohm |
 | read.settle_mv | how far either bit line moves in the last 5 ns before SAENb falls |
 | read.bitline_max_v | highest bit-line voltage, including the lift when the loads turn off |
 | read.bit_errors | wrong DOUT samples in normal reads with 2 kohm against 200 ohm, both words, each sampled just after SAENb falls and after it rises, in both reads of the run |
 | read.developed_mv | the smaller differential at SAENb of those two reads |
+| read.common_mode_v | the higher of those two reads' mean bit-line voltage at SAENb, which must stay inside the PMOS input pair's range |
 
 A search whose answer lies outside its range, a measure that falls as the resistance rises, and a missing, doubled or garbled figure stop the bench with an error.
 
-The sense bench (`python3 -m khufusesizer.benches.sense`) runs once a mismatch sample. It reads both words at 2 kohm against 200 ohm, keeps the smaller differential at SAENb and the mean bit-line voltage there (the read's common mode), and then forces the bit lines through 1 ohm at that common mode. A decision with 100 mV of one sign first sets the latch, and a 10-step bisection from -64 to 64 mV finds where DOUT changes. The search runs after a 0 and after a 1. The sample's offset is the mean of the two, and `sense.offset_per_dv` is that offset over the differential. Each transient issues `setseed` with the sample's seed before its reset. The header that signoff writes already holds `.option seed`, under which the kit's mismatch sections keep their draw across resets in ngspice 45, and without it each reset draws anew (`test_mismatch_draw_across_resets` checks both).
+The sense bench (`python3 -m khufusesizer.benches.sense`) runs once a mismatch sample. It reads both words at 2 kohm against 200 ohm, keeps the smaller differential at SAENb and the mean bit-line voltage there (the read's common mode), and then forces the bit lines through 1 ohm at that common mode. The offset search then runs inside one transient of 24 decisions, each with SAENb low for 4 ns. Before each decision, while SAENb is high, DOUT is forced through 100 ohm to the word that the decision must follow, which sets the latch. The first four decisions test both ends of the range (-64 and 64 mV) after a 0 and after a 1, so that an offset outside the range is an error. Two searches follow, one after a 0 and one after a 1, their decisions alternating. Each search holds its forced differential on a capacitor of its own, and after each decision a current pulse moves it by the next bisection step (32, 16, down to 0.0625 mV), down when DOUT is 1 and up when it is 0. After 10 steps each capacitor holds the answer of a 10-step bisection from -64 to 64 mV. The sample's offset is the mean of the two, and `sense.offset_per_dv` is that offset over the differential. The capacitors, pulse sources and forcing switch belong to the bench and never to a cell.
+
+At the slow corner a decision near the offset takes longer than the 2.5 ns for which a read holds SAENb low, and a sample taken before the decision ends reads the latch's old word. With the 2.5 ns window the offset of one sample (seed 3, extracted column) was 8.75 mV with a hysteresis of -8.9 mV. With 4, 6 and 10 ns it was 5.81 mV with a hysteresis of 0.25 mV in each case (probe runs of the bench on commit 9b7fee5 with 4, 6 and 10 ns windows). The offset is a static property of the flip-flop, so the search allows 4 ns at every corner. The earlier results of this document, made with 2.5 ns, overstated the hysteresis at the slow corner.
+
+The bisection with one transient a step stays as the second method (`sense.measure_by_bisection`, with a decision at 100 mV of one sign to set the latch before each step). `test_one_transient_search_matches_bisection` compares the two on 10 seeds at tt and at slow on the schematic column, and every offset agrees within one step (0.125 mV). Each transient issues `setseed` with the sample's seed before its reset. The header that signoff writes already holds `.option seed`, under which the kit's mismatch sections keep their draw across resets in ngspice 45, and without it each reset draws anew (`test_mismatch_draw_across_resets` checks both).
 
 You run them with
 
@@ -170,9 +177,18 @@ The first sa_dff layout balanced its devices but not its wiring. P carried 1.5 f
 |---|---|---|
 | test and normal loads swapped | `tests/faults/loads_swapped.patch` | spec rsense_ratio (0.14, 0.13 and 0.16 at tt, slow and fast in its simulation on 2026-12-23) |
 | BL shorted to BLb | `tests/faults/bl_shorted_to_blb.patch` | lvs |
-| read NMOS at a quarter width | `studies/read_nmos_quarter_width/read_nmos_quarter_width.patch` | no row, see below |
+| read NMOS at a quarter width | `tests/faults/read_nmos_quarter_width.patch` | the project's row read_bit_errors (4, 4 and 0 at tt, slow and fast in its simulation), see below |
 
-The quarter-width read NMOS was simulated at every corner on the extracted column and fails no row (rsense_normal 1545 ohm at slow against 1729). The plain PMOS load behaves nearly as a current source, so the differential hardly depends on the read NMOS in series. Only read.bit_errors sees it (4 at tt and slow), and that figure is not a row. The patch is kept with its figures in `studies/read_nmos_quarter_width`, and its pending row stays open.
+The quarter-width read NMOS fails none of the locked specification's rows, because it lowers the sensing resistance instead of raising it. It lifts both bit lines, and at tt and slow sa_dff leaves DOUT high in every sample. The sign-off configuration therefore adds the project's own row read_bit_errors, which holds read.bit_errors at 0 at tt, slow and fast, and the fault fails that row and not rsense_normal. You reproduce the figures below by applying the patch to a copy, running `make netlists gds`, copying the rebuilt netlists over the committed ones and running `signoff sim signoff/efuse_otp.toml read --corner tt` (then slow and fast). They come from such a copy of commit 034391e with the working tree's uncommitted changes, on the extracted column.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| read.bit_errors | at most 0 | 4 | 4 | 0 |
+| read.rsense_normal_ohm | at most 2000 | 771 | 1545 | 600 |
+| read.rsense_ratio | at least 2 | 9.49 | 8.15 | 7.73 |
+| read.peak_link_current_ua | at most 200 | 85.4 | 46.5 | 139.8 |
+| read.common_mode_v | | 0.77 | 0.73 | 0.83 |
+| read.common_mode_v without the fault | | 0.20 | 0.14 | 0.30 |
 
 ## What is not built yet
 
