@@ -234,20 +234,26 @@ def test_rc_extraction_reads_the_same_peak_link_current(tmp_path, installed_kit)
     assert bench.load(netlists["c"]).heads == 0
     assert bench.load(netlists["rc"]).heads == pytest.approx(2 * installed_kit.contacts["pc"])
 
-    # Both read benches at the fast corner, one on each core
+    # Peak runs of the read bench at fast on the c extraction, then the run that peaks on the rc extraction too.
+    # Only that run is repeated, because the rc column keeps every finger and runs about four times slower.
     corner = corners()["fast"]
     header = runner.header(corner, "* fast")
 
-    def peak(kind):
-        print(f"read path: read bench at fast on the {kind} extraction")
-        found = read.measure(netlists[kind], header, tmp_path / f"read_{kind}", corner.vdd, 0)
-        print(f"read path: {kind} extraction, read.peak_link_current_ua = {found['peak_link_current_ua']:.2f}")
-        return found["peak_link_current_ua"]
+    def peaks(kind, names):
+        print(f"read path: {', '.join(names)} at fast on the {kind} extraction")
+        column = bench.load(netlists[kind])
+        control = read.fixed_control(column, 0, names)
+        text = bench.deck(f"peak runs on the {kind} extraction", header, column, {}, control)
+        expected = [f"{name}.{link}_ua" for name in names for link in column.links]
+        found = runner.run(text, tmp_path / f"peak_{kind}", expected, prefix=search.RESULT)
+        return {name: max(found[f"{name}.{link}_ua"] for link in column.links) for name in names}
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        found = dict(zip(netlists, pool.map(peak, netlists)))
-    difference = (found["rc"] - found["c"]) / found["c"]
-    print(f"read path: peak link current at fast {found['c']:.2f} uA on c, {found['rc']:.2f} uA on rc, "
+    runs = [name for name, _, _ in read.fixed_runs(bench.load(netlists["c"])) if name.startswith("peak_")]
+    on_c = peaks("c", runs)
+    worst = max(on_c, key=on_c.get)
+    on_rc = peaks("rc", [worst])
+    difference = (on_rc[worst] - on_c[worst]) / on_c[worst]
+    print(f"read path: peak link current at fast in {worst}: {on_c[worst]:.2f} uA on c, {on_rc[worst]:.2f} uA on rc, "
           f"{100 * difference:+.2f}%")
     assert abs(difference) <= RC_AGREEMENT
 

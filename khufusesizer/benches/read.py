@@ -52,11 +52,13 @@ def fixed_runs(column):
     return runs
 
 
-def fixed_control(column, seed):
-    """Control lines of the runs at fixed links, echoing link currents, bit lines and DOUT samples."""
+def fixed_control(column, seed, names=None):
+    """Control lines of the runs at fixed links, or of those named, echoing link currents, bit lines and DOUT."""
     lines = []
     at = sense_time()
     for name, values, _ in fixed_runs(column):
+        if names is not None and name not in names:
+            continue
         lines += [f"* {name}", *search.run(values, seed, bench.STOP, FINE_STEP_NS)]
         for link in column.links:
             lines.append(f"let link_ua = vecmax(abs({column.current(link)})) * 1e6")
