@@ -157,11 +157,13 @@ Every simulation runs through the bench runner in `khufusesizer/benches/runner.p
 
 A bench prints its figures as `name = number`. The runner returns them by name, and a run that fails, times out, prints an ngspice error, leaves out an expected figure, prints a name twice or prints a value that is not a finite number is an error that names the deck or log. `khufusesizer/benches/links.py` replaces the one rsil instance on a net (N or NB) by a resistor of a chosen value, and refuses a netlist in which it finds none or several.
 
-The read and sense benches are commands that `signoff` runs on the column at each corner and sample (`python3 -m khufusesizer.benches.read` and `.sense`). They flatten the column netlist that signoff gives them, turn every link into a resistor whose value each run sets, and run each search inside one ngspice process with `alterparam`. `doc/read_path.md` gives their figures, timing and results.
+The read and sense benches are commands that `signoff` runs on the column at each corner and sample (`python3 -m khufusesizer.benches.read` and `.sense`). They flatten the column netlist that signoff gives them, merge the parallel fingers that Magic writes apart, turn every link into a resistor whose value each run sets, with a zero-volt source in series that measures its current, and run each search inside one ngspice process with `alterparam`. The sense bench searches a sample's offset inside one transient. The read bench also reports read.bit_errors, which the project's own row read_bit_errors holds at 0. `doc/read_path.md` gives their figures, timing and results.
 
 | Study | Command | Document |
 |---|---|---|
 | long Monte Carlo of the sense bench, 500 samples a corner | `make mc` | `doc/sense_monte_carlo.md` |
+| read figures on the c and the rc extraction of the column | `python3 studies/read_c_rc/run.py` | `doc/read_c_rc.md` |
+| results tables of the read path from a sign-off run | `python3 studies/read_results/run.py` | `doc/read_path.md` |
 | bit cell extraction | `make study` | `doc/bitcell_extraction.md` |
 | review cases | `python3 studies/review_cases/run.py` | `doc/review_cases.md` |
 | program path on-resistance | `python3 studies/sizing_budget/run.py` | `doc/sizing_budget.md` |
