@@ -431,3 +431,45 @@ def test_mismatch_draw_across_resets(tmp_path, seed_option, repeated, installed_
     print(f"{'with' if seed_option else 'without'} .option seed: {[f'{draw * 1e6:.3f} uA' for draw in draws]}")
     assert all(draw != 0 for draw in draws)
     assert (draws[0] == draws[1]) is repeated
+
+
+# Decisions of the one-transient search
+def search_found(vdd, levels=None, accumulators=(0.002, 0.003)):
+    """Echoed figures of a search in which every decision is 1 except the low ends, with levels overridden."""
+    found = {f"decision_{index}_v": 0.0 if kind == "low" else vdd for index, (kind, _) in enumerate(sense.cycles())}
+    found.update(levels or {})
+    found.update({f"accumulator_{value}_v": accumulator for value, accumulator in enumerate(accumulators)})
+    return found
+
+
+@pytest.mark.parametrize("level, words", [(0.31, "decision 5 of the offset search left DOUT at 0.31 V"),
+                                          (0.89, "decision 5 of the offset search left DOUT at 0.89 V")],
+                         ids=["just_above_quarter", "just_below_three_quarters"])
+def test_undecided_search_is_refused(level, words):
+    with pytest.raises(BenchError) as caught:
+        sense.search_answers(search_found(1.2, {"decision_5_v": level}), 1.2)
+    print(caught.value)
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("levels, place", [
+    ({}, (search.INSIDE, search.INSIDE)),
+    ({"decision_0_v": 0.29}, (search.ABOVE, search.INSIDE)),
+    ({"decision_3_v": 0.91}, (search.INSIDE, search.BELOW)),
+], ids=["inside", "above_after_0", "below_after_1"])
+def test_search_ends_place_the_answer(levels, place):
+    answers = sense.search_answers(search_found(1.2, levels), 1.2)
+    print(answers)
+    assert (answers["offset_after_0_v_place"], answers["offset_after_1_v_place"]) == place
+    assert answers["offset_after_0_v"] == pytest.approx(0.002) and answers["offset_after_1_v"] == pytest.approx(0.003)
+
+
+def test_search_without_decision_is_refused(tmp_path):
+    found = search_found(1.2)
+    del found["decision_7_v"]
+    log = tmp_path / "search.log"
+    log.write_text("".join(f"{search.RESULT}{name} = {value:g}\n" for name, value in found.items()))
+    with pytest.raises(BenchError) as caught:
+        runner.figures(log.read_text(), log, sense.search_names(), prefix=search.RESULT)
+    print(caught.value)
+    assert str(caught.value) == f"{log}: figure decision_7_v is missing"

@@ -165,28 +165,42 @@ def search_sources(vdd):
 
 
 def search_control(column, seed):
-    """Control lines of the one-transient search: echo each end's decision and each accumulator at the end."""
+    """Control lines of the one-transient search: echo DOUT at each decision and each accumulator at the end."""
     values = bench.settings(column, {"read": 0, "force": 1})
     values["vcommon"] = "$&common_mode"
     lines = ["* Offset search in one transient", *search.run(values, seed, search_stop(), STEP_NS)]
-    for index, (kind, after) in enumerate(cycles()):
-        if kind in ("high", "low"):
-            at = cycle_start(index) + LOW_NS - SAMPLE_BEFORE_RISE_NS
-            lines += [f"meas tran end_{kind}_{after} find v(DOUT) at={number(at)}n",
-                      f'echo "{search.RESULT}end_{kind}_{after}_v = $&end_{kind}_{after}"']
+    for index in range(len(cycles())):
+        at = cycle_start(index) + LOW_NS - SAMPLE_BEFORE_RISE_NS
+        lines += [f"meas tran decision_{index} find v(DOUT) at={number(at)}n",
+                  f'echo "{search.RESULT}decision_{index}_v = $&decision_{index}"']
     for value in (0, 1):
         lines += [f"meas tran accumulator_{value} find v(ACC{value}) at={number(search_stop())}n",
                   f'echo "{search.RESULT}accumulator_{value}_v = $&accumulator_{value}"']
     return lines
 
 
-def search_answers(found, vdd):
-    """The searched offsets after a 0 and after a 1, with their place against the range, as a bisection gives."""
+def search_names():
+    return [f"decision_{index}_v" for index in range(len(cycles()))] + [f"accumulator_{value}_v" for value in (0, 1)]
+
+
+def search_answers(found, vdd, source="sense bench"):
+    """The searched offsets after a 0 and after a 1, with their place against the range, as a bisection gives.
+
+    A decision that left DOUT between a quarter and three quarters of VDD had not ended when it was sampled, and
+    its step would have moved the accumulator by part of a step, so it is an error.
+    """
+    decided = {}
+    for index, cycle in enumerate(cycles()):
+        level = found[f"decision_{index}_v"]
+        if vdd / 4 < level < 3 * vdd / 4:
+            raise BenchError(source, f"decision {index} of the offset search left DOUT at {level:.3g} V, between "
+                                     f"the rails, so it had not ended {LOW_NS:g} ns after SAENb fell")
+        decided[cycle] = level > vdd / 2
     middle = sum(RANGE_V) / 2
     answers = {}
     for value in (0, 1):
-        above = found[f"end_high_{value}_v"] < vdd / 2
-        below = found[f"end_low_{value}_v"] >= vdd / 2
+        above = not decided[("high", value)]
+        below = decided[("low", value)]
         answers[f"offset_after_{value}_v"] = middle + found[f"accumulator_{value}_v"]
         answers[f"offset_after_{value}_v_place"] = 2 if above and below else search.ABOVE if above \
             else search.BELOW if below else search.INSIDE
@@ -202,10 +216,9 @@ def measure(netlist, header, folder, vdd, seed, cell=None):
     text = bench.deck(f"sense bench on {column.name}, seed {seed}", header, column, {}, control,
                       search_sources(vdd))
     expected = [f"{name}.{side}_sensed_v" for name, _ in developed_runs(column) for side in read.NODES]
-    searched = [f"end_{end}_{value}_v" for end in ("high", "low") for value in (0, 1)]
-    searched += [f"accumulator_{value}_v" for value in (0, 1)]
-    found = runner.run(text, folder, [*expected, "common_mode_v", *searched], timeout=TIMEOUT, prefix=search.RESULT)
-    return figures(column, {**found, **search_answers(found, vdd)})
+    found = runner.run(text, folder, [*expected, "common_mode_v", *search_names()], timeout=TIMEOUT,
+                       prefix=search.RESULT)
+    return figures(column, {**found, **search_answers(found, vdd, folder)})
 
 
 def measure_by_bisection(netlist, header, folder, vdd, seed, cell=None):

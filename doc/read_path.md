@@ -21,7 +21,7 @@ The column cell efuse_column_R stacks R bit cells over one bl_column and one sa_
 | LOADb_NORMAL, LOADb_TEST | input | low turns on the normal or the test load pair |
 | VDD, VSS | supply | |
 
-The normal load sets the window between rsense_normal at the slow corner and the read current at the fast corner. A plain PMOS load's current spreads by about 2.8 between those corners, so the two rows pull against each other. At 1.7/0.5 um the intact 50 ohm link carries 151 uA steady at the fast corner, and the peak with the sense flip-flop's kickback is 183 uA. The sensing resistance at the slow corner is 1730 ohm. Both lie inside their limits by 9 to 14%. The first sizes, a 2.05/0.5 um load with a 2/0.13 um tail in sa_dff, gave 179.5 uA steady and 273.5 uA peak at the fast corner. A 0.6/0.5 um tail alone brought the peak to 210 uA, so the load was narrowed as well. These trials ran the read bench's decks on 2026-12-23, and their decks were not kept.
+The normal load sets the window between rsense_normal at the slow corner and the read current at the fast corner. A plain PMOS load's current spreads by about 2.8 between those corners, so the two rows pull against each other. At 1.7/0.5 um both rows hold, and the peak link current at the fast corner, which includes the sense flip-flop's kickback, lies closest to its limit (see Results). The first sizes, a 2.05/0.5 um load with a 2/0.13 um tail in sa_dff, gave 179.5 uA steady and 273.5 uA peak at the fast corner. A 0.6/0.5 um tail alone brought the peak to 210 uA, so the load was narrowed as well. These trials ran the read bench's decks on 2026-12-23, and their decks were not kept.
 
 The test load is sized for a ratio of about 6 to 8. A weaker test load raises the ratio further, which asks a blown link to be blown harder than a margin read needs. The row only requires a ratio of at least 2.
 
@@ -46,9 +46,9 @@ The test load is sized for a ratio of about 6 to 8. A weaker test load raises th
 
 The input pair is a PMOS pair because the bit lines sit between about 0.01 and 0.7 V during a read. While SAENb is high, MN3 to MN6 hold P, Q, SET and RESET at VSS, so the NOR latch holds DOUT. When SAENb falls, MP1 feeds the pair, the side with the lower input draws more current, and its output (SET when BL is above BLb) regenerates high and sets the latch.
 
-The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and couples through the input pair's gate capacitance into both bit lines. The intact bit line leads to VSS through its link, so that charge flows as link current. In the trials above a 2/0.13 um tail added 94 uA to the steady current at the fast corner, and the 0.6/0.5 um tail adds 31.5 uA in the results below. The price is a slower decision. The benches sample DOUT 2 ns after SAENb falls, and read.bit_errors is 0 at the slow corner with that sample. The extracted column decides more slowly, and with 0.6/0.5 um two DOUT samples at the slow corner were still wrong 2 ns after SAENb fell, so the tail is now 1.2/0.5 um, which raises the fast-corner peak (see Results on the extracted column).
+The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and couples through the input pair's gate capacitance into both bit lines. The intact bit line leads to VSS through its link, so that charge flows as link current. In the trials above a 2/0.13 um tail added 94 uA to the steady current at the fast corner. The price is a slower decision. The benches sample DOUT 2 ns after SAENb falls, and read.bit_errors is 0 at the slow corner with that sample. The extracted column decides more slowly, and with 0.6/0.5 um two DOUT samples at the slow corner were still wrong 2 ns after SAENb fell, so the tail is now 1.2/0.5 um, which raises the fast-corner peak (see Results).
 
-The latch's state moves the decision by 0.5 to 1.6 mV (its hysteresis), because the NOR gates load SET and RESET differently when DOUT is 0 and when it is 1. The sense bench therefore searches the offset after a 0 and after a 1 and takes the mean.
+The latch's state moves the decision by a fraction of a millivolt (its hysteresis, whose mean over the samples is in Results), because the NOR gates load SET and RESET differently when DOUT is 0 and when it is 1. The sense bench therefore searches the offset after a 0 and after a 1 and takes the mean.
 
 The layout is 20.6 um wide, the bit cell's pitch, and 13.04 um tall, so it sits under bl_column in the column. VSS runs on Metal1 along the bottom edge and VDD along the top, and BL and BLb come down on Metal3 in the bit cell's columns to the input pair's gates. Three matched rows hold MP2 and MP3, then MP4 and MP5, then MN1 and MN2. Each device is two parallel halves in the order D A B B A D, all with their source on the left, and a dummy at each end whose terminals are tied to VDD (PMOS) or VSS (NMOS), so LVS drops it. The two inner halves stand 2.9 um apart to leave room for the track crossings between them. MN1 and MN2 split into halves of 0.25 um, which the PCell still contacts. Each half of MP4 and MP5 stands over its NMOS partner and shares its gate and drain. Everything beside the matched rows is drawn for the left side and mirrored to the right with the nets of each pair exchanged, so the two halves of the comparator see the same wiring. Each side holds one NOR gate, half of MP1, and one four-finger NMOS with half of MN3, MN5 in two fingers, and half of MN4, so the layout refuses sizes in which MN3 and MN5 differ. The two PMOS of each NOR gate and its two NMOS are the two fingers of one PCell. P and Q, SET and RESET, and DOUT and DOUTb each run on a pair of Metal2 tracks and swap tracks in the middle, so each net spends half its length on each track. TAIL runs next to the input row, and SAENb runs across the whole width between the DOUT pair and the SET pair, which keeps DOUT from coupling into SET and RESET. Q's track reaches 0.2 um further out than P's at both ends, which offsets the extra coupling of the outer halves to the dummies and centres the extracted offset over the corners. DOUT is labelled on its track left of the middle. Everything else keeps 0.3 um inside the edges, except the NWell, which reaches the top edge.
 
@@ -113,7 +113,7 @@ A search whose answer lies outside its range, a measure that falls as the resist
 
 The sense bench (`python3 -m khufusesizer.benches.sense`) runs once a mismatch sample. It reads both words at 2 kohm against 200 ohm, keeps the smaller differential at SAENb and the mean bit-line voltage there (the read's common mode), and then forces the bit lines through 1 ohm at that common mode. The offset search then runs inside one transient of 24 decisions, each with SAENb low for 4 ns. Before each decision, while SAENb is high, DOUT is forced through 100 ohm to the word that the decision must follow, which sets the latch. The first four decisions test both ends of the range (-64 and 64 mV) after a 0 and after a 1, so that an offset outside the range is an error. Two searches follow, one after a 0 and one after a 1, their decisions alternating. Each search holds its forced differential on a capacitor of its own, and after each decision a current pulse moves it by the next bisection step (32, 16, down to 0.0625 mV), down when DOUT is 1 and up when it is 0. After 10 steps each capacitor holds the answer of a 10-step bisection from -64 to 64 mV. The sample's offset is the mean of the two, and `sense.offset_per_dv` is that offset over the differential. The capacitors, pulse sources and forcing switch belong to the bench and never to a cell.
 
-At the slow corner a decision near the offset takes longer than the 2.5 ns for which a read holds SAENb low, and a sample taken before the decision ends reads the latch's old word. With the 2.5 ns window the offset of one sample (seed 3, extracted column) was 8.75 mV with a hysteresis of -8.9 mV. With 4, 6 and 10 ns it was 5.81 mV with a hysteresis of 0.25 mV in each case (probe runs of the bench on commit 9b7fee5 with 4, 6 and 10 ns windows). The offset is a static property of the flip-flop, so the search allows 4 ns at every corner. The earlier results of this document, made with 2.5 ns, overstated the hysteresis at the slow corner.
+At the slow corner a decision near the offset takes longer than the 2.5 ns for which a read holds SAENb low, and a sample taken before the decision ends reads the latch's old word. With the 2.5 ns window the offset of one sample (seed 3, extracted column) was 8.75 mV with a hysteresis of -8.9 mV. With 4, 6 and 10 ns it was 5.81 mV with a hysteresis of 0.25 mV in each case (probe runs of the one-transient search in the working tree before commit 9b7fee5, with the fingers not yet merged). The offset is a static property of the flip-flop, so the search allows 4 ns at every corner. The earlier sign-off runs, made with 2.5 ns, overstated the hysteresis at the slow corner.
 
 The bisection with one transient a step stays as the second method (`sense.measure_by_bisection`, with a decision at 100 mV of one sign to set the latch before each step). `test_one_transient_search_matches_bisection` compares the two on 10 seeds at tt and at slow on the schematic column, and every offset agrees within one step (0.125 mV). Each transient issues `setseed` with the sample's seed before its reset. The header that signoff writes already holds `.option seed`, under which the kit's mismatch sections keep their draw across resets in ngspice 45, and without it each reset draws anew (`test_mismatch_draw_across_resets` checks both).
 
