@@ -77,9 +77,10 @@ study: gds
 	signoff extract signoff/efuse_otp.toml efuse_bitcell
 	$(PYTHON) studies/bitcell_extraction/run.py
 
-# Sense bench with 500 samples a corner, outside CI; writes doc/sense_monte_carlo.md
-mc: netlists
-	$(PYTHON) studies/long_monte_carlo/run.py --spec $(SPEC)
+# Sense bench with 500 samples a corner on the extracted column, outside CI; writes doc/sense_monte_carlo.md and its
+# histogram. CORES=N runs N samples at a time (the study's default is 2).
+mc: netlists gds
+	$(PYTHON) studies/long_monte_carlo/run.py --spec $(SPEC) $(if $(CORES),--cores $(CORES))
 
 test: $(SETUP)
 	$(PYTHON) -m pytest

@@ -3,6 +3,7 @@
 import math
 import re
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -90,15 +91,18 @@ def netlist(folder, pair_only=False):
 
 
 def sampled_sigma(folder, pair_only=False):
-    """Sample sigma in V of the sense bench's offset over the fixed seeds at tt, run one at a time."""
+    """Sample sigma in V of the sense bench's offset over the fixed seeds at tt, two samples at a time."""
     cells = netlist(folder, pair_only)
     corner = next(corner for corner in spec.load(SPEC).corners if corner.name == "tt")
-    offsets = []
-    for seed in SEEDS:
+
+    def sample(seed):
         header = runner.header(corner, "* tt", mismatch=True, seed=seed)
-        results = sense.measure(cells, header, folder / f"seed{seed}", corner.vdd, seed)
-        offsets.append(results["offset_mv"])
-        print(f"seed {seed}: offset {results['offset_mv']:.3f} mV")
+        return sense.measure(cells, header, folder / f"seed{seed}", corner.vdd, seed)["offset_mv"]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        offsets = list(pool.map(sample, SEEDS))
+    for seed, offset in zip(SEEDS, offsets):
+        print(f"seed {seed}: offset {offset:.3f} mV")
     assert len(set(offsets)) == len(offsets), "two seeds gave the same offset"
     print(f"offset mean {statistics.mean(offsets):.3f} mV over {len(offsets)} samples")
     return statistics.stdev(offsets) / 1000

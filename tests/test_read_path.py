@@ -435,21 +435,36 @@ def test_mismatch_draw_across_resets(tmp_path, seed_option, repeated, installed_
 
 # Decisions of the one-transient search
 def search_found(vdd, levels=None, accumulators=(0.002, 0.003)):
-    """Echoed figures of a search in which every decision is 1 except the low ends, with levels overridden."""
-    found = {f"decision_{index}_v": 0.0 if kind == "low" else vdd for index, (kind, _) in enumerate(sense.cycles())}
-    found.update(levels or {})
+    """Echoed figures of a search in which every decision is 1 except the low ends, each tested at its answer
+    but the ends, with figures overridden by 'levels'."""
+    found = {}
+    for index, (kind, after) in enumerate(sense.cycles()):
+        found[f"decision_{index}_v"] = 0.0 if kind == "low" else vdd
+        found[f"tested_{index}_v"] = {"high": 0.064, "low": -0.064}.get(kind, accumulators[after])
     found.update({f"accumulator_{value}_v": accumulator for value, accumulator in enumerate(accumulators)})
+    found.update(levels or {})
     return found
 
 
-@pytest.mark.parametrize("level, words", [(0.31, "decision 5 of the offset search left DOUT at 0.31 V"),
-                                          (0.89, "decision 5 of the offset search left DOUT at 0.89 V")],
-                         ids=["just_above_quarter", "just_below_three_quarters"])
-def test_undecided_search_is_refused(level, words):
+@pytest.mark.parametrize("levels, words", [
+    ({"decision_5_v": 0.31, "tested_5_v": 0.003 + 0.00051}, "decision 5 of the offset search left DOUT at 0.31 V"),
+    ({"decision_5_v": 0.89, "tested_5_v": 0.003 - 0.00051}, "decision 5 of the offset search left DOUT at 0.89 V"),
+    ({"decision_1_v": 0.6}, "decision 1 of the offset search left DOUT at 0.6 V"),
+], ids=["past_distance_above", "past_distance_below", "undecided_end"])
+def test_undecided_search_is_refused(levels, words):
     with pytest.raises(BenchError) as caught:
-        sense.search_answers(search_found(1.2, {"decision_5_v": level}), 1.2)
+        sense.search_answers(search_found(1.2, levels), 1.2)
     print(caught.value)
     assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("levels", [{"decision_5_v": 0.31, "tested_5_v": 0.003 + 0.00049},
+                                    {"decision_4_v": 0.89, "tested_4_v": 0.002 - 0.00049}],
+                         ids=["inside_distance_after_1", "inside_distance_after_0"])
+def test_undecided_step_near_the_answer_counts_by_its_side(levels):
+    answers = sense.search_answers(search_found(1.2, levels), 1.2)
+    print(answers)
+    assert answers["offset_after_0_v"] == pytest.approx(0.002) and answers["offset_after_1_v"] == pytest.approx(0.003)
 
 
 @pytest.mark.parametrize("levels, place", [

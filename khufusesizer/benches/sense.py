@@ -31,6 +31,12 @@ FORCE_NS = 0.4
 CYCLE_NS = LOW_NS + 1.8
 ACCUMULATOR_F = 1e-12
 FORCE_OHM = 100
+HOLD_SIEMENS = 0.1
+
+# A decision still between the rails at its sample counts by the side of VDD/2 it lies on, as in the bisection.
+# Near the offset the latch can take longer than the window, which costs at most that step, so such a decision
+# is refused only when its differential lay farther than this from the answer.
+UNDECIDED_MV = 0.5
 FIGURES = ("offset_per_dv", "offset_mv", "hysteresis_mv", "developed_mv", "common_mode_v")
 TIMEOUT = 1800
 
@@ -148,8 +154,16 @@ def search_sources(vdd):
         if index + 1 < len(plan):
             setup(start + LOW_NS + SETUP_AFTER_RISE_NS, index + 1)
 
-    sign = f"(v(DOUT) > {number(vdd / 2)} ? -1 : 1)"
-    lines = [f"Vsaen_alone SAENb SAEN_READ PWL({_levels(0, saen)})",
+    # Hold DOUT's side of VDD/2 at each sample, so that the step follows the decision as it was sampled
+    track = ["0 0"]
+    for index in range(len(plan)):
+        sample = cycle_start(index) + LOW_NS - SAMPLE_BEFORE_RISE_NS
+        track += [f"{number(sample - 0.3)}n 0", f"{number(sample - 0.25)}n 1", f"{number(sample)}n 1",
+                  f"{number(sample + 0.02)}n 0"]
+    sign = "(v(HELD) > 0.5 ? -1 : 1)"
+    lines = [f"Vtrack TRACK 0 PWL({' '.join(track)})", f"Chold HELD 0 {number(ACCUMULATOR_F)}",
+             f"Bhold 0 HELD I = v(TRACK) * {number(HOLD_SIEMENS)} * ((v(DOUT) > {number(vdd / 2)} ? 1 : 0) - v(HELD))",
+             f"Vsaen_alone SAENb SAEN_READ PWL({_levels(0, saen)})",
              f"Vforce_word FORCE_WORD 0 PWL({_levels(0, word)})",
              f"Vforce_on FORCE_ON 0 PWL({_levels(0, force)})",
              f"Bforce_dout DOUT 0 I = v(FORCE_ON) * (v(DOUT) - v(FORCE_WORD)) / {FORCE_OHM}",
@@ -172,7 +186,9 @@ def search_control(column, seed):
     for index in range(len(cycles())):
         at = cycle_start(index) + LOW_NS - SAMPLE_BEFORE_RISE_NS
         lines += [f"meas tran decision_{index} find v(DOUT) at={number(at)}n",
-                  f'echo "{search.RESULT}decision_{index}_v = $&decision_{index}"']
+                  f"meas tran tested_{index} find v(DIFF) at={number(at)}n",
+                  f'echo "{search.RESULT}decision_{index}_v = $&decision_{index}"',
+                  f'echo "{search.RESULT}tested_{index}_v = $&tested_{index}"']
     for value in (0, 1):
         lines += [f"meas tran accumulator_{value} find v(ACC{value}) at={number(search_stop())}n",
                   f'echo "{search.RESULT}accumulator_{value}_v = $&accumulator_{value}"']
@@ -180,31 +196,37 @@ def search_control(column, seed):
 
 
 def search_names():
-    return [f"decision_{index}_v" for index in range(len(cycles()))] + [f"accumulator_{value}_v" for value in (0, 1)]
+    return [f"{what}_{index}_v" for index in range(len(cycles())) for what in ("decision", "tested")] + \
+        [f"accumulator_{value}_v" for value in (0, 1)]
 
 
 def search_answers(found, vdd, source="sense bench"):
     """The searched offsets after a 0 and after a 1, with their place against the range, as a bisection gives.
 
-    A decision that left DOUT between a quarter and three quarters of VDD had not ended when it was sampled, and
-    its step would have moved the accumulator by part of a step, so it is an error.
+    A decision that left DOUT between a quarter and three quarters of VDD had not ended when it was sampled. It
+    is refused when its differential lay more than UNDECIDED_MV from its search's answer, or when it tested an
+    end of the range.
     """
-    decided = {}
-    for index, cycle in enumerate(cycles()):
-        level = found[f"decision_{index}_v"]
-        if vdd / 4 < level < 3 * vdd / 4:
-            raise BenchError(source, f"decision {index} of the offset search left DOUT at {level:.3g} V, between "
-                                     f"the rails, so it had not ended {LOW_NS:g} ns after SAENb fell")
-        decided[cycle] = level > vdd / 2
     middle = sum(RANGE_V) / 2
-    answers = {}
+    answers = {value: middle + found[f"accumulator_{value}_v"] for value in (0, 1)}
+    decided = {}
+    for index, (kind, after) in enumerate(cycles()):
+        level, tested = found[f"decision_{index}_v"], found[f"tested_{index}_v"]
+        if vdd / 4 < level < 3 * vdd / 4:
+            distance = abs(tested - answers[after]) * 1000
+            if kind in ("high", "low") or distance > UNDECIDED_MV:
+                raise BenchError(source, f"decision {index} of the offset search left DOUT at {level:.3g} V, "
+                                         f"between the rails, {distance:.3g} mV from the answer, so it had not "
+                                         f"ended {LOW_NS:g} ns after SAENb fell")
+        decided[(kind, after)] = level > vdd / 2
+    results = {}
     for value in (0, 1):
         above = not decided[("high", value)]
         below = decided[("low", value)]
-        answers[f"offset_after_{value}_v"] = middle + found[f"accumulator_{value}_v"]
-        answers[f"offset_after_{value}_v_place"] = 2 if above and below else search.ABOVE if above \
+        results[f"offset_after_{value}_v"] = answers[value]
+        results[f"offset_after_{value}_v_place"] = 2 if above and below else search.ABOVE if above \
             else search.BELOW if below else search.INSIDE
-    return answers
+    return results
 
 
 def measure(netlist, header, folder, vdd, seed, cell=None):

@@ -69,7 +69,7 @@ Each read cell is drawn by its cell module with the kit's SG13_dev PCells, at th
 
 bl_column is 20.6 x 11.0 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well, the normal pair over the VDD rail and the test pair above it, under a VDD bus that ties the well. The two devices of each pair stand side by side in the same orientation, so that they match each other. Both drains face the middle and reach BL and BLb on Metal2 over their own gates, so the two bit lines see the same wiring (3.48 fF each in the extraction of bl_column alone). The precharge pair sits under the VSS rail and its substrate tie. Metal1 straps at both ends join the VDD bus to the rail.
 
-efuse_column_R stacks its parts from the bottom up: sa_dff, bl_column, then the R bit cells at the bit cell's pitch of 24.55 um, row 0 first. efuse_column_4 is 20.6 x 121.64 um (2513 um2). VDD of sa_dff and bl_column meet at their common edge. VSS of every part reaches a Metal4 strap at the left edge through a via stack on the part's VSS pin. Every port of the column is labelled in its top cell, at the pin of the first part that carries it. The column's generator refuses parts of different widths.
+efuse_column_R stacks its parts from the bottom up: sa_dff, bl_column, then the R bit cells at the bit cell's pitch of 24.55 um, row 0 first. efuse_column_4 is 20.66 x 122.24 um (2525.5 um2), the bounding box of the GDS that `make gds` drew on commit 2d481b2. The bit cell's pSD around its guard ring reaches 0.03 um past each side of the 20.6 um pitch, which makes the box 0.06 um wider than the pitch. VDD of sa_dff and bl_column meet at their common edge. VSS of every part reaches a Metal4 strap at the left edge through a via stack on the part's VSS pin. Every port of the column is labelled in its top cell, at the pin of the first part that carries it. The column's generator refuses parts of different widths.
 
 The generator takes R from the specification, so efuse_column_8 comes from the same code. It was drawn once outside CI, on 2026-12-23 from the 4x8 sizes (the 8x8 sizes do not exist until the sizer writes them), with a netlist from the same cell module and its own `[[cell]]` entry in a copy of the sign-off configuration. It is 20.6 x 219.84 um and passed DRC, LVS and extraction there. CI does not build it.
 
@@ -95,7 +95,7 @@ Both benches are commands of `signoff/efuse_otp.toml` on efuse_column_4. signoff
 
 The read bench (`python3 -m khufusesizer.benches.read`) reads `$SIGNOFF_NETLIST`, flattens the column (a net N of instance Xrow3 becomes Xrow3_N, as in an extracted netlist) and replaces each link by a resistor. A link of X ohm is X ohm between its two terminals. A link that the rewrite finds on no instance, or on two, is an error. Each link's current is measured in a zero-volt source in series with it, so the figure does not depend on the value that the resistor is set to (on an rc extraction the resistor is X less Magic's two head contacts).
 
-Magic writes each finger of a device as an instance of its own, so the extracted column holds 114 MOS instances, 64 of them the fingers of the program NMOS. The benches merge parallel fingers of one width that share all their nets into one instance with the fingers' widths, areas and perimeters added and ng set to their count, which leaves 44. A read at the slow corner gives the same bit-line voltages at SAENb, to 1 uV, merged and as extracted (`test_merged_fingers_read_alike`), and the merged column runs about 2.5 times faster. Under mismatch a merged device draws once for its whole area, which has the same spread as its fingers drawn apart.
+Magic writes each finger of a device as an instance of its own, so the extracted column holds 114 MOS instances, 64 of them the fingers of the program NMOS. The benches merge parallel fingers of one width that share all their nets into one instance with the fingers' widths, areas and perimeters added and ng set to their count, which leaves 44. A read at the slow corner gives the same bit-line voltages at SAENb, to 1 uV, merged and as extracted (`test_merged_fingers_read_alike`). In probe runs at the slow corner in the working tree before commit 9b7fee5, merging brought the read bench from 87 to 33 s and one sense sample from 17.6 to 6.7 s. Under mismatch a merged device draws once for its whole area, which has the same spread as its fingers drawn apart.
 
 | Figure | Meaning |
 |---|---|
@@ -171,7 +171,25 @@ The run's report holds no row read_bit_errors, so its verdict is not shown.
 
 read.bitline_max_v can lie above VDD. It is a bit line left floating at the end of a read with a fully blown link, lifted by the gate charge of the load as it turns off and by RWL falling. The peak link current is the steady read current plus the sense flip-flop's kickback at the SAENb falling edge, so a wider sense tail raises it.
 
-`tests/test_read_second.py` checks the read bench's figures with second methods. It compares the sensing resistances and the common mode with operating points, the peak link current with the steady current and with the current across the link resistor, the bit errors with the latch's own decisions, the highest bit line with a measure over each run, and the settling with held operating points. `tests/test_pelgrom.py` compares the offset sigma with the kit's Pelgrom estimate for the input pair. Its case with mismatch on every device stands as the listed miss sense_offset_whole_cell in `signoff/pending`, because the latch devices add about as much offset as the pair.
+Each figure that the benches report is compared at one corner with a second method.
+
+| Figure | Second method | Test |
+|---|---|---|
+| read.rsense_normal_ohm | operating-point sweep of the blown link, slow, schematic column | `test_rsense_against_operating_points` |
+| read.rsense_test_ohm, read.rsense_ratio | the same sweep with the test load, slow | `test_rsense_test_against_operating_points` |
+| read.developed_mv | the normal sweep at 2 kohm, slow | `test_rsense_against_operating_points` |
+| read.common_mode_v | mean bit-line voltage of the sweep at 2 kohm, slow | `test_common_mode_against_operating_points` |
+| read.peak_link_current_ua | voltage across the link resistor over its value, 2 ps steps around the SAENb edge, fast, extracted column | `test_peak_current_across_link_resistor` |
+| read.peak_link_current_ua | steady current of the held read, fast, schematic column (listed miss peak_fast_schematic) | `test_peak_current_against_operating_points` |
+| read.peak_link_current_ua | the peak run on the rc extraction, fast | `test_rc_extraction_reads_the_same_peak_link_current` |
+| read.bit_errors | which of SET and RESET rises while SAENb is low, slow | `test_bit_errors_against_latch_decisions` |
+| read.bitline_max_v | `meas tran max` over each run, slow | `test_bitline_max_against_measure` |
+| read.settle_mv | bit lines at SAENb against the operating point held 1 ns earlier, slow | `test_settle_against_operating_points` |
+| sense.offset_mv, sense.hysteresis_mv | bisection with one transient a step, 10 seeds at tt and slow | `test_one_transient_search_matches_bisection` |
+| sense.offset_mv | DOUT flips between the offset less and plus 1 mV, tt | `test_sample_repeats_and_flips_at_its_offset` |
+| sense.offset_mv sigma | the kit's Pelgrom estimate for the input pair, tt (listed miss sense_offset_whole_cell for the whole cell) | `test_sense_offset_against_estimate` |
+
+The settling check would catch a doubled window or one on the wrong side of the SAENb edge, but not a halved one, because the bit lines have settled well before then.
 
 ### Bit-line wiring
 
@@ -183,7 +201,7 @@ The first sa_dff layout balanced its devices but not its wiring. P and RESET car
 
 ### Extraction with resistance
 
-The column is signed off on the extraction with capacitance only, because the wiring resistance moves the three signed-off read figures by less than 0.5% where their rows lie closest to their limits, and makes each run of the read bench more than four times as long. On the column extracted with resistance and capacitance, read.rsense_normal_ohm at slow differs by +0.08%, read.rsense_ratio at fast by -0.11% and read.peak_link_current_ua at fast by -0.46%, while a run took 157 to 163 s against 36 to 37 s. The wiring resistors leave each finger of a device on nets of its own, so the bench cannot merge the fingers as it does on the c extraction. These figures come from `python3 studies/read_c_rc/run.py` on commit 337b22f with uncommitted changes, 2026-12-23, each run on one ngspice thread with two at a time on two cores, and `doc/read_c_rc.md` holds them. The tt corner was not run. `test_rc_extraction_reads_the_same_peak_link_current` holds the peak link current at fast on the rc extraction within 1% of the c extraction.
+The column is signed off on the extraction with capacitance only, because the wiring resistance moves the three signed-off read figures by less than 0.5% where their rows lie closest to their limits, and makes each run of the read bench more than four times as long. On the column extracted with resistance and capacitance, read.rsense_normal_ohm at slow differs by +0.08%, read.rsense_ratio at fast by -0.11% and read.peak_link_current_ua at fast by -0.46%, while a run took 154 to 161 s against 35 to 38 s. The wiring resistors leave each finger of a device on nets of its own, so the bench cannot merge the fingers as it does on the c extraction. These figures come from `python3 studies/read_c_rc/run.py` on commit a704db4 with uncommitted changes (an untracked study folder), 2026-12-23, each run on one ngspice thread with two at a time on two cores, and `doc/read_c_rc.md` holds them. The tt corner was not run. `test_rc_extraction_reads_the_same_peak_link_current` holds the peak link current at fast on the rc extraction within 1% of the c extraction.
 
 ## Faults
 
