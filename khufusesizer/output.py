@@ -59,7 +59,7 @@ def write_text(path, text):
 
 
 def write_texts(texts):
-    """Write several files, each whole; a failure before the last rename leaves none of them new."""
+    """Write several files, text or bytes, each whole; a failure before the last rename leaves none of them new."""
     staged = []
     try:
         for path, text in texts.items():
@@ -70,8 +70,8 @@ def write_texts(texts):
 
             # Give the file the usual mode, since mkstemp makes it readable by its owner only
             os.fchmod(handle, _mode())
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
+            with os.fdopen(handle, "wb") as stream:
+                stream.write(text if isinstance(text, bytes) else text.encode("utf-8"))
     except BaseException:
         for temporary, _ in staged:
             os.unlink(temporary)

@@ -90,7 +90,7 @@ def test_histogram_and_report_are_written(tmp_path):
     image = study.histogram(CORNERS, found, "made-up samples")
     text = study.report(CORNERS, 40, found, dict.fromkeys(CORNERS, 1.0), "abc1234", "run", 2, "sizes",
                         "offsets.png", 0.1666)
-    study.publish({tmp_path / "doc" / "offsets.png": image, tmp_path / "doc" / "report.md": text})
+    study.write_texts({tmp_path / "doc" / "offsets.png": image, tmp_path / "doc" / "report.md": text})
     written = (tmp_path / "doc" / "offsets.png").read_bytes()
     width, height = struct.unpack(">II", written[16:24])
     print(f"PNG of {len(written)} bytes, {width} x {height}")
@@ -103,7 +103,7 @@ def test_histogram_and_report_are_written(tmp_path):
 def test_failed_write_leaves_nothing(tmp_path):
     (tmp_path / "doc").write_text("a file where the folder should be")
     with pytest.raises(Exception) as caught:
-        study.publish({tmp_path / "out" / "offsets.png": b"\x89PNG", tmp_path / "doc" / "report.md": "text"})
+        study.write_texts({tmp_path / "out" / "offsets.png": b"\x89PNG", tmp_path / "doc" / "report.md": "text"})
     print(caught.value)
     assert "is a file" in str(caught.value)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["doc", "out"]

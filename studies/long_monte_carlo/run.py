@@ -4,11 +4,9 @@ import argparse
 import datetime
 import io
 import math
-import os
 import re
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -22,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from khufusesizer import spec as specification  # noqa: E402
 from khufusesizer.benches import runner  # noqa: E402
 from khufusesizer.errors import InputError  # noqa: E402
-from khufusesizer.output import folder_for_output  # noqa: E402
+from khufusesizer.output import write_texts  # noqa: E402
 
 CONFIGURATION = "signoff/efuse_otp.toml"
 BENCH = "sense"
@@ -134,28 +132,6 @@ def report(corners, samples, found, seconds, state, command, cores, sizes, image
     return "\n".join(lines)
 
 
-def publish(files):
-    """Write every file whole or none of them, so a failed run leaves no partial output."""
-    staged = []
-    try:
-        for path, data in files.items():
-            path = Path(path)
-            folder_for_output(path.parent)
-            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-            staged.append((temporary, path))
-            mask = os.umask(0)
-            os.umask(mask)
-            os.fchmod(handle, 0o666 & ~mask)
-            with os.fdopen(handle, "wb") as stream:
-                stream.write(data if isinstance(data, bytes) else data.encode("utf-8"))
-    except BaseException:
-        for temporary, _ in staged:
-            os.unlink(temporary)
-        raise
-    for temporary, path in staged:
-        os.replace(temporary, path)
-
-
 def git(*arguments):
     result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -248,7 +224,7 @@ def main(argv=None):
         image = histogram(corners, found, title)
         text = report(corners, arguments.samples, found, seconds, state, command, arguments.cores, sizes,
                       figure.name, row.max)
-        publish({figure: image, out: text})
+        write_texts({figure: image, out: text})
     except (runner.BenchError, InputError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
