@@ -1,5 +1,6 @@
 # Shared fixtures and listed misses
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -34,6 +35,17 @@ def installed_kit():
 def pdk_root():
     """The folder named by PDK_ROOT, for tests that need no kit files."""
     return _or_missing(kit.root)
+
+
+@pytest.fixture(scope="module")
+def extracted_column(installed_kit):
+    """The Magic netlist of the drawn efuse_column_4, made by make gds and signoff extract in the project."""
+    for command in (["make", "--no-print-directory", "gds"],
+                    ["signoff", "extract", "signoff/efuse_otp.toml", "efuse_column_4"]):
+        print(f"extracted column: {' '.join(command)}")
+        result = subprocess.run(command, cwd=TESTS.parent, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return TESTS.parent / "build" / "extracted" / "efuse_column_4.spice"
 
 
 # Count a test whose kit is missing as failed, where pytest would count an error at setup

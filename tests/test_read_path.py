@@ -32,17 +32,6 @@ def column_netlist(tmp_path):
     return path
 
 
-@pytest.fixture(scope="module")
-def extracted_column(installed_kit):
-    """The Magic netlist of the drawn efuse_column_4, made by make gds and signoff extract in the project."""
-    for command in (["make", "--no-print-directory", "gds"],
-                    ["signoff", "extract", "signoff/efuse_otp.toml", "efuse_column_4"]):
-        print(f"read path: {' '.join(command)}")
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build" / "extracted" / "efuse_column_4.spice"
-
-
 # Flattening
 def test_flat_column_names_nets_by_instance(column_netlist):
     ports, lines = flatten(column_netlist.read_text(), "efuse_column_4", column_netlist)

@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -209,17 +208,6 @@ def column_netlist(tmp_path_factory, installed_kit):
     path = folder / "efuse_column_4.spice"
     path.write_text("".join(netlist.read_text() for netlist in NETLISTS))
     return path
-
-
-@pytest.fixture(scope="module")
-def extracted_column(installed_kit):
-    """The Magic netlist of the drawn efuse_column_4, made by make gds and signoff extract in the project."""
-    for command in (["make", "--no-print-directory", "gds"],
-                    ["signoff", "extract", "signoff/efuse_otp.toml", "efuse_column_4"]):
-        print(f"read_second: {' '.join(command)}")
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build" / "extracted" / "efuse_column_4.spice"
 
 
 @pytest.fixture(scope="module")
