@@ -19,7 +19,7 @@ make        # the main job on spec/efuse_otp_4x8.yaml
 make test   # the unit tests
 ```
 
-On two cores, `make` takes about MAKE_TIME and `make test` about TEST_TIME.
+On two cores, `make` takes about half a minute and `make test` about 10 minutes (20 s and 612 s in the CI run of commit 4cf443b, restricted to two cores, where `make` ran after the tests had drawn the layouts).
 
 Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
