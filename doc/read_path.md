@@ -125,7 +125,7 @@ signoff sim signoff/efuse_otp.toml read --corner slow --schematic
 make mc
 ```
 
-`make mc` runs the sense bench with 500 samples at each of the row's corners, outside CI, and writes `doc/sense_monte_carlo.md`. Its run of 2026-12-23 on the schematic column, pinned to six cores of an eight-core machine, took 34 minutes and gave sigmas of 0.0283, 0.0542 and 0.0161 at tt, slow and fast, close to the 50-sample figures below.
+`make mc` runs the sense bench with 500 samples at each of the row's corners on the extracted column, outside CI, and writes `doc/sense_monte_carlo.md` with a histogram of the offsets. Its run on commit 4cf443b (`make mc CORES=6`, pinned to six cores of an eight-core machine) took 35 minutes and gave sigmas of 0.0307, 0.0531 and 0.0184 at tt, slow and fast, close to the 50-sample figures in Results.
 
 ## Results
 
