@@ -1,6 +1,8 @@
 # Read path bench tests
 
 import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -28,17 +30,6 @@ def column_netlist(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text("".join((ROOT / "netlists" / f"{name}.spice").read_text() for name in PARTS))
     return path
-
-
-@pytest.fixture(scope="module")
-def extracted_column(installed_kit):
-    """The Magic netlist of the drawn efuse_column_4, made by make gds and signoff extract in the project."""
-    for command in (["make", "--no-print-directory", "gds"],
-                    ["signoff", "extract", "signoff/efuse_otp.toml", "efuse_column_4"]):
-        print(f"read path: {' '.join(command)}")
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build" / "extracted" / "efuse_column_4.spice"
 
 
 # Flattening
@@ -134,11 +125,11 @@ def test_rewritten_link_measures_its_value(column_netlist, tmp_path, ohm, instal
 
 def test_postsim_links_are_set_below_their_heads(installed_kit):
     column = bench.load(CASES / "postsim_column.spice")
-    resistors = [line for line in column.lines if "{rbl3" in line]
+    resistors = [line for line in column.lines if "rbl3" in line]
     print(f"postsim column: {column.heads:g} ohm of heads, {resistors}")
     assert column.heads == pytest.approx(2 * installed_kit.contacts["pc"])
     assert column.links["rbl3"] == ("Xrow3_PD__t0", "Xrow3_N__t0")
-    assert resistors == ["RXrow3_R1 Xrow3_PD__t0 Xrow3_N__t0 {rbl3-30}"]
+    assert resistors == ["RXrow3_R1 Xrow3_PD__t0 link_rbl3 {rbl3-30}", "Vlink_rbl3 link_rbl3 Xrow3_N__t0 0"]
 
 
 @pytest.mark.parametrize("ohm", [50.0, 2000.0])
@@ -157,6 +148,103 @@ def test_extracted_link_measures_its_value(extracted_column, tmp_path, ohm, inst
             print(f"extracted column: wiring at {terminal} {wiring} ohm")
             assert len(wiring) == 1 and wiring[0] >= contact
     assert link_ohms(column, ohm, tmp_path / "link") + column.heads == pytest.approx(ohm, rel=0.01)
+
+
+# Parallel fingers merged: the same read on the extracted column, merged and as Magic wrote it
+MERGE_TOLERANCE_V = 1e-4
+
+
+def test_merged_fingers_read_alike(extracted_column, tmp_path, installed_kit):
+    corner = corners()["slow"]
+    header = runner.header(corner, "* slow")
+    found = {}
+    for merge in (True, False):
+        column = bench.load(extracted_column, merge=merge)
+        devices = sum(1 for line in column.lines if line.split()[0][0] in "xX")
+        name, values, _ = next(run for run in read.fixed_runs(column) if run[0] == "errors_1")
+        control = [*search.run(values, 1, read.sense_time() + 0.5, read.SEARCH_STEP_NS)]
+        for node in ("BL", "BLb"):
+            control += [f"meas tran {node}_v find v({node}) at={runner.number(read.sense_time())}n",
+                        f'echo "{search.RESULT}{node}_v = $&{node}_v"']
+        text = bench.deck("merged fingers", header, column, {}, control)
+        found[merge] = runner.run(text, tmp_path / f"merge_{merge}", ["BL_v", "BLb_v"], prefix=search.RESULT)
+        print(f"{'merged' if merge else 'as extracted'}: {devices} devices, BL {found[merge]['BL_v']:.6f} V, "
+              f"BLb {found[merge]['BLb_v']:.6f} V")
+    for node in ("BL_v", "BLb_v"):
+        assert abs(found[True][node] - found[False][node]) <= MERGE_TOLERANCE_V
+
+
+# With wiring resistance extracted, the intact link carries the same current as on the capacitance-only extraction
+RC_AGREEMENT = 0.01
+
+
+def rc_configuration(folder):
+    """A copy of signoff/efuse_otp.toml in folder in which efuse_column_4 is extracted with resistance.
+
+    The include of the locked limits stays as it is, because signoff reads it from the project's root.
+    """
+    source = ROOT / "signoff" / "efuse_otp.toml"
+    text = source.read_text()
+    blocks = text.split("\n[[")
+    entries = [index for index, block in enumerate(blocks)
+               if block.startswith("cell]]") and '\nname = "efuse_column_4"\n' in block]
+    assert len(entries) == 1, f"{source}: {len(entries)} [[cell]] entries name efuse_column_4, expected 1"
+    block = blocks[entries[0]]
+    assert block.count('\nparasitics = "c"\n') == 1, f"{source}: efuse_column_4 has no parasitics = \"c\""
+    blocks[entries[0]] = block.replace('\nparasitics = "c"\n', '\nparasitics = "rc"\n')
+    copy = Path(folder) / "efuse_otp.toml"
+    copy.write_text("\n[[".join(blocks))
+
+    # Nothing else differs
+    original, changed = tomllib.loads(text), tomllib.loads(copy.read_text())
+    cell = next(entry for entry in changed["cell"] if entry["name"] == "efuse_column_4")
+    assert cell["parasitics"] == "rc"
+    cell["parasitics"] = "c"
+    assert changed == original
+    return copy
+
+
+def extract_column(configuration, folder):
+    """The Magic netlist of efuse_column_4 by signoff extract, written to folder with its logs beside it."""
+    command = ["signoff", "extract", str(configuration), "efuse_column_4", "--out", str(folder / "logs"),
+               "--to", str(folder)]
+    print(f"read path: {' '.join(command)}")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "efuse_column_4.spice"
+
+
+def test_rc_extraction_reads_the_same_peak_link_current(tmp_path, installed_kit):
+    print("read path: make gds")
+    result = subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    netlists = {"c": extract_column(ROOT / "signoff" / "efuse_otp.toml", tmp_path / "c"),
+                "rc": extract_column(rc_configuration(tmp_path), tmp_path / "rc")}
+    assert bench.load(netlists["c"]).heads == 0
+    assert bench.load(netlists["rc"]).heads == pytest.approx(2 * installed_kit.contacts["pc"])
+
+    # Peak runs of the read bench at fast on the c extraction, then the run that peaks on the rc extraction too.
+    # Only that run is repeated, because the rc column keeps every finger and runs about four times slower.
+    corner = corners()["fast"]
+    header = runner.header(corner, "* fast")
+
+    def peaks(kind, names):
+        print(f"read path: {', '.join(names)} at fast on the {kind} extraction")
+        column = bench.load(netlists[kind])
+        control = read.fixed_control(column, 0, names)
+        text = bench.deck(f"peak runs on the {kind} extraction", header, column, {}, control)
+        expected = [f"{name}.{link}_ua" for name in names for link in column.links]
+        found = runner.run(text, tmp_path / f"peak_{kind}", expected, prefix=search.RESULT)
+        return {name: max(found[f"{name}.{link}_ua"] for link in column.links) for name in names}
+
+    runs = [name for name, _, _ in read.fixed_runs(bench.load(netlists["c"])) if name.startswith("peak_")]
+    on_c = peaks("c", runs)
+    worst = max(on_c, key=on_c.get)
+    on_rc = peaks("rc", [worst])
+    difference = (on_rc[worst] - on_c[worst]) / on_c[worst]
+    print(f"read path: peak link current at fast in {worst}: {on_c[worst]:.2f} uA on c, {on_rc[worst]:.2f} uA on rc, "
+          f"{100 * difference:+.2f}%")
+    assert abs(difference) <= RC_AGREEMENT
 
 
 # Bisection in ngspice
@@ -271,6 +359,37 @@ def test_sample_repeats_and_flips_at_its_offset(column_netlist, tmp_path, instal
         assert (below, above) == (False, True)
 
 
+# One-transient search against the bisection, ten seeds at two corners
+COMPARED_SEEDS = range(1, 11)
+
+
+def searched_offsets(results):
+    """The offsets after a 0 and after a 1, mV, from a sample's figures."""
+    return (results["offset_mv"] - results["hysteresis_mv"] / 2, results["offset_mv"] + results["hysteresis_mv"] / 2)
+
+
+@pytest.mark.parametrize("name", ["tt", "slow"])
+def test_one_transient_search_matches_bisection(column_netlist, tmp_path, name, installed_kit):
+    corner = corners()[name]
+    step_mv = 1000 * (sense.RANGE_V[1] - sense.RANGE_V[0]) / 2 ** sense.STEPS
+
+    def sample(method, seed):
+        header = runner.header(corner, f"* {name}", mismatch=True, seed=seed)
+        return method(column_netlist, header, tmp_path / f"{method.__name__}_{seed}", corner.vdd, seed)
+
+    # Run the samples two at a time, each ngspice process on one thread
+    jobs = [(method, seed) for seed in COMPARED_SEEDS for method in (sense.measure, sense.measure_by_bisection)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = dict(zip(jobs, pool.map(lambda job: sample(*job), jobs)))
+    for seed in COMPARED_SEEDS:
+        one = searched_offsets(found[(sense.measure, seed)])
+        bisected = searched_offsets(found[(sense.measure_by_bisection, seed)])
+        print(f"{name} seed {seed}: one transient {one[0]:.4f} and {one[1]:.4f} mV, "
+              f"bisection {bisected[0]:.4f} and {bisected[1]:.4f} mV")
+        for after in (0, 1):
+            assert abs(one[after] - bisected[after]) <= step_mv + 1e-9, (seed, after)
+
+
 # A drawn sense flip-flop must keep its two halves alike: with no mismatch, its offset stays within 2 mV
 SYSTEMATIC_MV = 2.0
 
@@ -301,3 +420,60 @@ def test_mismatch_draw_across_resets(tmp_path, seed_option, repeated, installed_
     print(f"{'with' if seed_option else 'without'} .option seed: {[f'{draw * 1e6:.3f} uA' for draw in draws]}")
     assert all(draw != 0 for draw in draws)
     assert (draws[0] == draws[1]) is repeated
+
+
+# Decisions of the one-transient search
+def search_found(vdd, levels=None, accumulators=(0.002, 0.003)):
+    """Echoed figures of a search in which every decision is 1 except the low ends, each tested at its answer
+    but the ends, with figures overridden by 'levels'."""
+    found = {}
+    for index, (kind, after) in enumerate(sense.cycles()):
+        found[f"decision_{index}_v"] = 0.0 if kind == "low" else vdd
+        found[f"tested_{index}_v"] = {"high": 0.064, "low": -0.064}.get(kind, accumulators[after])
+    found.update({f"accumulator_{value}_v": accumulator for value, accumulator in enumerate(accumulators)})
+    found.update(levels or {})
+    return found
+
+
+@pytest.mark.parametrize("levels, words", [
+    ({"decision_5_v": 0.31, "tested_5_v": 0.003 + 0.00051}, "decision 5 of the offset search left DOUT at 0.31 V"),
+    ({"decision_5_v": 0.89, "tested_5_v": 0.003 - 0.00051}, "decision 5 of the offset search left DOUT at 0.89 V"),
+    ({"decision_1_v": 0.6}, "decision 1 of the offset search left DOUT at 0.6 V"),
+], ids=["past_distance_above", "past_distance_below", "undecided_end"])
+def test_undecided_search_is_refused(levels, words):
+    with pytest.raises(BenchError) as caught:
+        sense.search_answers(search_found(1.2, levels), 1.2)
+    print(caught.value)
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("levels", [{"decision_5_v": 0.31, "tested_5_v": 0.003 + 0.00049},
+                                    {"decision_4_v": 0.89, "tested_4_v": 0.002 - 0.00049}],
+                         ids=["inside_distance_after_1", "inside_distance_after_0"])
+def test_undecided_step_near_the_answer_counts_by_its_side(levels):
+    answers = sense.search_answers(search_found(1.2, levels), 1.2)
+    print(answers)
+    assert answers["offset_after_0_v"] == pytest.approx(0.002) and answers["offset_after_1_v"] == pytest.approx(0.003)
+
+
+@pytest.mark.parametrize("levels, place", [
+    ({}, (search.INSIDE, search.INSIDE)),
+    ({"decision_0_v": 0.29}, (search.ABOVE, search.INSIDE)),
+    ({"decision_3_v": 0.91}, (search.INSIDE, search.BELOW)),
+], ids=["inside", "above_after_0", "below_after_1"])
+def test_search_ends_place_the_answer(levels, place):
+    answers = sense.search_answers(search_found(1.2, levels), 1.2)
+    print(answers)
+    assert (answers["offset_after_0_v_place"], answers["offset_after_1_v_place"]) == place
+    assert answers["offset_after_0_v"] == pytest.approx(0.002) and answers["offset_after_1_v"] == pytest.approx(0.003)
+
+
+def test_search_without_decision_is_refused(tmp_path):
+    found = search_found(1.2)
+    del found["decision_7_v"]
+    log = tmp_path / "search.log"
+    log.write_text("".join(f"{search.RESULT}{name} = {value:g}\n" for name, value in found.items()))
+    with pytest.raises(BenchError) as caught:
+        runner.figures(log.read_text(), log, sense.search_names(), prefix=search.RESULT)
+    print(caught.value)
+    assert str(caught.value) == f"{log}: figure decision_7_v is missing"

@@ -6,12 +6,20 @@ Today the bit cell (efuse_bitcell) is built through layout, the floating n-well 
 
 ## Getting started
 
-On a fresh machine of the project's kind, two commands do all the set-up:
+Set PDK_ROOT first. It names the folder that holds the ihp-sg13g2 kit and has no default. On the project's machines it is `/opt/pdk`, and `.ci/run` sets that value when it is unset.
+
+```
+export PDK_ROOT=/opt/pdk
+```
+
+On a fresh machine of the project's kind, two commands then do all the set-up:
 
 ```
 make        # the main job on spec/efuse_otp_4x8.yaml
 make test   # the unit tests
 ```
+
+On two cores, `make` takes about half a minute and `make test` about 10 minutes (20 s and 612 s in the CI run of commit 4cf443b, restricted to two cores, where `make` ran after the tests had drawn the layouts).
 
 Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
@@ -31,7 +39,7 @@ The sizes are read from `sizing/NAME.sizes.yaml`, where NAME is the specificatio
 | signoff | the machine | DRC, LVS, extraction, the specification's rows and the faults |
 | PyYAML, pytest | PyPI | the specification loader and the tests |
 
-The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. PDK_ROOT has no default, so your environment must set it (`/opt/pdk` on the project's machines, and `.ci/run` sets that value when it is unset). Without it, `make` stops before it runs anything with `PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit`, and every test that reads the kit fails with that message. If PDK_ROOT names a folder without the kit, `make` stops in the same way and names the folder it looked in (`$PDK_ROOT/ihp-sg13g2`). The Makefile sets PDK to ihp-sg13g2 for the tools it runs, whatever your environment holds. The sizer will use optuna and scipy, which PyPI serves.
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Without it, `make` stops before it runs anything with `PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit`, and every test that reads the kit fails with that message. If PDK_ROOT names a folder without the kit, `make` stops in the same way and names the folder it looked in (`$PDK_ROOT/ihp-sg13g2`). The Makefile sets PDK to ihp-sg13g2 for the tools it runs, whatever your environment holds. The sizer will use optuna and scipy, which PyPI serves.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `SIGNOFF PARTIAL` means that `--only` or `--early` left checks out, which is what `make` and `make cells` print, because they run only DRC, LVS and extraction. Both OPEN and PARTIAL exit 0, so a `make` that succeeds has not signed anything off. Run it whole with `make signoff`.
 
@@ -149,11 +157,13 @@ Every simulation runs through the bench runner in `khufusesizer/benches/runner.p
 
 A bench prints its figures as `name = number`. The runner returns them by name, and a run that fails, times out, prints an ngspice error, leaves out an expected figure, prints a name twice or prints a value that is not a finite number is an error that names the deck or log. `khufusesizer/benches/links.py` replaces the one rsil instance on a net (N or NB) by a resistor of a chosen value, and refuses a netlist in which it finds none or several.
 
-The read and sense benches are commands that `signoff` runs on the column at each corner and sample (`python3 -m khufusesizer.benches.read` and `.sense`). They flatten the column netlist that signoff gives them, turn every link into a resistor whose value each run sets, and run each search inside one ngspice process with `alterparam`. `doc/read_path.md` gives their figures, timing and results.
+The read and sense benches are commands that `signoff` runs on the column at each corner and sample (`python3 -m khufusesizer.benches.read` and `.sense`). They flatten the column netlist that signoff gives them, merge the parallel fingers that Magic writes apart, turn every link into a resistor whose value each run sets, with a zero-volt source in series that measures its current, and run each search inside one ngspice process with `alterparam`. The sense bench searches a sample's offset inside one transient. The read bench also reports read.bit_errors, which the project's own row read_bit_errors holds at 0. `doc/read_path.md` gives their figures, timing and results.
 
 | Study | Command | Document |
 |---|---|---|
 | long Monte Carlo of the sense bench, 500 samples a corner | `make mc` | `doc/sense_monte_carlo.md` |
+| read figures on the c and the rc extraction of the column | `python3 studies/read_c_rc/run.py` | `doc/read_c_rc.md` |
+| results tables of the read path from a sign-off run | `python3 studies/read_results/run.py` | `doc/read_path.md` |
 | bit cell extraction | `make study` | `doc/bitcell_extraction.md` |
 | review cases | `python3 studies/review_cases/run.py` | `doc/review_cases.md` |
 | program path on-resistance | `python3 studies/sizing_budget/run.py` | `doc/sizing_budget.md` |
