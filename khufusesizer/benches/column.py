@@ -131,14 +131,14 @@ def sources(column, offset=None):
 
     # Control lines; 'read' is 0 while the sense flip-flop is tested alone, and 'test' selects the test load
     lines.append("* Control lines, two reads a run")
-    lines.append(f"Vpre PRECHARGE 0 PWL({_pulses(PRECHARGE_RISE, PRECHARGE_FALL, '0', '{vdd*read}')})")
-    lines.append(f"Vrwl0 RWL[0] 0 PWL({_pulses(RWL_RISE, READ_END, '0', '{vdd*read}', (FIRST,))})")
-    lines.append(f"Vrwl{last} RWL[{last}] 0 PWL({_pulses(RWL_RISE, READ_END, '0', '{vdd*read}', (SECOND,))})")
+    lines.append(f"Vpre PRECHARGE 0 PWL({pulses(PRECHARGE_RISE, PRECHARGE_FALL, '0', '{vdd*read}')})")
+    lines.append(f"Vrwl0 RWL[0] 0 PWL({pulses(RWL_RISE, READ_END, '0', '{vdd*read}', (FIRST,))})")
+    lines.append(f"Vrwl{last} RWL[{last}] 0 PWL({pulses(RWL_RISE, READ_END, '0', '{vdd*read}', (SECOND,))})")
     lines += [f"Vrwl{row} RWL[{row}] 0 0" for row in range(1, last)]
     lines += [f"Vwwl{row} WWL[{row}] 0 0" for row in range(column.rows)]
-    lines.append(f"Vnormal LOADb_NORMAL 0 PWL({_pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*(1-test))}')})")
-    lines.append(f"Vtest LOADb_TEST 0 PWL({_pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*test)}')})")
-    lines.append(f"Vsaen SAEN_READ 0 PWL({_pulses(SAEN_FALL, READ_END, '{vdd}', '{vdd*(1-read)}')})")
+    lines.append(f"Vnormal LOADb_NORMAL 0 PWL({pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*(1-test))}')})")
+    lines.append(f"Vtest LOADb_TEST 0 PWL({pulses(PRECHARGE_FALL, READ_END, '{vdd}', '{vdd*(1-read*test)}')})")
+    lines.append(f"Vsaen SAEN_READ 0 PWL({pulses(SAEN_FALL, READ_END, '{vdd}', '{vdd*(1-read)}')})")
     lines.append("")
 
     # Sense flip-flop alone, bit lines forced through 1 ohm while 'force' is 1
@@ -156,7 +156,7 @@ def sources(column, offset=None):
     return lines
 
 
-def _pulses(rise, fall, rest, active, reads=(FIRST, SECOND)):
+def pulses(rise, fall, rest, active, reads=(FIRST, SECOND)):
     """PWL points that leave 'rest' for 'active' from 'rise' to 'fall' in each listed read."""
     points = [f"0 {rest}"]
     for start in reads:

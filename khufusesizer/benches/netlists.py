@@ -2,6 +2,7 @@
 
 import re
 
+from ..kit import spice_number
 from .runner import BenchError
 
 # Elements that a flattened cell may hold, with their count of nodes; X takes all positional tokens but its model
@@ -132,7 +133,7 @@ def merge_parallel(lines):
             for drain, source in (("ad", "as"), ("pd", "ps")):
                 if drain in values or source in values:
                     values[drain], values[source] = values.get(source, "0"), values.get(drain, "0")
-        finger = _value(values["w"]) / int(float(values.get("ng", "1")))
+        finger = spice_number(values["w"]) / int(float(values.get("ng", "1")))
         key = (tuple(node.lower() for node in positional), f"{finger:.6g}",
                tuple(sorted((name, value) for name, value in values.items() if name not in ADDED + ("ng",))))
         if key in groups:
@@ -150,18 +151,9 @@ def _merged(name, fingers, positional):
         values = dict(fingers[0])
         for parameter in ADDED:
             if parameter in values:
-                values[parameter] = _si(sum(_value(finger[parameter]) for finger in fingers))
+                values[parameter] = _si(sum(spice_number(finger[parameter]) for finger in fingers))
         values["ng"] = str(sum(int(float(finger.get("ng", "1"))) for finger in fingers))
     return " ".join([name, *positional, *(f"{parameter}={value}" for parameter, value in values.items())])
-
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def _value(text):
-    if text[-1:] in SUFFIXES:
-        return float(text[:-1]) * SUFFIXES[text[-1]]
-    return float(text)
 
 
 def _si(value):

@@ -80,16 +80,13 @@ def offset_control(column, seed, vdd):
 def primed_sources():
     """SAENb and the forced bit lines of a bisection step: a decision at vprime, then one at vdiff."""
     edge = bench.EDGE
-    saen = ["0 0"]
-    for fall in (PRIMED_FALL_NS, PRIMED_FALL_NS + PRIMED_PERIOD_NS):
-        saen += [f"{number(fall)}n 0", f"{number(fall + edge)}n {{-vdd*(1-read)}}",
-                 f"{number(fall + LOW_NS)}n {{-vdd*(1-read)}}", f"{number(fall + LOW_NS + edge)}n 0"]
+    saen = bench.pulses(PRIMED_FALL_NS, PRIMED_FALL_NS + LOW_NS, "0", "{-vdd*(1-read)}", (0, PRIMED_PERIOD_NS))
     change = PRIMED_PERIOD_NS - edge
 
     def steps(first, second):
         return f"0 {first} {number(change)}n {first} {number(change + edge)}n {second}"
 
-    return [f"Vsaen_alone SAENb SAEN_READ PWL({' '.join(saen)})",
+    return [f"Vsaen_alone SAENb SAEN_READ PWL({saen})",
             f"Vforce FORCE_BL 0 PWL({steps('{vcommon+vprime/2}', '{vcommon+vdiff/2}')})",
             f"Vforceb FORCE_BLb 0 PWL({steps('{vcommon-vprime/2}', '{vcommon-vdiff/2}')})"]
 
