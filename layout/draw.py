@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from khufusesizer.cells import drawing  # noqa: E402
+from khufusesizer.gds import build  # noqa: E402
 from khufusesizer.errors import InputError  # noqa: E402
 
 # Report bad input; klayout -zz turns a SystemExit with a message into exit 0, so exit with a number
@@ -14,7 +14,7 @@ if missing:
           "-rd sizes=FILE -rd gds=FILE -r layout/draw.py", file=sys.stderr)
     sys.exit(2)
 try:
-    drawing.build(globals()["cell"], globals()["sizes"], globals()["gds"])
+    build(globals()["cell"], globals()["sizes"], globals()["gds"])
 except InputError as error:
     print(f"error: {error}", file=sys.stderr)
     sys.exit(2)

@@ -10,8 +10,7 @@ import klayout.db as db
 import pytest
 
 from copies import sizes_file
-from khufusesizer import cells, kit, nwell
-from khufusesizer.cells import drawing
+from khufusesizer import cells, gds, kit, nwell
 from khufusesizer.__main__ import main
 from khufusesizer.errors import InputError
 
@@ -209,7 +208,7 @@ def test_undrawn_cell_is_refused(tmp_path, monkeypatch):
     # Register a cell with no generator, because every cell of the registry is drawn
     monkeypatch.setitem(cells.CELLS, "undrawn", types.SimpleNamespace(NAME="undrawn"))
     with pytest.raises(InputError) as caught:
-        drawing.build("undrawn", SIZES, tmp_path / "undrawn.gds")
+        gds.build("undrawn", SIZES, tmp_path / "undrawn.gds")
     print(f"layout: {caught.value}")
     assert str(caught.value) == "layout: undrawn has no layout generator yet"
     assert not (tmp_path / "undrawn.gds").exists()

@@ -4,7 +4,7 @@ import sys
 
 from . import common, efuse_bitcell, sa_dff
 from .common import Device
-from .drawing import Painter, microns, pcell
+from .drawing import Painter, microns, mos, pcell
 
 NAME = "bl_column"
 PORTS = ("BL", "BLb", "PRECHARGE", "LOADb_NORMAL", "LOADb_TEST", "VDD", "VSS")
@@ -41,11 +41,6 @@ TAP = 1.0
 WELL_ENCLOSURE = 0.4
 
 
-def device_cell(kit, layout, size):
-    return pcell(kit, layout, kit.pcell(size["model"]), {"w": microns(size["w_um"]), "l": microns(size["l_um"]),
-                                                        "ng": str(size["fingers"]), "model": size["model"]})
-
-
 def place_pair(draw, kit, layout, size, bottom, gate_below, supply_y, centre, lines):
     """Place two equal devices side by side in the same orientation and wire them.
 
@@ -53,9 +48,8 @@ def place_pair(draw, kit, layout, size, bottom, gate_below, supply_y, centre, li
     that BL and BLb see the same wiring. The outer strips are the sources, run to supply_y. The gate is
     contacted above the active, or below it when gate_below is set, and the contact's y is returned.
     """
-    cell = device_cell(kit, layout, size)
-    active = cell.dbbox_per_layer(layout.layer(*kit.layer("Activ")))
-    lefts, strip = efuse_bitcell.strips(kit, layout, cell)
+    device = mos(kit, layout, size)
+    cell, active, lefts, strip = device.cell, device.active, device.lefts, device.strip
     top = bottom + size["w_um"]
     gate_y = bottom - GATE_REACH if gate_below else top + GATE_REACH
     contact = kit.rule("Cnt.a")
@@ -87,10 +81,11 @@ def place_pair(draw, kit, layout, size, bottom, gate_below, supply_y, centre, li
     return gate_y
 
 
-def draw(kit, layout, devices, source):
+def draw(kit, layout, sizes, source):
     """Draw the cell into a layout and return its top cell."""
+    devices = sizes.get(NAME)
     common.check(sys.modules[__name__], devices, source)
-    frame = efuse_bitcell.sized_frame(kit, source)
+    frame = efuse_bitcell.sized_frame(kit, sizes, source)
     width, centre = frame.width, frame.width / 2
     normal, test, precharge = devices["MP1"], devices["MP3"], devices["MN1"]
     top = layout.create_cell(NAME)

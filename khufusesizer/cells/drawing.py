@@ -1,14 +1,10 @@
 # Layout drawing
 
-import os
-from pathlib import Path
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import kit as kit_data
-from .. import sizes as sizes_file
 from ..errors import InputError
-from ..output import folder_for_output
 
 
 def microns(value):
@@ -77,32 +73,34 @@ def pcell(kit, layout, name, parameters):
     return cell
 
 
-def build(cell_name, sizes_path, gds_path):
-    """Draw a registered cell from a sizes file and write its GDS whole, or raise InputError and write nothing."""
-    from . import get
+@dataclass(frozen=True)
+class Mos:
+    """A MOS PCell with its active box and the x spans of its gates and Metal1 strips, in its own um."""
 
-    module = get(cell_name, "layout")
-    if not hasattr(module, "draw"):
-        raise InputError("layout", f"{cell_name} has no layout generator yet")
-    kit = kit_data.load()
-    devices = sizes_file.load(sizes_path).get(cell_name)
-    layout = db.Layout()
-    layout.technology_name = kit.technology
-    layout.dbu = 0.001
-    top = module.draw(kit, layout, devices, sizes_path)
+    cell: object
+    active: object
+    gates: tuple
+    strips: tuple
 
-    # Write beside the target, then move
-    gds_path = Path(gds_path)
-    folder_for_output(gds_path.parent)
-    if gds_path.is_dir():
-        raise InputError(gds_path, "is a folder, so the GDS cannot be written there")
-    partial = gds_path.parent / f".partial.{gds_path.name}"
-    try:
-        layout.write(str(partial))
-    except RuntimeError as error:
-        partial.unlink(missing_ok=True)
-        raise InputError(gds_path, f"cannot be written ({error})") from None
-    os.replace(partial, gds_path)
-    boundary = top.dbbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
-    box = top.dbbox() if boundary.empty() else boundary
-    print(f"layout: wrote {gds_path} ({box.width():.2f} x {box.height():.2f} um)")
+    @property
+    def lefts(self):
+        return [left for left, _ in self.strips]
+
+    @property
+    def strip(self):
+        return min(right - left for left, right in self.strips)
+
+
+def mos(kit, layout, size, width=None, fingers=None):
+    """The kit's PCell of a sized MOS, optionally drawn at another total width or finger count."""
+    width = size["w_um"] if width is None else width
+    fingers = size["fingers"] if fingers is None else fingers
+    cell = pcell(kit, layout, kit.pcell(size["model"]),
+                 {"w": microns(width), "l": microns(size["l_um"]), "ng": str(fingers), "model": size["model"]})
+    active = cell.dbbox_per_layer(layout.layer(*kit.layer("Activ")))
+
+    def spans(layer):
+        return tuple(sorted({(round(shape.dbbox().left, 3), round(shape.dbbox().right, 3))
+                             for shape in cell.each_shape(layout.layer(*kit.layer(layer)))}))
+
+    return Mos(cell, active, spans("GatPoly"), spans("Metal1"))

@@ -5,11 +5,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import sizes as sizes_file
 from ..errors import InputError
 from . import common
 from .common import Device
-from .drawing import Painter, microns, pcell
+from .drawing import Painter, microns, mos, pcell
 
 NAME = "efuse_bitcell"
 PORTS = ("BL", "BLb", "PD", "PDb", "WWL", "RWL", "VSS")
@@ -58,13 +57,6 @@ def netlist(devices, source):
     return common.subcircuit(sys.modules[__name__], devices, source)
 
 
-def strips(kit, layout, cell):
-    """Left edges and the width of a MOS PCell's Metal1 source and drain strips."""
-    index = layout.layer(*kit.layer("Metal1"))
-    boxes = [shape.dbbox() for shape in cell.each_shape(index)]
-    return sorted({round(box.left, 3) for box in boxes}), round(min(box.width() for box in boxes), 3)
-
-
 def frame(kit, devices, source):
     """The pitch and Metal3 columns of the bit cell that the sizes give."""
     common.check(sys.modules[__name__], devices, source)
@@ -73,10 +65,7 @@ def frame(kit, devices, source):
     # Measure the program NMOS in a layout of its own, so that no unused cell is left in the caller's layout
     layout = db.Layout()
     layout.dbu = 0.001
-    program_cell = pcell(kit, layout, kit.pcell(program["model"]),
-                         {"w": microns(program["w_um"]), "l": microns(program["l_um"]),
-                          "ng": str(program["fingers"]), "model": program["model"]})
-    program_active = program_cell.dbbox_per_layer(layout.layer(*kit.layer("Activ")))
+    program_active = mos(kit, layout, program).active
     finger = program["w_um"] / program["fingers"]
     width = 2 * kit.snap(PROGRAM_X + program_active.width() + 0.66 + RING)
     height = kit.snap(_wwl_bottom(link["l_um"], finger) + ROW_WIDTH + 0.4)
@@ -86,9 +75,9 @@ def frame(kit, devices, source):
     return Frame(width, height, bl, (width - bl[1], width - bl[0]), pd, (width - pd[1], width - pd[0]))
 
 
-def sized_frame(kit, source):
-    """The frame of the bit cell in a sizes file, for the cells drawn under it."""
-    return frame(kit, sizes_file.load(source).get(NAME), source)
+def sized_frame(kit, sizes, source):
+    """The frame of the bit cell in loaded sizes, for the cells drawn under it."""
+    return frame(kit, sizes.get(NAME), source)
 
 
 def _wwl_bottom(link_length, finger):
@@ -98,8 +87,9 @@ def _wwl_bottom(link_length, finger):
     return program_top + 1.3 + RING + 0.3
 
 
-def draw(kit, layout, devices, source):
+def draw(kit, layout, sizes, source):
     """Draw the cell into a layout and return its top cell."""
+    devices = sizes.get(NAME)
     common.check(sys.modules[__name__], devices, source)
     program, read, link = devices["MN1"], devices["MN2"], devices["R1"]
     if read["fingers"] != 1:
@@ -108,17 +98,11 @@ def draw(kit, layout, devices, source):
     contact = kit.rule("Cnt.a")
 
     # Device cells
-    program_cell = pcell(kit, layout, kit.pcell(program["model"]),
-                         {"w": microns(program["w_um"]), "l": microns(program["l_um"]),
-                          "ng": str(program["fingers"]), "model": program["model"]})
-    read_cell = pcell(kit, layout, kit.pcell(read["model"]),
-                      {"w": microns(read["w_um"]), "l": microns(read["l_um"]),
-                       "ng": str(read["fingers"]), "model": read["model"]})
+    program_mos, read_mos = mos(kit, layout, program), mos(kit, layout, read)
+    program_cell, read_cell = program_mos.cell, read_mos.cell
     link_cell = pcell(kit, layout, "rsil", {"w": microns(link["w_um"]), "l": microns(link["l_um"])})
-    program_active = program_cell.dbbox_per_layer(layout.layer(*kit.layer("Activ")))
-    program_strips, strip = strips(kit, layout, program_cell)
-    read_active = read_cell.dbbox_per_layer(layout.layer(*kit.layer("Activ")))
-    read_strips, read_strip = strips(kit, layout, read_cell)
+    program_active, program_strips, strip = program_mos.active, program_mos.lefts, program_mos.strip
+    read_active, read_strips, read_strip = read_mos.active, read_mos.lefts, read_mos.strip
     link_width, link_length = link["w_um"], link["l_um"]
     finger = program["w_um"] / program["fingers"]
 

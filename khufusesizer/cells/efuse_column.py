@@ -4,7 +4,6 @@ import re
 
 import klayout.db as db
 
-from .. import sizes as sizes_file
 from ..errors import InputError
 from .drawing import Painter
 
@@ -56,12 +55,11 @@ class Column:
                     metals.setdefault(net, child.PORT_METALS[port])
         return metals
 
-    def draw(self, kit, layout, devices, source):
+    def draw(self, kit, layout, sizes, source):
         """Draw every part, stack them at the bit cell's pitch, tie VSS up the column and label the ports."""
         from . import get
 
-        sizes = sizes_file.load(source)
-        drawn = {cell: get(cell).draw(kit, layout, sizes.get(cell), source) for cell in ("efuse_bitcell", "bl_column", "sa_dff")}
+        drawn = {cell: get(cell).draw(kit, layout, sizes, source) for cell in ("efuse_bitcell", "bl_column", "sa_dff")}
         boundary = layout.layer(*kit.layer("prBoundary.boundary"))
         widths = {cell: part.dbbox_per_layer(boundary).width() for cell, part in drawn.items()}
         if len({round(width, 3) for width in widths.values()}) != 1:

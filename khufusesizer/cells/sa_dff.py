@@ -1,12 +1,11 @@
 # sa_dff
 
 import sys
-from dataclasses import dataclass
 
 from ..errors import InputError
 from . import common, efuse_bitcell
 from .common import Device
-from .drawing import Painter, microns, pcell
+from .drawing import Painter, microns, mos, pcell
 
 NAME = "sa_dff"
 PORTS = ("BL", "BLb", "SAENb", "DOUT", "VDD", "VSS")
@@ -76,33 +75,12 @@ CONTACTED = 0.3
 MIRRORED = {"RESET": "SET", "SET": "RESET", "DOUT": "DOUTb", "DOUTb": "DOUT", "P": "Q", "Q": "P"}
 
 
-@dataclass(frozen=True)
-class Mos:
-    """A MOS PCell and the x spans of its gates and Metal1 strips, in its own um."""
-
-    cell: object
-    active: object
-    gates: tuple
-    strips: tuple
-
-
 def links():
     return common.links(sys.modules[__name__])
 
 
 def netlist(devices, source):
     return common.subcircuit(sys.modules[__name__], devices, source)
-
-
-def _mos(kit, layout, size, width, fingers=1):
-    cell = pcell(kit, layout, kit.pcell(size["model"]),
-                 {"w": microns(width), "l": microns(size["l_um"]), "ng": str(fingers), "model": size["model"]})
-    active = cell.dbbox_per_layer(layout.layer(*kit.layer("Activ")))
-    gates = sorted({(round(shape.dbbox().left, 3), round(shape.dbbox().right, 3))
-                    for shape in cell.each_shape(layout.layer(*kit.layer("GatPoly")))})
-    strips = sorted({(round(shape.dbbox().left, 3), round(shape.dbbox().right, 3))
-                     for shape in cell.each_shape(layout.layer(*kit.layer("Metal1")))})
-    return Mos(cell, active, tuple(gates), tuple(strips))
 
 
 def _half(kit, source, devices, name):
@@ -150,8 +128,9 @@ class Router:
                                  bottom + TRACK)
 
 
-def draw(kit, layout, devices, source):
+def draw(kit, layout, sizes, source):
     """Draw the cell into a layout and return its top cell."""
+    devices = sizes.get(NAME)
     common.check(sys.modules[__name__], devices, source)
     for name, size in devices.items():
         if size["fingers"] != 1:
@@ -160,7 +139,7 @@ def draw(kit, layout, devices, source):
         if devices[first] != devices[second]:
             raise InputError(source, f"{NAME} {first} and {second} are drawn as fingers of one device, "
                                      "so they must be equal")
-    outline = efuse_bitcell.sized_frame(kit, source)
+    outline = efuse_bitcell.sized_frame(kit, sizes, source)
     width = outline.width
     middle = width / 2
     contact = kit.rule("Cnt.a")
@@ -171,13 +150,13 @@ def draw(kit, layout, devices, source):
     # least width and on 10 nm steps, so the PCell still contacts them, on a dogbone, and no interleaving is needed.
     # The tail and the reset NMOS of P and Q split as well, one half on each side, so that both sides carry the same
     # devices. Each side's reset PCell holds half of MN3, MN5 in two fingers and half of MN4.
-    inputs = _mos(kit, layout, devices["MP2"], _half(kit, source, devices, "MP2"))
-    latch_p = _mos(kit, layout, devices["MP4"], _half(kit, source, devices, "MP4"))
-    latch_n = _mos(kit, layout, devices["MN1"], _half(kit, source, devices, "MN1"))
-    tail = _mos(kit, layout, devices["MP1"], _half(kit, source, devices, "MP1"))
-    resets = _mos(kit, layout, devices["MN3"], kit.snap(4 * _half(kit, source, devices, "MN3")), 4)
-    nor_p = _mos(kit, layout, devices["MP6"], kit.snap(2 * devices["MP6"]["w_um"]), 2)
-    nor_n = _mos(kit, layout, devices["MN7"], kit.snap(2 * devices["MN7"]["w_um"]), 2)
+    inputs = mos(kit, layout, devices["MP2"], _half(kit, source, devices, "MP2"))
+    latch_p = mos(kit, layout, devices["MP4"], _half(kit, source, devices, "MP4"))
+    latch_n = mos(kit, layout, devices["MN1"], _half(kit, source, devices, "MN1"))
+    tail = mos(kit, layout, devices["MP1"], _half(kit, source, devices, "MP1"))
+    resets = mos(kit, layout, devices["MN3"], kit.snap(4 * _half(kit, source, devices, "MN3")), 4)
+    nor_p = mos(kit, layout, devices["MP6"], kit.snap(2 * devices["MP6"]["w_um"]), 2)
+    nor_n = mos(kit, layout, devices["MN7"], kit.snap(2 * devices["MN7"]["w_um"]), 2)
 
     # Stack the rows and tracks, bottom to top
     # Each pair of tracks swaps its nets in the middle, so both nets of a pair run the same length on each track.
