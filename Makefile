@@ -27,7 +27,7 @@ SOURCES := $(wildcard khufusesizer/*.py khufusesizer/cells/*.py)
 DRAWN_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --drawn)
 LINK_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --links)
 
-.PHONY: all setup spec netlists gds check-nwell cells signoff study mc test clean
+.PHONY: all setup spec netlists gds check-nwell cells bounds signoff study mc test clean
 
 all: spec netlists gds check-nwell cells study
 
@@ -68,6 +68,22 @@ check-nwell: gds
 # DRC, LVS and extraction of every drawn cell
 cells: netlists gds
 	signoff run signoff/efuse_otp.toml --only drc,lvs,pex
+
+# DRC and LVS of the read cells at each corner of the read bounds in tests/cases/read_bounds, each point in its own
+# folder under build/read_bounds
+BOUND_POINTS = $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/read_bounds/*/efuse_otp_4x8.sizes.yaml))))
+BOUND_CELLS = efuse_bitcell bl_column sa_dff efuse_column_4
+
+bounds: $(SETUP)
+	@test -n "$(BOUND_POINTS)" || { echo "bounds: tests/cases/read_bounds holds no sizes file" >&2; exit 1; }
+	@for point in $(BOUND_POINTS); do \
+		sizes=tests/cases/read_bounds/$$point/efuse_otp_4x8.sizes.yaml; out=build/read_bounds/$$point; \
+		echo "bounds: drawing the read cells at $$point"; \
+		$(PYTHON) -m khufusesizer netlists $$sizes --out $$out/netlists || exit 1; \
+		for cell in $(BOUND_CELLS); do \
+			klayout -zz -rd cell=$$cell -rd sizes=$$sizes -rd gds=$$out/gds/$$cell.gds -r layout/draw.py || exit 1; done; \
+		signoff run signoff/read_bounds.toml -D point=$$point --only drc,lvs || exit 1; \
+	done
 
 # Whole sign-off run
 signoff: netlists gds
