@@ -280,6 +280,27 @@ def test_larger_side_is_kept(values, side):
     assert search.larger(values) == (side, 1400.0)
 
 
+# Sides of the sensing resistance
+@pytest.mark.parametrize("bl, blb, percent", [(1500.0, 1400.0, 6.8966), (1400.0, 1500.0, -6.8966),
+                                              (1500.0, 1500.0, 0.0)])
+def test_side_difference_follows_the_blown_side(column_netlist, bl, blb, percent):
+    column = bench.load(column_netlist)
+    found = {name: 0.0 for name in read.expected(column)}
+    for mode, scale in (("normal", 1.0), ("test", 6.0)):
+        found[f"rsense_{mode}_bl_ohm"], found[f"rsense_{mode}_blb_ohm"] = scale * bl, scale * blb
+    results = read.figures(column, found, 1.2)
+    print(f"BL blown {bl:g} ohm, BLb blown {blb:g} ohm: normal {results['rsense_normal_side_pct']:.4f} %, "
+          f"test {results['rsense_test_side_pct']:.4f} %, rsense_normal {results['rsense_normal_ohm']:g} ohm")
+    assert results["rsense_normal_side_pct"] == pytest.approx(percent, abs=1e-4)
+    assert results["rsense_test_side_pct"] == pytest.approx(percent, abs=1e-4)
+    assert results["rsense_normal_ohm"] == max(bl, blb)
+
+
+def test_side_difference_needs_both_sides():
+    with pytest.raises(KeyError):
+        read.side_difference({"bl": 1500.0})
+
+
 def test_empty_range_is_refused():
     with pytest.raises(BenchError):
         search.bisection("x", "r", 10, 10, 4, {}, 1, 1, 0.1, [], "v", 0.1)

@@ -33,6 +33,8 @@ EXPECTED_TABLES = """\
 | read.bit_errors | at most 0 | 0 | 0 | 0 |
 | read.developed_mv | | 200.5 | 118.7 | 338.2 |
 | read.common_mode_v | | 0.200 | 0.140 | 0.300 |
+| read.rsense_normal_side_pct | | 0.50 | -1.20 | 0.30 |
+| read.rsense_test_side_pct | | -0.25 | 0.80 | 0.10 |
 | sense.offset_per_dv, sigma of the samples | at most 0.1666 | 0.0141 | 0.0141 | 0.0424 |
 | sense.offset_per_dv, mean of the samples | | 0.0200 | 0.0200 | 0.0100 |
 | sense.offset_mv, sigma of the samples | | 1.41 | 1.41 | 4.24 |

@@ -12,7 +12,8 @@ STEPS = 14
 SENSED_MV = 100.0
 
 FIGURES = ("rsense_normal_ohm", "rsense_test_ohm", "rsense_ratio", "peak_link_current_ua", "settle_mv",
-           "bitline_max_v", "bit_errors", "developed_mv", "common_mode_v")
+           "bitline_max_v", "bit_errors", "developed_mv", "common_mode_v", "rsense_normal_side_pct",
+           "rsense_test_side_pct")
 MODES = ("normal", "test")
 SIDES = ("bl", "blb")
 NODES = {"bl": "BL", "blb": "BLb"}
@@ -117,10 +118,11 @@ def figures(column, found, vdd):
     """The read figures from the echoed results of one run of the deck."""
     results = {}
 
-    # Sensing resistances, the larger side kept
+    # Sensing resistances, the larger side kept, and how far BL blown reads above BLb blown
     for mode in MODES:
         sides = {side: search.answer(found, f"rsense_{mode}_{side}_ohm", *RANGE_OHM, " ohm") for side in SIDES}
         results[f"rsense_{mode}_ohm"] = search.larger(sides)[1]
+        results[f"rsense_{mode}_side_pct"] = side_difference(sides)
     results["rsense_ratio"] = results["rsense_test_ohm"] / results["rsense_normal_ohm"]
 
     # Link current over the reads with the intact link at 50 ohm, and bit lines and settling over every fixed run
@@ -148,6 +150,12 @@ def figures(column, found, vdd):
     results["developed_mv"] = min(developed)
     results["common_mode_v"] = max(common)
     return results
+
+
+def side_difference(sides):
+    """BL blown against BLb blown, in percent of their mean: positive when BL blown senses the higher resistance."""
+    bl, blb = sides["bl"], sides["blb"]
+    return 200 * (bl - blb) / (bl + blb)
 
 
 def measure(netlist, header, folder, vdd, seed, cell=None):

@@ -34,14 +34,16 @@ VALUE_TOLERANCE = 1e-12
 READ_LINES = (
     ("read.rsense_normal_ohm", 0), ("read.rsense_test_ohm", 0), ("read.rsense_ratio", 2),
     ("read.peak_link_current_ua", 1), ("read.settle_mv", 4), ("read.bitline_max_v", 2), ("read.bit_errors", 0),
-    ("read.developed_mv", 1), ("read.common_mode_v", 3),
+    ("read.developed_mv", 1), ("read.common_mode_v", 3), ("read.rsense_normal_side_pct", 2),
+    ("read.rsense_test_side_pct", 2),
 )
 SENSE_LINES = (
     ("sense.offset_per_dv", "sigma", 4), ("sense.offset_per_dv", "mean", 4), ("sense.offset_mv", "sigma", 2),
     ("sense.offset_mv", "mean", 2), ("sense.hysteresis_mv", "mean", 2),
 )
 READ_FIGURES = ("rsense_normal_ohm", "rsense_test_ohm", "rsense_ratio", "peak_link_current_ua", "settle_mv",
-                "bitline_max_v", "bit_errors", "developed_mv", "common_mode_v")
+                "bitline_max_v", "bit_errors", "developed_mv", "common_mode_v", "rsense_normal_side_pct",
+                "rsense_test_side_pct")
 SENSE_FIGURES = ("offset_per_dv", "offset_mv", "hysteresis_mv", "developed_mv", "common_mode_v")
 
 

@@ -108,6 +108,8 @@ Magic writes each finger of a device as an instance of its own, so the extracted
 | read.bit_errors | wrong DOUT samples in normal reads with 2 kohm against 200 ohm, both words, each sampled just after SAENb falls and after it rises, in both reads of the run |
 | read.developed_mv | the smaller differential at SAENb of those two reads |
 | read.common_mode_v | the higher of those two reads' mean bit-line voltage at SAENb, which must stay inside the PMOS input pair's range |
+| read.rsense_normal_side_pct | the normal search's answer with BL blown less that with BLb blown, in percent of their mean, so positive when the BL side needs the higher resistance. It measures the column's systematic asymmetry, which the larger-side rsense_normal_ohm hides |
+| read.rsense_test_side_pct | the same with the test load |
 
 A search whose answer lies outside its range, a measure that falls as the resistance rises, and a missing, doubled or garbled figure stop the bench with an error.
 
@@ -181,6 +183,7 @@ Each figure that the benches report is compared at one corner with a second meth
 | read.rsense_test_ohm, read.rsense_ratio | the same sweep with the test load, slow | `test_rsense_test_against_operating_points` |
 | read.developed_mv | the normal sweep at 2 kohm, slow | `test_rsense_against_operating_points` |
 | read.common_mode_v | mean bit-line voltage of the sweep at 2 kohm, slow | `test_common_mode_against_operating_points` |
+| read.rsense_normal_side_pct, read.rsense_test_side_pct | hand calculation from given side answers in both orders | `test_side_difference_follows_the_blown_side` |
 | read.peak_link_current_ua | voltage across the link resistor over its value, 2 ps steps around the SAENb edge, fast, extracted column | `test_peak_current_across_link_resistor` |
 | read.peak_link_current_ua | steady current of the held read, fast, schematic column (listed miss peak_fast_schematic) | `test_peak_current_against_operating_points` |
 | read.peak_link_current_ua | the peak run on the rc extraction, fast | `test_rc_extraction_reads_the_same_peak_link_current` |
