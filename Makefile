@@ -27,7 +27,7 @@ SOURCES := $(wildcard khufusesizer/*.py khufusesizer/cells/*.py)
 DRAWN_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --drawn)
 LINK_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --links)
 
-.PHONY: all setup spec netlists gds check-nwell cells bounds signoff study mc test clean
+.PHONY: all setup spec netlists gds check-nwell layers cells bounds signoff study mc test clean
 
 all: spec netlists gds check-nwell cells study
 
@@ -64,6 +64,11 @@ gds: $(SIZES) $(SETUP)
 check-nwell: gds
 	@cells="$(LINK_CELLS)" && test -n "$$cells" && for cell in $$cells; do \
 		echo "nwell: checking $$cell"; $(PYTHON) -m khufusesizer.nwell build/gds/$$cell.gds || exit 1; done
+
+# Per-layer summaries of the drawn cells in tests/cases/layers, which tests/test_cells.py compares with each drawing
+layers: gds
+	@cells="$(DRAWN_CELLS)" && test -n "$$cells" && $(PYTHON) -m khufusesizer.layers \
+		$$(for cell in $$cells; do echo build/gds/$$cell.gds; done) --source $(SIZES) --out tests/cases/layers
 
 # DRC, LVS and extraction of every drawn cell
 cells: netlists gds

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from copies import sizes_file
-from khufusesizer import cells, gds, kit, nwell
+from khufusesizer import cells, gds, kit, layers, nwell
 from khufusesizer.__main__ import main
 from khufusesizer.errors import InputError
 
@@ -150,6 +150,16 @@ def test_nwell_check_passes(name, drawn, capsys):
     links = len(cells.get(name).links())
     assert nwell.main([str(drawn / f"{name}.gds")]) == 0
     assert f"nwell: PASS ({links} link" in capsys.readouterr().out
+
+
+# Each drawing against its committed per-layer summary, which make layers rewrites
+@pytest.mark.parametrize("name", DRAWN)
+def test_drawing_equals_its_layer_summary(name, drawn):
+    fresh = layers.text(drawn / f"{name}.gds", "sizing/efuse_otp_4x8.sizes.yaml")
+    differences = layers.compare(ROOT / "tests" / "cases" / "layers" / f"{name}{layers.SUFFIX}", fresh,
+                                 f"{name} as drawn now")
+    print("\n".join(differences) or f"{name}: every layer and text as committed")
+    assert not differences, "the drawing changed; check the difference and run make layers"
 
 
 def narrowed(name, tmp_path):
