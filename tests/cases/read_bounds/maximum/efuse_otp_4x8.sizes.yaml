@@ -7,9 +7,9 @@ spec: ../../../../spec/efuse_otp_4x8.yaml
 cells:
   efuse_bitcell:
     MN1: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 8}
-    MN2: {model: sg13_lv_nmos, w_um: 8.0, l_um: 0.13, fingers: 1}
+    MN2: {model: sg13_lv_nmos, w_um: 8.0, l_um: 0.13, fingers: 4}
     MN3: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 8}
-    MN4: {model: sg13_lv_nmos, w_um: 8.0, l_um: 0.13, fingers: 1}
+    MN4: {model: sg13_lv_nmos, w_um: 8.0, l_um: 0.13, fingers: 4}
     R1: {model: rsil, w_um: 0.5, l_um: 5.0}
     R2: {model: rsil, w_um: 0.5, l_um: 5.0}
   bl_column:
