@@ -27,9 +27,9 @@ SOURCES := $(wildcard khufusesizer/*.py khufusesizer/cells/*.py)
 DRAWN_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --drawn)
 LINK_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --links)
 
-.PHONY: all setup spec netlists gds check-nwell cells bounds signoff study mc test clean
+.PHONY: all setup spec netlists gds check-nwell check-links cells bounds signoff study mc test clean
 
-all: spec netlists gds check-nwell cells study
+all: spec netlists gds check-nwell check-links cells study
 
 # Python packages
 $(SETUP): requirements.txt
@@ -64,6 +64,11 @@ gds: $(SIZES) $(SETUP)
 check-nwell: gds
 	@cells="$(LINK_CELLS)" && test -n "$$cells" && for cell in $$cells; do \
 		echo "nwell: checking $$cell"; $(PYTHON) -m khufusesizer.nwell build/gds/$$cell.gds || exit 1; done
+
+# No metal or via over any link body, and fill blocked over it
+check-links: gds
+	@cells="$(LINK_CELLS)" && test -n "$$cells" && for cell in $$cells; do \
+		echo "link cover: checking $$cell"; $(PYTHON) -m khufusesizer.link_cover build/gds/$$cell.gds || exit 1; done
 
 # DRC, LVS and extraction of every drawn cell
 cells: netlists gds

@@ -1,0 +1,90 @@
+# Link cover check
+
+import argparse
+import sys
+
+import klayout.db as db
+
+from . import kit as kit_data
+from .errors import InputError
+from .nwell import POLYRES, RES, flat, load, place, shapes
+
+# Conductors kept off every link body, fill included
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+CONDUCTORS = (*METALS, *[f"{metal}.filler" for metal in METALS], *VIAS)
+
+# Fill blocked over every link body. Activ is left out, because its fill keeps 1 um from NWell (AFil.d), which
+# the n-well check holds round every body, and Activ.nofill over a body makes Magic lose the rsil.
+NOFILL = tuple(f"{layer}.nofill" for layer in ("GatPoly", *METALS))
+
+
+def check(path, cell_name=None):
+    """Check what covers every rsil body of a layout and return (lines, links, failed links)."""
+    layout, cell = load(path, cell_name)
+    dbu = layout.dbu
+
+    # The body is where RES overlaps PolyRes, between the two heads, as in the n-well check
+    bodies = flat(layout, cell, RES) & flat(layout, cell, POLYRES)
+    if bodies.is_empty():
+        kit = kit_data.load()
+        where = " over ".join(f"{name} {'/'.join(map(str, kit.layer(name)))}" for name in RES + POLYRES)
+        raise InputError(path, f"cell {cell.name} has no rsil body ({where})")
+
+    # Flatten each layer once
+    conductors = {name: flat(layout, cell, (name,)) for name in CONDUCTORS}
+    blocks = {name: flat(layout, cell, (name,)) for name in NOFILL}
+
+    lines = []
+    failed = 0
+    for body in sorted(bodies.each(), key=lambda body: (body.bbox().left, body.bbox().bottom)):
+        region = db.Region(body)
+        problems = []
+
+        # Metal and vias over the body; a shape that only touches its edge is allowed
+        for name, shapes_on in conductors.items():
+            over = shapes_on & region
+            if not over.is_empty():
+                problems.append(f"{name} over the body at {shapes(over, dbu)}")
+
+        # Fill blocks that leave part of the body open
+        for name, block in blocks.items():
+            open_part = region - block
+            if not open_part.is_empty():
+                problems.append(f"{name} leaves the body open at {shapes(open_part, dbu)}")
+
+        head = f"link {place(body.bbox(), dbu)}"
+        if problems:
+            lines.append(f"{head}: FAIL, " + "; ".join(problems))
+            failed += 1
+        else:
+            lines.append(f"{head}: pass")
+
+    return lines, bodies.count(), failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m khufusesizer.link_cover",
+        description="Check that no metal or via lies over any rsil link body and that fill is blocked over it.")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="cell to check (default: the single top cell)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        lines, links, failed = check(arguments.gds, arguments.cell)
+    except InputError as error:
+        print(f"link cover: error: {error}", file=sys.stderr)
+        return 2
+
+    for line in lines:
+        print(line)
+    if failed:
+        print(f"link cover: FAIL ({failed} of {links} links)")
+        return 1
+    print(f"link cover: PASS ({links} link{'s' if links > 1 else ''})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
