@@ -231,3 +231,30 @@ def test_missing_sizes_leave_no_gds(name, tmp_path):
     print(f"layout: {result.stderr.strip()}")
     assert result.returncode == 2 and "missing.sizes.yaml: cannot be read" in result.stderr
     assert not gds.exists()
+
+
+# Read NMOS fingers of the bit cell at the 20.6 um pitch: at most 3.795 um a finger and 12 fingers fit
+@pytest.mark.parametrize("width, fingers, refusal", [
+    (3.795, 1, None),
+    (3.8, 1, "MN2 is 3.8 um a finger, and at most 3.795 um a finger fits left of the cell's middle"),
+    (7.2, 12, None),
+    (7.8, 13, "MN2 has 13 fingers, and at most 12 fit between RWL and the N shelf"),
+])
+def test_read_nmos_fingers_at_the_pitch(width, fingers, refusal, tmp_path):
+    text = SIZES.read_text()
+    cell, rest = text.split("  bl_column:")
+    for device in ("MN2", "MN4"):
+        old = f"    {device}: {{model: sg13_lv_nmos, w_um: 1.0, l_um: 0.13, fingers: 1}}"
+        assert old in cell
+        cell = cell.replace(old, f"    {device}: {{model: sg13_lv_nmos, w_um: {width:g}, l_um: 0.13, "
+                                 f"fingers: {fingers}}}")
+    text = cell + "  bl_column:" + rest
+    gds = tmp_path / "out" / "efuse_bitcell.gds"
+    result = draw("efuse_bitcell", sizes_file(tmp_path, text), gds)
+    print(f"layout: {width:g} um in {fingers} fingers: {result.stdout.strip() or result.stderr.strip()}")
+    if refusal is None:
+        assert result.returncode == 0, result.stderr
+        assert gds.is_file()
+    else:
+        assert result.returncode == 2 and refusal in result.stderr
+        assert not gds.parent.exists()

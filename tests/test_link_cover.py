@@ -140,9 +140,8 @@ def test_command_line(cases):
         assert result.returncode == expected, result.stdout + result.stderr
 
 
-# Drawn cells that hold links, with their link counts; the column holds two a row
+# Drawn cells that hold links, with their link counts
 LINKED = [(name, len(cells.get(name).links())) for name in cells.with_links(ROWS)]
-LINKED.append((cells.names(ROWS)[-1], ROWS * len(cells.get("efuse_bitcell").links())))
 
 
 @pytest.fixture(scope="module")

@@ -28,7 +28,10 @@ class Column:
                       "PRECHARGE", "LOADb_NORMAL", "LOADb_TEST", "SAENb", "DOUT", "VDD", "VSS")
 
     def links(self):
-        return []
+        """The links of the bit cells, each as instance.device, which the layout checks count."""
+        from . import get
+
+        return [f"{instance}.{link}" for instance, _, cell in self.instances() for link in get(cell).links()]
 
     def instances(self):
         """Instance name, nodes and cell of each part, bit cells first."""

@@ -21,7 +21,7 @@ make test   # the unit tests
 
 On two cores, `make` takes about half a minute and `make test` about 10 minutes (20 s and 612 s in the CI run of commit 4cf443b, restricted to two cores, where `make` ran after the tests had drawn the layouts).
 
-Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
+Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check and the link cover check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
 ```
 make SPEC=spec/efuse_otp_8x8.yaml spec
@@ -101,7 +101,7 @@ Every case of bad input that the tests run is a row of `tests/cases/spec/cases.t
 | R1 | rsil | PD | | N | NWF1 | BL link |
 | R2 | rsil | PDb | | NB | NWF2 | BLb link |
 
-Each link lies on an NWell island of its own with no tap, so the body nets NWF1 and NWF2 float. Every simulation sets `.option rshunt=1e12`, because a floating node is singular in ngspice. The program NMOS pair sits inside one ptap guard ring. PD, PDb, BL and BLb run on Metal3 along the column, and WWL and RWL on Metal2 along the row. The starting sizes and their budget are in `doc/sizing_budget.md`.
+Each link lies on an NWell island of its own with no tap, so the body nets NWF1 and NWF2 float. Every simulation sets `.option rshunt=1e12`, because a floating node is singular in ngspice. The program NMOS pair sits inside one ptap guard ring. PD, PDb, BL and BLb run on Metal3 along the column, and WWL and RWL on Metal2 along the row. No metal or via lies over a link body, where the link melts when it blows, so PD and PDb step aside past the body and RWL runs along the bottom of the cell. The GatPoly and metal nofill layers cover each link's n-well island, so chip fill keeps away from it. Activ.nofill leaves out the rsil's EXTBlock, because Magic loses the rsil under it, and Activ fill keeps 1 um from NWell in any case. The read NMOS is drawn in the fingers that the sizes give, at most 3.795 um a finger and 12 fingers at the 20.6 um pitch. The starting sizes and their budget are in `doc/sizing_budget.md`.
 
 | Port | Layer | Direction |
 |---|---|---|
@@ -177,6 +177,7 @@ The read and sense benches are commands that `signoff` runs on the column at eac
 | Command | What it runs |
 |---|---|
 | `make check-nwell` | every rsil body lies inside NWell, and no island touches a tap, diffusion, foreign contact, gate or second link |
+| `make check-links` | no metal, metal fill or via lies over any rsil body, where the link melts when it blows, and the GatPoly and metal nofill layers cover every body |
 | `make cells` | `signoff` DRC, LVS and extraction of every drawn cell |
 | `make bounds` | DRC and LVS of the read cells and the column at four corners of the read bounds |
 | `make layers` | rewrites the per-layer summaries of the drawn cells, which the cell tests compare |

@@ -30,7 +30,7 @@ It prints figures as `name = number` (for example `r1.wcs_125c.extracted_ohm = 1
 | BL | 3.185 fF | 2.993 fF |
 | BLb | 3.185 fF | 2.984 fF |
 
-The read bench adds 3.19 fF (BITCELL_BL_WIRE_FF), so the wire check passes before and fails after, and `make study` exits with 1 until that figure follows the new layout. BL couples less to PD (0.411 to 0.284 fF) and to RWL (0.374 to 0.287 fF), because the PD column steps away from BL past the link and RWL no longer runs beside the read NMOS drain.
+The read bench added 3.19 fF a bit cell (BITCELL_BL_WIRE_FF in `khufusesizer/benches/column.py`), which the wire check passed before and failed after, so that figure is now 2.99 fF. BL couples less to PD (0.411 to 0.284 fF) and to RWL (0.374 to 0.287 fF), because the PD column steps away from BL past the link and RWL no longer runs beside the read NMOS drain.
 
 ## Series elements
 

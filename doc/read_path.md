@@ -87,7 +87,7 @@ Until the read timer exists, the benches drive the control lines with ideal 100 
 | 15.0 | SAENb rises, the load turns off and RWL falls |
 | 19.5 | DOUT is sampled again |
 
-PD and PDb return to VSS through an sg13_hv_nmos of 20/0.45 um in 2 fingers with its gate at VIO, drawn in the bench. That is the planned pull-down of pd_driver, so the read figures will not improve when the driver arrives. A schematic column also gets, on each bit line, the wire capacitance of R extracted bit cells (3.19 fF each, the sum of Magic's capacitances on BL in the extracted efuse_bitcell of `make study`), because its own wiring is not drawn yet. Every link of the column is a resistor whose value the bench sets.
+PD and PDb return to VSS through an sg13_hv_nmos of 20/0.45 um in 2 fingers with its gate at VIO, drawn in the bench. That is the planned pull-down of pd_driver, so the read figures will not improve when the driver arrives. A schematic column also gets, on each bit line, the wire capacitance of R extracted bit cells (2.99 fF each, the sum of Magic's capacitances on BL in the extracted efuse_bitcell of `make study`), because its own wiring is not drawn yet. Every link of the column is a resistor whose value the bench sets.
 
 ## Benches
 
