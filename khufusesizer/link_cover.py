@@ -15,8 +15,9 @@ VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 CONDUCTORS = (*METALS, *[f"{metal}.filler" for metal in METALS], *VIAS)
 
 # Fill blocked over every link body. Activ is left out, because its fill keeps 1 um from NWell (AFil.d), which
-# the n-well check holds round every body, and Activ.nofill over a body makes Magic lose the rsil.
-NOFILL = tuple(f"{layer}.nofill" for layer in ("GatPoly", *METALS))
+# the n-well check holds round every body, and Activ.nofill over a body makes Magic lose the rsil. The metal nofill
+# layers are left out, because Magic's extraction reads them as shields and the cells cannot draw them yet.
+NOFILL = ("GatPoly.nofill",)
 
 
 def check(path, cell_name=None):

@@ -35,7 +35,7 @@ FAILS = [
     *[(f"over_{layer}", 1, 1, f"{layer} over the body at (0, 2; 0.5, 3) um")
       for layer in link_cover.CONDUCTORS if layer not in link_cover.VIAS],
     *[(f"open_{layer}", 1, 1, f"{layer} leaves the body open at (0, 0; 0.5, 5) um") for layer in link_cover.NOFILL],
-    ("short_block", 1, 1, "Metal4.nofill leaves the body open at (0, 4.995; 0.5, 5) um"),
+    ("short_block", 1, 1, "GatPoly.nofill leaves the body open at (0, 4.995; 0.5, 5) um"),
     ("two_links_first_bad", 1, 2, "Metal4 over the body at (0, 1; 0.5, 1.5) um"),
     ("two_links_second_bad", 1, 2, "Metal4 over the body at (5, 1; 5.5, 1.5) um"),
 ]

@@ -34,7 +34,7 @@ STOP = 2 * PERIOD
 # Wire capacitance of one bit cell on BL and on BLb, fF: the sum of Magic's capacitances on the net in the
 # extracted efuse_bitcell, which make study prints and holds to this value within 2%. A schematic column gets it
 # times its rows on each bit line.
-BITCELL_BL_WIRE_FF = 2.99
+BITCELL_BL_WIRE_FF = 3.08
 
 # Planned pull-down of each of PD and PDb in pd_driver, gate at VIO
 PULL_DOWN = "sg13_hv_nmos w=20u l=0.45u ng=2"

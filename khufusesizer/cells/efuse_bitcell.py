@@ -40,7 +40,9 @@ READ_LEFT = 6.0
 PROGRAM_X = RING + 1.7
 
 # Layers whose fill is blocked over each link, Activ drawn apart
-NOFILL = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+# Fill blocked over each link's island. The metal nofill layers are left out, because the kit's Magic technology,
+# which extraction uses, reads them as obstructions that shield wiring capacitance (PD lost 12% of its capacitance).
+NOFILL = ("GatPoly",)
 
 
 @dataclass(frozen=True)

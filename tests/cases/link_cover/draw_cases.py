@@ -106,8 +106,8 @@ def draw(folder):
         one(f"open_{layer}", lambda d, n, layer=layer: d.linked(n, skip=layer))
 
     def short(drawing, name):
-        top = drawing.linked(name, skip="Metal4.nofill")
-        drawing.box(top, "Metal4.nofill", -1.0, -1.5, 1.5, 4.995)
+        top = drawing.linked(name, skip="GatPoly.nofill")
+        drawing.box(top, "GatPoly.nofill", -1.0, -1.5, 1.5, 4.995)
 
     one("short_block", short)
 
