@@ -7,7 +7,7 @@ The figures below come from two runs of `make study` with KLayout 0.30.8, signof
 | Run | Commit | Layout |
 |---|---|---|
 | before | 30daf00 | RWL crosses both link bodies on Metal2 and the PD and PDb columns run over them on Metal3, PD via stacks of 12 cuts |
-| after | 2bba03e | no metal or via over a link body (RWL along the bottom of the cell, PD and PDb step aside past the bodies), PD via stacks of 15 cuts, nofill over the links |
+| after | 52aecc4 | no metal or via over a link body (RWL along the bottom of the cell, PD and PDb step aside past the bodies), PD via stacks of 15 cuts, GatPoly.nofill and Activ.nofill over the links |
 
 `make study` draws the GDS, runs `signoff extract signoff/efuse_otp.toml efuse_bitcell` and then `python3 studies/bitcell_extraction/run.py`. The before figures equal those of the first run of this study, on the layout of commit 56cff14.
 
@@ -27,10 +27,12 @@ It prints figures as `name = number` (for example `r1.wcs_125c.extracted_ohm = 1
 
 | Bit line | Before | After |
 |---|---|---|
-| BL | 3.185 fF | 2.993 fF |
-| BLb | 3.185 fF | 2.984 fF |
+| BL | 3.185 fF | 3.076 fF |
+| BLb | 3.185 fF | 3.076 fF |
 
-The read bench added 3.19 fF a bit cell (BITCELL_BL_WIRE_FF in `khufusesizer/benches/column.py`), which the wire check passed before and failed after, so that figure is now 2.99 fF. BL couples less to PD (0.411 to 0.284 fF) and to RWL (0.374 to 0.287 fF), because the PD column steps away from BL past the link and RWL no longer runs beside the read NMOS drain.
+The read bench added 3.19 fF a bit cell (BITCELL_BL_WIRE_FF in `khufusesizer/benches/column.py`), and now adds 3.08 fF. BL couples less to PD (0.411 to 0.373 fF) and to RWL (0.374 to 0.287 fF), because the PD column steps away from BL past the link and RWL no longer runs beside the read NMOS drain.
+
+The metal nofill layers are not drawn over the links. Drawn over each link's island, as they were in commit 2bba03e, they took PD from 5.34 to 4.71 fF and BL from 3.08 to 2.99 fF in the extraction, with every resistor unchanged, because the kit's Magic technology reads them as fill obstructions on the metal planes, which shield the wiring. The extraction would then no longer describe the drawn metal. GatPoly.nofill and Activ.nofill move PD by 0.3% and leave BL as it is.
 
 ## Series elements
 
