@@ -1,7 +1,11 @@
 # bl_column
 
 import sys
+from dataclasses import dataclass
 
+import klayout.db as db
+
+from ..errors import InputError
 from . import common, efuse_bitcell, sa_dff
 from .common import Device
 from .drawing import Painter, microns, mos, pcell
@@ -32,107 +36,185 @@ def netlist(devices, source):
 
 # Floorplan, um
 RAIL = 0.6
-GAP = 1.0
-PAD = 0.25
-GATE_REACH = 0.55
-ROW_HALF = 0.25
+ROW = 0.5
+STRAP_X = 0.3
 STRAP = 0.6
 TAP = 1.0
-WELL_ENCLOSURE = 0.4
+TAP_INSET = 1.0
+TIE = 0.95
+TOP_MARGIN = 0.3
 
 
-def place_pair(draw, kit, layout, size, bottom, gate_below, supply_y, centre, lines):
-    """Place two equal devices side by side in the same orientation and wire them.
+@dataclass(frozen=True)
+class Turned:
+    """A one-finger MOS PCell turned so that its current runs along y, and its boxes in the turned frame."""
 
-    Both drains face the middle and are taken on Metal2 over the device's gate to its bit line in 'lines', so
-    that BL and BLb see the same wiring. The outer strips are the sources, run to supply_y. The gate is
-    contacted above the active, or below it when gate_below is set, and the contact's y is returned.
-    """
+    cell: object
+    rotation: int
+    active: object
+    source: object
+    drain: object
+    gate: object
+
+    def moved(self, x, y):
+        shift = db.DVector(x, y)
+        return Turned(self.cell, self.rotation, self.active.moved(shift), self.source.moved(shift),
+                      self.drain.moved(shift), self.gate.moved(shift))
+
+
+@dataclass(frozen=True)
+class Spacing:
+    """Spaces and pads from the kit's rules, in um."""
+
+    metal1: float
+    metal2: float
+    row: float
+    via_pad: float
+    poly_pad: float
+    half_gap: float
+
+    @classmethod
+    def of(cls, kit, line_width):
+        metal1 = max(kit.rule("M1.b"), kit.rule("M1.e"))
+        metal2 = max(kit.rule("M2.b"), kit.rule("M2.e"))
+        poly_pad = kit.rule("Cnt.a") + 2 * kit.rule("Cnt.d")
+        via_pad = max([kit.rule(f"V{number}.a") + 2 * kit.rule(f"V{number}.c1") for number in (1, 2)]
+                      + [kit.rule("M2.d") / line_width])
+
+        # Keep the gate contacts of a pair apart by their poly and by their Metal1 pads
+        by_poly = kit.rule("Gat.d") + poly_pad + kit.rule("Gat.b") / 2
+        by_metal = kit.rule("Gat.d") + poly_pad / 2 + ROW / 2 + metal1 / 2
+        return cls(metal1, metal2, max(metal1, metal2), up(kit, via_pad), poly_pad, up(kit, max(by_poly, by_metal)))
+
+
+def up(kit, value):
+    """A length rounded up to the grid."""
+    below, above = kit.nearest(value)
+    return below if kit.on_grid(value) else above
+
+
+def turned(kit, layout, size, source_below):
+    """The PCell of a size, turned so that its source strip lies below its drain strip or above it."""
     device = mos(kit, layout, size)
-    cell, active, lefts, strip = device.cell, device.active, device.lefts, device.strip
-    top = bottom + size["w_um"]
-    gate_y = bottom - GATE_REACH if gate_below else top + GATE_REACH
+    rotation = 90 if source_below else 270
+    turn = db.DCplxTrans(1, rotation, False, 0, 0)
+    active = device.active
+
+    def across(span):
+        return db.DBox(span[0], active.bottom, span[1], active.top).transformed(turn)
+
+    return Turned(device.cell, rotation, active.transformed(turn), across(device.strips[0]),
+                  across(device.strips[-1]), across(device.gates[0]))
+
+
+def place_device(draw, kit, spacing, device, inner, bottom, row, line, supply):
+    """Draw the left device of a pair with its active's inner end at x = inner and its bottom at y = bottom."""
+    shift = (inner - device.active.right, bottom - device.active.bottom)
+    draw.place(device.cell, *shift, device.rotation)
+    placed = device.moved(*shift)
+    active, source, drain, gate = placed.active, placed.source, placed.drain, placed.gate
+
+    # Source to its supply
+    draw.box("Metal1", source.left, min(source.bottom, supply), source.right, max(source.top, supply))
+
+    # Drain to the bit line
+    middle = drain.center().y
+    draw.box("Metal1", min(line[0], drain.left), drain.bottom, max(line[1], drain.right), drain.top)
+    for number in (1, 2):
+        draw.via(number, line[0], middle - spacing.via_pad / 2, line[1], middle + spacing.via_pad / 2)
+
+    # Gate to its row on a poly runner past the inner end
+    runner = active.right + kit.rule("Gat.d")
+    centre = runner + spacing.poly_pad / 2
     contact = kit.rule("Cnt.a")
-    enclosure = kit.rule("Cnt.c")
-    pad_width = max(size["l_um"], contact + 2 * enclosure)
-    middle = (bottom + top) / 2
-    for left, line, inner in zip((centre - GAP / 2 - active.width(), centre + GAP / 2), lines, (-1, 0)):
-        draw.place(cell, left, bottom)
-
-        # Source to the supply
-        source = left + lefts[-1 - inner]
-        draw.box("Metal1", source, min(supply_y, bottom), source + strip, max(supply_y, top))
-
-        # Gate contact on a poly pad
-        gate = left + lefts[0] + strip + (lefts[-1] - lefts[0] - strip) / 2
-        edge = bottom if gate_below else top
-        draw.box("GatPoly", gate - size["l_um"] / 2, min(edge, gate_y), gate + size["l_um"] / 2, max(edge, gate_y))
-        draw.box("GatPoly", gate - pad_width / 2, gate_y - contact / 2 - enclosure,
-                 gate + pad_width / 2, gate_y + contact / 2 + enclosure)
-        draw.box("Cont", gate - contact / 2, gate_y - contact / 2, gate + contact / 2, gate_y + contact / 2)
-        draw.via(1, gate - PAD, gate_y - PAD, gate + PAD, gate_y + PAD)
-
-        # Drain to the bit line
-        drain = left + lefts[inner] + strip / 2
-        reach = min(PAD, size["w_um"] / 2 - 0.05)
-        draw.via(1, drain - 0.18, middle - reach, drain + 0.18, middle + reach)
-        draw.box("Metal2", min(drain - 0.18, line[0]), middle - reach, max(drain + 0.18, line[1]), middle + reach)
-        draw.via(2, line[0], middle - reach, line[1], middle + reach)
-    return gate_y
+    draw.box("GatPoly", active.right, gate.bottom, runner + spacing.poly_pad, gate.top)
+    draw.box("GatPoly", runner, min(gate.bottom, row - spacing.poly_pad / 2),
+             runner + spacing.poly_pad, max(gate.top, row + spacing.poly_pad / 2))
+    draw.box("Cont", centre - contact / 2, row - contact / 2, centre + contact / 2, row + contact / 2)
+    draw.via(1, centre - ROW / 2, row - ROW / 2, centre + ROW / 2, row + ROW / 2)
 
 
 def draw(kit, layout, sizes, source):
     """Draw the cell into a layout and return its top cell."""
     devices = sizes.get(NAME)
     common.check(sys.modules[__name__], devices, source)
+    for name, size in devices.items():
+        if size["fingers"] != 1:
+            raise InputError(source, f"{NAME} {name} must have one finger in this layout")
     frame = efuse_bitcell.sized_frame(kit, sizes, source)
-    width, centre = frame.width, frame.width / 2
-    normal, test, precharge = devices["MP1"], devices["MP3"], devices["MN1"]
+    width = frame.width
+    spacing = Spacing.of(kit, frame.bl[1] - frame.bl[0])
+    inner = width / 2 - spacing.half_gap
+
+    # Turn every device so that its current runs along y
+    # A pair is then drawn as a device and its mirror image about the middle, which keeps both sources on the same
+    # side and gives BL and BLb the same wiring.
+    normal = turned(kit, layout, devices["MP1"], True)
+    test = turned(kit, layout, devices["MP3"], False)
+    precharge = turned(kit, layout, devices["MN1"], False)
+
+    # Check that each pair fits inside the well and clear of the VDD straps
+    least = max(sa_dff.EDGE + kit.rule("NW.c"), STRAP_X + STRAP + spacing.metal1)
+    for name, device in (("MP1", normal), ("MP3", test), ("MN1", precharge)):
+        if inner - device.active.width() < least - 1e-6:
+            raise InputError(source, f"{NAME} {name} is {common.number(devices[name]['w_um'])} um wide, but the "
+                                     f"bit cell's pitch of {common.number(width)} um leaves room for "
+                                     f"{common.number(inner - least)} um")
+    tap = pcell(kit, layout, "ntap1", {"w": microns(kit.snap(width - 2 * TAP_INSET)), "l": microns(TAP)})
+    tie = pcell(kit, layout, "ptap1", {"w": microns(kit.snap(width - 2 * TAP_INSET)), "l": microns(TIE)})
+    tie_implant = -tie.dbbox_per_layer(layout.layer(*kit.layer("pSD"))).bottom
+
+    # Stack the rows, bottom to top
+    # The normal loads stand on the VDD rail with their drains up, and the test loads and the precharge NMOS hang
+    # from their supplies with their drains down, so that each control row lies between two rows of drains.
+    normal_bottom = RAIL
+    normal_drain = normal_bottom + normal.drain.center().y - normal.active.bottom
+    normal_gate = normal_drain + spacing.via_pad / 2 + spacing.row + ROW / 2
+    test_gate = normal_gate + ROW + spacing.row
+    test_drain = test_gate + ROW / 2 + spacing.row + spacing.via_pad / 2
+    test_bottom = test_drain - (test.drain.center().y - test.active.bottom)
+    test_top = test_bottom + test.active.height()
+    bus_bottom = up(kit, test_top + max(kit.rule("Act.b"), kit.rule("pSD.c") + kit.rule("pSD.d")))
+    bus_top = bus_bottom + TAP
+    well_top = bus_top + kit.rule("NW.e")
+    precharge_gate = bus_top + spacing.row + ROW / 2
+    precharge_drain = precharge_gate + ROW / 2 + spacing.row + spacing.via_pad / 2
+    precharge_bottom = max(precharge_drain - (precharge.drain.center().y - precharge.active.bottom),
+                           well_top + kit.rule("NW.d"))
+    precharge_top = precharge_bottom + precharge.active.height()
+    gate_top = precharge_bottom + precharge.gate.top - precharge.active.bottom
+    vss_bottom = up(kit, max(precharge_top + kit.rule("Act.b"), precharge_top + kit.rule("pSD.d") + tie_implant,
+                             gate_top + kit.rule("pSD.j") + tie_implant))
+    height = up(kit, vss_bottom + TIE + TOP_MARGIN)
+
+    # Draw the left device of each pair and its mirror image
     top = layout.create_cell(NAME)
     draw = Painter(kit, layout, top, width)
-    lines = (frame.bl, frame.blb)
-    row_gap = 2 * ROW_HALF + kit.rule("M2.b") + 0.09
-
-    # Normal loads over the VDD rail, gates up to LOADb_NORMAL
-    normal_bottom = RAIL + 0.4
-    normal_gate = place_pair(draw, kit, layout, normal, normal_bottom, False, 0.0, centre, lines)
-
-    # Test loads, gates down to LOADb_TEST, sources up to the VDD bus
-    test_gate = normal_gate + row_gap
-    test_bottom = test_gate + GATE_REACH
-    bus_bottom = test_bottom + test["w_um"] + 0.4
-    bus_top = bus_bottom + TAP
-    place_pair(draw, kit, layout, test, test_bottom, True, bus_bottom, centre, lines)
-
-    # Precharge NMOS, gates down to PRECHARGE, sources up to the VSS rail
-    well_top = bus_top + WELL_ENCLOSURE
-    precharge_gate = well_top + 0.6
-    precharge_bottom = precharge_gate + GATE_REACH
-    vss_bottom = precharge_bottom + precharge["w_um"] + 0.6
-    height = kit.snap(vss_bottom + TAP - 0.05 + 0.3)
-    place_pair(draw, kit, layout, precharge, precharge_bottom, True, vss_bottom, centre, lines)
+    for mirror in (False, True):
+        side = Painter(kit, layout, top, width, mirror)
+        place_device(side, kit, spacing, normal, inner, normal_bottom, normal_gate, frame.bl, 0.0)
+        place_device(side, kit, spacing, test, inner, test_bottom, test_gate, frame.bl, bus_bottom)
+        place_device(side, kit, spacing, precharge, inner, precharge_bottom, precharge_gate, frame.bl, vss_bottom)
 
     # VDD rail, bus, end straps and the n-well tie
     draw.box("Metal1", 0, 0, width, RAIL)
     draw.box("Metal1", 0, bus_bottom, width, bus_top)
-    for left in (0.3, width - 0.3 - STRAP):
+    for left in (STRAP_X, width - STRAP_X - STRAP):
         draw.box("Metal1", left, 0, left + STRAP, bus_top)
-    tap = pcell(kit, layout, "ntap1", {"w": microns(kit.snap(width - 2.0)), "l": microns(TAP)})
-    draw.place(tap, 1.0, bus_bottom)
+    draw.place(tap, TAP_INSET, bus_bottom)
     # Take sa_dff's well edges, because a step where the two wells meet leaves a notch in the generated nBuLay
     draw.box("NWell", sa_dff.EDGE, 0, width - sa_dff.EDGE, well_top)
 
     # VSS rail over the substrate tie
     draw.box("Metal1", 0, vss_bottom, width, height)
-    tie = pcell(kit, layout, "ptap1", {"w": microns(kit.snap(width - 2.0)), "l": microns(kit.snap(height - 0.3 - vss_bottom))})
-    draw.place(tie, 1.0, vss_bottom)
+    draw.place(tie, TAP_INSET, vss_bottom)
 
     # Control rows and bit lines
     rows = {"LOADb_NORMAL": normal_gate, "LOADb_TEST": test_gate, "PRECHARGE": precharge_gate}
     for name, y in rows.items():
-        draw.box("Metal2", 0, y - ROW_HALF, width, y + ROW_HALF)
-        draw.label(PORT_METALS[name], name, 0, y - ROW_HALF, 1.0, y + ROW_HALF)
-    for name, line in zip(("BL", "BLb"), lines):
+        draw.box("Metal2", 0, y - ROW / 2, width, y + ROW / 2)
+        draw.label(PORT_METALS[name], name, 0, y - ROW / 2, 1.0, y + ROW / 2)
+    for name, line in zip(("BL", "BLb"), (frame.bl, frame.blb)):
         draw.box("Metal3", line[0], 0, line[1], height)
         draw.label(PORT_METALS[name], name, line[0], height - 1.0, line[1], height)
     draw.label(PORT_METALS["VDD"], "VDD", 0, 0, 1.0, RAIL)
