@@ -44,6 +44,11 @@ TAP_INSET = 1.0
 TIE = 0.95
 TOP_MARGIN = 0.3
 
+# Layers whose fill is kept off the matched rows
+# Metal fill is not blocked here, because Magic reads Metal1.nofill to Metal5.nofill as obstructions that stand in
+# for metal when it extracts capacitance, which drops most of the coupling of the wires beside them.
+NOFILL = ("Activ", "GatPoly")
+
 
 @dataclass(frozen=True)
 class Turned:
@@ -208,6 +213,18 @@ def draw(kit, layout, sizes, source):
     # VSS rail over the substrate tie
     draw.box("Metal1", 0, vss_bottom, width, height)
     draw.place(tie, TAP_INSET, vss_bottom)
+
+    # Block fill over the matched rows
+    # Cut Activ.nofill round the active, poly and contacts, because Magic reads it as an obstruction on the plane
+    # that holds all three, where it would replace the gate runners and part each gate from its row.
+    bands = (db.DBox(0, normal_bottom, width, bus_bottom), db.DBox(0, precharge_gate - ROW / 2, width, vss_bottom))
+    drawn = db.Region()
+    for layer in ("Activ", "GatPoly", "Cont"):
+        drawn += db.Region(top.begin_shapes_rec(draw.index(layer)))
+    for layer in NOFILL:
+        for band in bands:
+            blocked = db.Region(band.to_itype(layout.dbu))
+            top.shapes(draw.index(f"{layer}.nofill")).insert(blocked - drawn if layer == "Activ" else blocked)
 
     # Control rows and bit lines
     rows = {"LOADb_NORMAL": normal_gate, "LOADb_TEST": test_gate, "PRECHARGE": precharge_gate}
