@@ -119,16 +119,16 @@ def place_device(draw, kit, spacing, device, inner, bottom, row, line, supply):
     placed = device.moved(*shift)
     active, source, drain, gate = placed.active, placed.source, placed.drain, placed.gate
 
-    # Source to its supply
+    # Run the source to its supply
     draw.box("Metal1", source.left, min(source.bottom, supply), source.right, max(source.top, supply))
 
-    # Drain to the bit line
+    # Take the drain to the bit line
     middle = drain.center().y
     draw.box("Metal1", min(line[0], drain.left), drain.bottom, max(line[1], drain.right), drain.top)
     for number in (1, 2):
         draw.via(number, line[0], middle - spacing.via_pad / 2, line[1], middle + spacing.via_pad / 2)
 
-    # Gate to its row on a poly runner past the inner end
+    # Contact the gate on a poly runner past the inner end, under its row
     runner = active.right + kit.rule("Gat.d")
     centre = runner + spacing.poly_pad / 2
     contact = kit.rule("Cnt.a")
