@@ -10,6 +10,7 @@ import klayout.db as db
 
 from . import kit as kit_data
 from .errors import InputError
+from .nwell import load
 from .output import folder_for_output, read_text
 
 HEADER = "layer area_um2 left bottom right top"
@@ -17,28 +18,12 @@ TEXT_HEADER = "text layer x y string"
 SUFFIX = ".layers.txt"
 
 
-def read_layout(path):
-    """A layout and its one top cell, or an InputError naming the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(path, "no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(path, f"cannot be read as a layout ({str(error).split(' in Layout.read')[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise InputError(path, f"holds {len(tops)} top cells, not one")
-    return layout, tops[0]
-
-
 def summary(path, kit=None):
     """The layer lines (kit name, merged area in um2, bounding box in um) and the text lines (layer, string,
     position in um) of the flattened top cell."""
     kit = kit or kit_data.load()
     names = {number: name for name, number in reversed(list(kit.layers.items()))}
-    layout, top = read_layout(path)
+    layout, top = load(path)
     shapes, texts = [], []
     for index in layout.layer_indexes():
         info = layout.get_info(index)

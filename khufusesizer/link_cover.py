@@ -1,13 +1,12 @@
 # Link cover check
 
-import argparse
 import sys
 
 import klayout.db as db
 
 from . import kit as kit_data
 from .errors import InputError
-from .nwell import POLYRES, RES, flat, load, place, shapes
+from .nwell import POLYRES, RES, command, flat, load, place, shapes
 
 # Conductors kept off every link body, fill included
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -65,26 +64,8 @@ def check(path, cell_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m khufusesizer.link_cover",
-        description="Check that no metal or via lies over any rsil link body and that fill is blocked over it.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell", help="cell to check (default: the single top cell)")
-    arguments = parser.parse_args(argv)
-
-    try:
-        lines, links, failed = check(arguments.gds, arguments.cell)
-    except InputError as error:
-        print(f"link cover: error: {error}", file=sys.stderr)
-        return 2
-
-    for line in lines:
-        print(line)
-    if failed:
-        print(f"link cover: FAIL ({failed} of {links} links)")
-        return 1
-    print(f"link cover: PASS ({links} link{'s' if links > 1 else ''})")
-    return 0
+    return command("link cover", "Check that no metal or via lies over any rsil link body and that fill is blocked "
+                                 "over it.", check, argv)
 
 
 if __name__ == "__main__":

@@ -150,27 +150,31 @@ def check(path, cell_name=None):
     return lines, len(body_list), len(failed)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m khufusesizer.nwell",
-        description="Check that every rsil link lies on its own floating NWell island.")
+def command(label, description, check_layout, argv=None):
+    """Run a link check on a GDS from the command line: 0 when every link passes, 1 when one fails, 2 on bad input."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m khufusesizer.{label.replace(' ', '_')}",
+                                     description=description)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the single top cell)")
     arguments = parser.parse_args(argv)
 
     try:
-        lines, links, failed = check(arguments.gds, arguments.cell)
+        lines, links, failed = check_layout(arguments.gds, arguments.cell)
     except InputError as error:
-        print(f"nwell: error: {error}", file=sys.stderr)
+        print(f"{label}: error: {error}", file=sys.stderr)
         return 2
 
     for line in lines:
         print(line)
     if failed:
-        print(f"nwell: FAIL ({failed} of {links} links)")
+        print(f"{label}: FAIL ({failed} of {links} links)")
         return 1
-    print(f"nwell: PASS ({links} link{'s' if links > 1 else ''})")
+    print(f"{label}: PASS ({links} link{'s' if links > 1 else ''})")
     return 0
+
+
+def main(argv=None):
+    return command("nwell", "Check that every rsil link lies on its own floating NWell island.", check, argv)
 
 
 if __name__ == "__main__":

@@ -3,56 +3,16 @@
 import os
 import sys
 
-import pya
-
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
-from khufusesizer import kit as kit_data  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from link_drawing import Drawing, draw_all, refused_cases  # noqa: E402
 from khufusesizer import link_cover  # noqa: E402
-from khufusesizer.errors import InputError  # noqa: E402
-
-# Kit layers
-try:
-    KIT = kit_data.load()
-except InputError as error:
-    print(f"draw_cases: {error}", file=sys.stderr)
-    sys.exit(2)
 
 # Link body at the origin, um (0..0.5 by 0..5), and the area its fill blocks cover
 BLOCK = (-1.0, -1.5, 1.5, 6.5)
 
 
-def fail(message):
-    """Stop with an error; klayout exits 0 on SystemExit with a message, so give a code."""
-    print(f"draw_cases: {message}", file=sys.stderr)
-    sys.exit(2)
-
-
-class Drawing:
-    """One layout file with one or more top cells."""
-
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.technology_name = KIT.technology
-        self.cells = {}
-
-    def device(self, name):
-        """Make a kit PCell on first use, so that no unused cell becomes a top cell."""
-        if name not in self.cells:
-            parameters = {"w": "0.5u", "l": "5u"} if name == "rsil" else {}
-            cell = self.layout.create_cell(name, KIT.pcell_library, parameters)
-            if cell is None:
-                fail(f"the kit has no PCell {name} (is KLAYOUT_PATH set to the kit's klayout folder?)")
-            self.cells[name] = cell
-        return self.cells[name]
-
-    def top(self, name):
-        return self.layout.create_cell(name)
-
-    def place(self, top, child, x, y, rotation=0):
-        top.insert(pya.DCellInstArray(child.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
-
-    def box(self, top, layer, left, bottom, right, top_edge):
-        top.shapes(self.layout.layer(*KIT.layer(layer))).insert(pya.DBox(left, bottom, right, top_edge))
+class CoverDrawing(Drawing):
+    """Links with metal on their heads and fill blocks over them."""
 
     def linked(self, name, x=0.0, skip=None, block=BLOCK):
         """A link at x with metal and vias on both heads and every fill block over it, less the one named."""
@@ -72,18 +32,12 @@ class Drawing:
                 self.box(top, layer, x + left, bottom, x + right, top_edge)
         return top
 
-    def write(self, path):
-        self.layout.write(path)
-        print(f"draw_cases: wrote {path}")
 
-
-def draw(folder):
-    os.makedirs(folder, exist_ok=True)
+def cases():
+    found = []
 
     def one(name, build):
-        drawing = Drawing()
-        build(drawing, name)
-        drawing.write(os.path.join(folder, f"{name}.gds"))
+        found.append((name, build))
 
     # Clean link, and metal that ends exactly at the body's side and end
     one("clean", lambda d, n: d.linked(n))
@@ -124,24 +78,11 @@ def draw(folder):
     one("two_links_first_bad", lambda d, n: two(d, n, 0.0))
     one("two_links_second_bad", lambda d, n: two(d, n, 5.0))
 
-    # No link at all
-    def no_link(drawing, name):
-        top = drawing.top(name)
-        drawing.place(top, drawing.device("nmos"), 0, 0)
-        drawing.box(top, "Metal3", 0, 0, 1, 1)
+    # No link at all, and two top cells
+    refused_cases(one, "Metal3")
 
-    one("no_link", no_link)
-
-    # Two top cells
-    def two_tops(drawing, name):
-        drawing.linked("clean")
-        drawing.box(drawing.top("spare"), "Metal1", 0, 0, 1, 1)
-
-    one("two_tops", two_tops)
+    return found
 
 
 # Folder from -rd folder=PATH
-target = globals().get("folder")
-if not target:
-    fail("give the output folder with klayout -zz -rd folder=PATH -r draw_cases.py")
-draw(target)
+draw_all(globals().get("folder"), CoverDrawing, cases())

@@ -67,7 +67,7 @@ The layout is 20.6 um wide, the bit cell's pitch, and 13.04 um tall, so it sits 
 
 Each read cell is drawn by its cell module with the kit's SG13_dev PCells, at the bit cell's width, so that it sits under the bit cells of a column. BL and BLb run on Metal3 at the bit cell's x positions through the whole cell, and the control inputs run on Metal2 rows across it. Metal3 carries nothing else, so PD and PDb can continue down the column later. `make gds` writes every drawn cell to `build/gds`.
 
-bl_column is 20.6 x 11.0 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well, the normal pair over the VDD rail and the test pair above it, under a VDD bus that ties the well. The two devices of each pair stand side by side in the same orientation, so that they match each other. Both drains face the middle and reach BL and BLb on Metal2 over their own gates, so the two bit lines see the same wiring (3.48 fF each in the extraction of bl_column alone). The precharge pair sits under the VSS rail and its substrate tie. Metal1 straps at both ends join the VDD bus to the rail.
+bl_column is 20.6 x 10.275 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well under a VDD bus that ties the well. Every device is turned so that its current runs along the bit lines, and the right device of each pair is the mirror image of the left one about the cell's middle. Both devices of a pair therefore have their source on the same side, current flows the same way in both, and BL and BLb see mirror-image wiring (2.88 fF each in the extraction of bl_column alone, 3.48 fF each in the earlier layout whose load pairs had their sources facing outward). The normal loads stand on the VDD rail with their drains up, and the test loads and the precharge NMOS hang from their supplies with their drains down, so each control row lies between two rows of drains. The positions follow the sizes and the kit's rules, and the generator refuses a device with more than one finger or one wider than the pitch allows (8.6 um at 20.6 um). Activ.nofill and GatPoly.nofill cover the matched rows, cut round the drawn active, poly and contacts, because Magic reads them as an obstruction that would replace the gate poly. The metal nofill layers are not drawn (see `signoff/pending`), because Magic reads them as shields and the extracted wiring capacitance would no longer describe the drawn metal.
 
 efuse_column_R stacks its parts from the bottom up: sa_dff, bl_column, then the R bit cells at the bit cell's pitch of 24.55 um, row 0 first. efuse_column_4 is 20.66 x 122.24 um (2525.5 um2), the bounding box of the GDS that `make gds` drew on commit 2d481b2. The bit cell's pSD around its guard ring reaches 0.03 um past each side of the 20.6 um pitch, which makes the box 0.06 um wider than the pitch. VDD of sa_dff and bl_column meet at their common edge. VSS of every part reaches a Metal4 strap at the left edge through a via stack on the part's VSS pin. Every port of the column is labelled in its top cell, at the pin of the first part that carries it. The column's generator refuses parts of different widths.
 
