@@ -1,0 +1,13 @@
+* BL's total 2.005% above BLb's
+.subckt sa_dff BL BLb SAENb DOUT VDD VSS
+X0 q BLb tail VDD sg13_lv_pmos w=1u l=0.5u
+X1 p BL tail VDD sg13_lv_pmos w=1u l=0.5u
+Cw0 BL BLb 1e-15
+Cw1 BL VDD 0.8399f
+Cw2 BLb VDD
++ 0.8f
+Cw3 BL tail 0.15f
+Cw4 BLb tail 0.15f
+Cw5 tail VDD 2f
+Cw6 BL BL 1f
+.ends sa_dff
