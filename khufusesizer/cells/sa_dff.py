@@ -1,6 +1,8 @@
 # sa_dff
 
+import math
 import sys
+from dataclasses import dataclass
 
 from ..errors import InputError
 from . import common, efuse_bitcell
@@ -43,36 +45,32 @@ NOTES = ("A lower BL draws less current in MP2, so SET rises when BL is above BL
 # Devices drawn as fingers of one PCell, which share a diffusion
 FINGER_PAIRS = (("MN5", "MN3"), ("MP6", "MP7"), ("MN7", "MN8"))
 
-# Floorplan, um
+# Devices whose finger count the layout draws; every other device has one finger
+FINGERED = ("MP2", "MP3")
+
+# Cell frame, um. bl_column takes EDGE for its well edges.
 RAIL = 0.6
 EDGE = 0.35
-INSIDE = 0.3
-TRACK = 0.3
-PITCH = 1.6
-PAD = 0.3
+PTAP = 0.5
 TAP = 0.6
-MATCHED_ROW = 6
-NOR_X = 0.75
-RESET_X = 2.35
-TAIL_X = 3.1
+INSIDE = 0.3
 
-# The two inner halves stand this far apart, which leaves room between them for the crossings of the track pairs
-CENTRE_GAP = 2.9
+# Reach of the gate pads beside a part, from its gate, um
+NOR_REACH = 0.64
+LATCH_REACH = 0.55
 
-# The outer halves of the input pair stand next to the dummies, which couple P a little more to VDD than Q, so Q's
-# track runs this much further out at both ends. A longer Q moves the offset up by about 3 mV per um at every corner,
-# and the slow corner sits about 2.5 mV above the others, so this length centres the three.
-Q_TRIM = 0.2
-
-# The ntap1 PCell draws nBuLay round its tap, which must stay NBL.b from the next column's, so the tap stops
-# this far from the sides.
-NTAP_INSET = 1.5
+# Crossings of track pairs take this much either side of the middle, um
+CROSSING = 0.66
 
 # The PCell leaves out the contacts of a finger narrower than this that is no whole number of 10 nm
 CONTACTED = 0.3
 
+# Matched rows about the middle: a dummy at each end and one in the middle, which gives every half the same neighbours
+ROLES = ("dummy", "A", "B", "middle", "B", "A", "dummy")
+
 # Mirror of each side's nets on the other side
-MIRRORED = {"RESET": "SET", "SET": "RESET", "DOUT": "DOUTb", "DOUTb": "DOUT", "P": "Q", "Q": "P"}
+MIRRORED = {"RESET": "SET", "SET": "RESET", "DOUT": "DOUTb", "DOUTb": "DOUT", "P": "Q", "Q": "P",
+            "P_INPUT": "Q_INPUT", "Q_INPUT": "P_INPUT"}
 
 
 def links():
@@ -95,15 +93,63 @@ def _half(kit, source, devices, name):
     return half
 
 
+def _input_half(kit, source, devices, name):
+    """Width and finger count of each half of an input device, which holds half the sizes' fingers, or one."""
+    size = devices[name]
+    if size["fingers"] > 1 and size["fingers"] % 2:
+        raise InputError(source, f"{NAME} {name} is drawn as two halves, so it must have one finger or an even "
+                                 f"count, not {size['fingers']}")
+    fingers = max(1, size["fingers"] // 2)
+    finger = kit.snap(size["w_um"] / (2 * fingers))
+    least, most = kit.minimum(size["model"])[0], kit.maximum(size["model"])[0]
+    uncontacted = finger < CONTACTED and abs(finger / 0.01 - round(finger / 0.01)) > 1e-6
+    if abs(2 * fingers * finger - size["w_um"]) > 1e-6 or not least <= finger <= most or uncontacted:
+        raise InputError(source, f"{NAME} {name} is drawn as two halves of {fingers} finger"
+                                 f"{'s' if fingers > 1 else ''} each, so {size['w_um']:g} um must split into "
+                                 f"{2 * fingers} contacted fingers of {least:g} to {most:g} um on the grid")
+    return kit.snap(fingers * finger), fingers
+
+
+def _up(value, step=0.05):
+    """A length rounded up to a step."""
+    return math.ceil(value / step - 1e-6) * step
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Spacings of the floorplan, from the kit's rules, um."""
+
+    metal: float
+    active: float
+    contact: float
+    pad: float
+    via: float
+    track: float
+    track_space: float
+    poly_to_active: float
+
+    @property
+    def track_pitch(self):
+        return self.track + self.track_space
+
+
+def rules(kit):
+    track = _up(kit.rule("V1.a") + 2 * kit.rule("V1.c1"))
+    return Rules(metal=kit.rule("M1.b"), active=kit.rule("Act.b"), contact=kit.rule("Cnt.a"),
+                 pad=kit.rule("Cnt.a") + 2 * kit.rule("Cnt.d"), via=kit.rule("V1.a") + 2 * kit.rule("V1.c1"),
+                 track=track, track_space=max(kit.rule("M2.b"), track), poly_to_active=kit.rule("Gat.d"))
+
+
 class Router:
     """Metal2 tracks at fixed heights, each drawn over the span of the Via1 stacks that land on it.
 
     A net given two heights lies on the first left of the middle and on the second right of it."""
 
-    def __init__(self, tracks, middle):
+    def __init__(self, tracks, middle, track):
         self.tracks = {net: height if isinstance(height, tuple) else (height, height)
                        for net, height in tracks.items()}
         self.middle = middle
+        self.track = track
         self.spans = {(net, right): [] for net in tracks for right in (False, True)}
 
     def height(self, draw, net, x):
@@ -111,105 +157,232 @@ class Router:
 
     def land(self, draw, net, left, right):
         bottom = self.height(draw, net, (left + right) / 2)
-        draw.via(1, left, bottom, right, bottom + TRACK)
+        draw.via(1, left, bottom, right, bottom + self.track)
         self.spans[net, draw.x((left + right) / 2) > self.middle] += [draw.x(left), draw.x(right)]
 
     def finish(self, draw, full=()):
         for net, (left, right) in self.tracks.items():
             spans = self.spans[net, False] + self.spans[net, True]
             if net in full:
-                draw.box("Metal2", 0, left, draw.width, left + TRACK)
+                draw.box("Metal2", 0, left, draw.width, left + self.track)
             elif left == right and spans:
-                draw.box("Metal2", min(spans), left, max(spans), left + TRACK)
+                draw.box("Metal2", min(spans), left, max(spans), left + self.track)
             else:
                 for side, bottom in ((False, left), (True, right)):
                     if self.spans[net, side]:
                         draw.box("Metal2", min(self.spans[net, side]), bottom, max(self.spans[net, side]),
-                                 bottom + TRACK)
+                                 bottom + self.track)
+
+
+@dataclass(frozen=True)
+class Parts:
+    """PCells of the cell's devices, each as drawn: halves of the matched and tail devices, fingers of the rest."""
+
+    inputs: object
+    latch_p: object
+    latch_n: object
+    tail: object
+    resets: object
+    nor_p: object
+    nor_n: object
+
+
+def _parts(kit, layout, devices, source):
+    for name, size in devices.items():
+        if name not in FINGERED and size["fingers"] != 1:
+            raise InputError(source, f"{NAME} {name} must have one finger in this layout")
+    for first, second in FINGER_PAIRS:
+        if devices[first] != devices[second]:
+            raise InputError(source, f"{NAME} {first} and {second} are drawn as fingers of one device, "
+                                     "so they must be equal")
+
+    # Split each matched device into two parallel halves
+    # The MN1 and MN2 halves of 0.25 um lie above the kit's least width and on 10 nm steps, so the PCell still
+    # contacts them, on a dogbone. The tail and the reset NMOS of P and Q split as well, one half on each side, so
+    # that both sides carry the same devices. Each side's reset PCell holds half of MN3, MN5 in two fingers and half
+    # of MN4.
+    width, fingers = _input_half(kit, source, devices, "MP2")
+    return Parts(
+        inputs=mos(kit, layout, devices["MP2"], width, fingers),
+        latch_p=mos(kit, layout, devices["MP4"], _half(kit, source, devices, "MP4")),
+        latch_n=mos(kit, layout, devices["MN1"], _half(kit, source, devices, "MN1")),
+        tail=mos(kit, layout, devices["MP1"], _half(kit, source, devices, "MP1")),
+        resets=mos(kit, layout, devices["MN3"], kit.snap(4 * _half(kit, source, devices, "MN3")), 4),
+        nor_p=mos(kit, layout, devices["MP6"], kit.snap(2 * devices["MP6"]["w_um"]), 2),
+        nor_n=mos(kit, layout, devices["MN7"], kit.snap(2 * devices["MN7"]["w_um"]), 2))
+
+
+def centre_of(span):
+    return (span[0] + span[1]) / 2
+
+
+def centre(part):
+    """x of a PCell's middle, between its first gate's left and its last gate's right, in its own um."""
+    return (part.gates[0][0] + part.gates[-1][1]) / 2
+
+
+@dataclass(frozen=True)
+class Columns:
+    """x of the left side's parts and the pitches of the matched rows, um."""
+
+    nor: float
+    reset: float
+    tail: float
+    latch_pitch: float
+    input_pitch: float
+
+
+def _columns(kit, parts, spacing, width, origin):
+    """Place the left side's parts from the edge inwards and the matched rows about the middle."""
+    middle = width / 2
+    via_overhang = (spacing.via - parts.tail.strip) / 2
+
+    # Stand the NOR gate's outer pad half a metal space in from the edge
+    nor = EDGE + spacing.metal / 2 + NOR_REACH - parts.nor_p.gates[0][0]
+
+    # Put the reset NMOS beside the NOR gate, where its P strip, which climbs past the NOR PMOS, clears the NOR's
+    # inner gate stub and PMOS output strip
+    inner_stub = nor + parts.nor_p.gates[1][1] + 0.2 + spacing.via
+    reset = max(nor + parts.nor_n.active.right + spacing.active,
+                inner_stub + spacing.metal - parts.resets.strips[0][0],
+                nor + parts.nor_p.strips[-1][1] + spacing.metal - parts.resets.strips[0][0])
+
+    # Centre the tail half between the reset's P and Q strips, which climb through the PMOS row on either side of it
+    left = reset + parts.resets.strips[0][1] + spacing.metal + via_overhang - parts.tail.strips[0][0]
+    right = reset + parts.resets.strips[4][0] - spacing.metal - parts.tail.strips[-1][1]
+    if left > right + 1e-6:
+        raise InputError(origin, f"{NAME} MP1 is {parts.tail.active.width():.2f} um across, too wide to stand "
+                                 f"between the reset NMOS's climbing strips ({right - left:.2f} um short)")
+    tail = kit.snap((left + right) / 2)
+
+    # Space the latch columns by their widths, their gate pads and the crossings of the tracks between them
+    p_offset, n_offset = centre(parts.latch_p), centre(parts.latch_n)
+    drain_right = max(parts.latch_p.strips[-1][1] - p_offset, parts.latch_n.strips[-1][1] - n_offset)
+    drain_left = min(parts.latch_p.strips[-1][0] - p_offset, parts.latch_n.strips[-1][0] - n_offset)
+    drain_via = (drain_left + drain_right) / 2 + spacing.via / 2
+    source = centre_of(parts.latch_p.strips[0]) - p_offset
+    least_latch = kit.snap(max(
+        max(parts.latch_p.active.width(), parts.latch_n.active.width()) + spacing.active,
+        max(drain_right, drain_via) + spacing.metal + LATCH_REACH,
+        CROSSING + spacing.metal + LATCH_REACH,
+        CROSSING + spacing.metal - source + spacing.via / 2,
+        drain_via + CROSSING + spacing.metal))
+    beside = max(reset + parts.resets.active.right + spacing.active,
+                 reset + parts.resets.strips[4][1] + spacing.metal)
+    most_latch = (middle - max(p_offset, n_offset) - beside) / 3
+    if least_latch > most_latch + 1e-6:
+        raise InputError(origin, f"{NAME} latch rows of {7 * least_latch:.2f} um do not fit beside the NOR gates "
+                                 f"and reset NMOS in a {width:g} um pitch ({3 * (least_latch - most_latch):.2f} um "
+                                 "short)")
+
+    # Space the input halves by their width, and keep the drain of each inner half clear of the crossing of P and Q
+    inputs = parts.inputs
+    offset = centre(inputs)
+    outer_strip = inputs.strips[-1][1] - offset + via_overhang
+    least_input = kit.snap(max(inputs.active.width() + spacing.active, outer_strip + CROSSING + spacing.metal))
+    riser = tail + parts.tail.strips[0][1] + spacing.metal
+    most_input = (middle - offset + inputs.strips[0][0] - riser) / 3
+    if least_input > most_input + 1e-6:
+        raise InputError(origin, f"{NAME} MP2 halves of {inputs.active.width():.2f} um across make an input row "
+                                 f"wider than the {width:g} um pitch leaves between the tail's VDD strips "
+                                 f"({3 * (least_input - most_input):.2f} um short)")
+
+    return Columns(nor=kit.snap(nor), reset=kit.snap(reset), tail=tail, latch_pitch=least_latch,
+                   input_pitch=least_input)
+
+
+def _pad_lift(kit, spacing, part, contact_x):
+    """Height of a gate pad's bottom above the active top, so that the Metal1 up from its contact clears the strips."""
+    half = spacing.track / 2
+    clearance = min(abs(contact_x - (left + right) / 2) - (right - left) / 2 - half for left, right in part.strips)
+    if clearance >= spacing.metal - 1e-6:
+        return spacing.poly_to_active
+    return _up(spacing.metal + kit.rule("M1.c1") - kit.rule("Cnt.d"), kit.grid)
 
 
 def draw(kit, layout, sizes, source):
     """Draw the cell into a layout and return its top cell."""
     devices = sizes.get(NAME)
     common.check(sys.modules[__name__], devices, source)
-    for name, size in devices.items():
-        if size["fingers"] != 1:
-            raise InputError(source, f"{NAME} {name} must have one finger in this layout")
-    for first, second in FINGER_PAIRS:
-        if devices[first] != devices[second]:
-            raise InputError(source, f"{NAME} {first} and {second} are drawn as fingers of one device, "
-                                     "so they must be equal")
+    parts = _parts(kit, layout, devices, source)
     outline = efuse_bitcell.sized_frame(kit, sizes, source)
     width = outline.width
     middle = width / 2
-    contact = kit.rule("Cnt.a")
+    spacing = rules(kit)
+    columns = _columns(kit, parts, spacing, width, source)
+    track, pitch = spacing.track, spacing.track_pitch
     top = layout.create_cell(NAME)
-
-    # Make the device cells
-    # Split each matched device into two parallel halves. The MN1 and MN2 halves of 0.25 um lie above the kit's
-    # least width and on 10 nm steps, so the PCell still contacts them, on a dogbone, and no interleaving is needed.
-    # The tail and the reset NMOS of P and Q split as well, one half on each side, so that both sides carry the same
-    # devices. Each side's reset PCell holds half of MN3, MN5 in two fingers and half of MN4.
-    inputs = mos(kit, layout, devices["MP2"], _half(kit, source, devices, "MP2"))
-    latch_p = mos(kit, layout, devices["MP4"], _half(kit, source, devices, "MP4"))
-    latch_n = mos(kit, layout, devices["MN1"], _half(kit, source, devices, "MN1"))
-    tail = mos(kit, layout, devices["MP1"], _half(kit, source, devices, "MP1"))
-    resets = mos(kit, layout, devices["MN3"], kit.snap(4 * _half(kit, source, devices, "MN3")), 4)
-    nor_p = mos(kit, layout, devices["MP6"], kit.snap(2 * devices["MP6"]["w_um"]), 2)
-    nor_n = mos(kit, layout, devices["MN7"], kit.snap(2 * devices["MN7"]["w_um"]), 2)
 
     # Stack the rows and tracks, bottom to top
     # Each pair of tracks swaps its nets in the middle, so both nets of a pair run the same length on each track.
     # SAENb runs between the DOUT pair and the SET pair, because a coupling from DOUT into SET or RESET makes the
-    # decision depend on the last one.
-    latch_n_bottom = 1.5
-    latch_n_top = latch_n_bottom + latch_n.active.height()
+    # decision depend on the last one. The gate pads of the latch columns lie between RESET and SET.
+    ptap_top = EDGE + PTAP
+    latch_n_bottom = kit.snap(ptap_top + 2 * spacing.poly_to_active + spacing.pad)
+    latch_n_top = latch_n_bottom + parts.latch_n.active.height()
     channel = latch_n_top + 0.5
-    tracks = {"DOUT": (channel, channel + 0.9), "DOUTb": (channel + 0.9, channel), "SAENb": channel + 1.8,
-              "RESET": (channel + 2.4, channel + 3.4), "SET": (channel + 3.4, channel + 2.4)}
-    gate_row = channel + 2.97
-    latch_p_bottom = channel + 4.3
-    latch_p_top = latch_p_bottom + latch_p.active.height()
-    side_p_bottom = latch_p_top - nor_p.active.height()
-    tail_bottom = latch_p_top - tail.active.height()
-    tracks.update({"P": (latch_p_top + 0.45, latch_p_top + 1.05), "Q": (latch_p_top + 1.05, latch_p_top + 0.45),
-                   "TAIL": latch_p_top + 1.65})
-    input_bottom = latch_p_top + 2.2
-    input_top = input_bottom + inputs.active.height()
-    tracks.update({"BLb": input_top + 0.45, "BL": input_top + 1.0})
-    tap_bottom = input_top + 1.6
-    ntap = pcell(kit, layout, "ntap1", {"w": microns(kit.snap(width - 2 * NTAP_INSET)), "l": microns(TAP)})
+    tracks = {"DOUT": (channel, channel + 1.5 * pitch), "DOUTb": (channel + 1.5 * pitch, channel),
+              "SAENb": channel + 3 * pitch}
+    reset_low = channel + 4 * pitch
+    gate_row = kit.snap(reset_low + track + 0.27)
+    reset_high = kit.snap(gate_row + spacing.pad + 0.13)
+    tracks.update({"RESET": (reset_low, reset_high), "SET": (reset_high, reset_low)})
+    latch_p_bottom = reset_high + track + pitch
+    latch_p_top = latch_p_bottom + parts.latch_p.active.height()
+    side_p_bottom = latch_p_top - parts.nor_p.active.height()
+    tail_bottom = latch_p_top - parts.tail.active.height()
+    upper = latch_p_top + 0.45
+    tracks.update({"P": (upper, upper + pitch), "Q": (upper + pitch, upper),
+                   "P_INPUT": (upper + 2 * pitch, upper + 3 * pitch), "Q_INPUT": (upper + 3 * pitch, upper + 2 * pitch),
+                   "TAIL": upper + 4 * pitch})
+    input_bottom = upper + 4 * pitch + track + 0.25
+    input_top = input_bottom + parts.inputs.active.height()
+    lift = _pad_lift(kit, spacing, parts.inputs, centre(parts.inputs))
+    bit_low = input_top + lift + spacing.pad + 0.08
+    bit_high = bit_low + 2 * (track + kit.rule("M3.b"))
+    tracks.update({"BL": (bit_high, bit_low), "BLb": (bit_low, bit_high)})
+    tap_bottom = bit_high + track + 0.3
+    ntap_inset = kit.rule("NBL.b")
+    ntap = pcell(kit, layout, "ntap1", {"w": microns(kit.snap(width - 2 * ntap_inset)), "l": microns(TAP)})
     buried = ntap.dbbox_per_layer(layout.layer(*kit.layer("nBuLay")))
     height = kit.snap(tap_bottom + buried.top + INSIDE)
     well_bottom = latch_n_top + 1.2
-    router = Router(tracks, middle)
+    router = Router(tracks, middle, track)
     draw = Painter(kit, layout, top, width)
 
     # Draw the rails and ties
     draw.box("Metal1", 0, 0, width, RAIL)
     draw.box("Metal1", 0, height - RAIL, width, height)
-    ptap = pcell(kit, layout, "ptap1", {"w": microns(kit.snap(width - 2 * EDGE)), "l": microns(0.5)})
+    ptap = pcell(kit, layout, "ptap1", {"w": microns(kit.snap(width - 2 * EDGE)), "l": microns(PTAP)})
     draw.place(ptap, EDGE, EDGE)
     draw.box("Metal1", EDGE, RAIL - 0.1, width - EDGE, EDGE + 0.38)
-    draw.place(ntap, NTAP_INSET, tap_bottom)
-    draw.box("Metal1", NTAP_INSET, tap_bottom + 0.12, width - NTAP_INSET, height - RAIL + 0.1)
+    draw.place(ntap, ntap_inset, tap_bottom)
+    draw.box("Metal1", ntap_inset, tap_bottom + 0.12, width - ntap_inset, height - RAIL + 0.1)
     draw.box("NWell", EDGE, well_bottom, width - EDGE, height)
 
     # Draw the matched rows
-    # Order the halves D A B B A D about the middle, all in one orientation with the source on the left.
-    half_row = [CENTRE_GAP / 2 + index * PITCH for index in range(MATCHED_ROW // 2)]
-    centres = [middle - offset for offset in reversed(half_row)] + [middle + offset for offset in half_row]
-    roles = ("dummy", "A", "B", "B", "A", "dummy")
-    _input_row(kit, draw, router, inputs, centres, roles, input_bottom, height, contact)
-    _latch_rows(kit, draw, router, latch_p, latch_n, inputs, centres, roles, latch_p_bottom, latch_n_bottom,
-                input_bottom, gate_row, contact)
+    # Order the halves D A B D B A D about the middle, all in one orientation with the source on the left.
+    input_centres = [middle + index * columns.input_pitch for index in range(-3, 4)]
+    latch_centres = [middle + index * columns.latch_pitch for index in range(-3, 4)]
+    _input_row(kit, draw, router, spacing, parts.inputs, input_centres, input_bottom, lift, height)
+    _latch_rows(kit, draw, router, spacing, parts, latch_centres, latch_p_bottom, latch_n_bottom, gate_row,
+                columns.tail)
+    rows = _matched_rows(parts, spacing, input_centres, latch_centres, input_bottom, lift, latch_p_bottom,
+                         latch_n_bottom)
 
     # Draw the left side and mirror it with its nets exchanged
+    # Join each net's two tracks, the input row's above the latch row's, just outside the outermost strips that land
+    # on them.
+    latch_source = middle - 2 * columns.latch_pitch + centre_of(parts.latch_p.strips[0]) - centre(parts.latch_p)
+    input_drain = middle - 2 * columns.input_pitch + centre_of(parts.inputs.strips[1]) - centre(parts.inputs)
+    joint = kit.snap(min(latch_source, input_drain) - spacing.via - spacing.metal)
     for mirror in (False, True):
         side = Painter(kit, layout, top, width, mirror)
         net = {name: MIRRORED.get(name, name) if mirror else name for name in MIRRORED}
-        _side(side, router, resets, nor_p, nor_n, net, latch_n_bottom, side_p_bottom, gate_row, height, contact)
-        _tail(side, router, tail, resets, tail_bottom, latch_n_bottom, height, contact)
+        _side(side, router, spacing, parts, columns, net, latch_n_bottom, side_p_bottom, gate_row, height)
+        _tail(side, router, spacing, parts, columns, tail_bottom, latch_n_bottom, height)
+        _join(side, router, spacing, (net["P"], net["P_INPUT"]), joint)
+        _join(side, router, spacing, (net["Q"], net["Q_INPUT"]), joint - spacing.via - spacing.metal)
 
     # Swap the nets of each track pair in the middle
     # Take DOUTb under DOUT along the high track, so that it drops on the right, away from the SET drain of the left
@@ -217,26 +390,36 @@ def draw(kit, layout, sizes, source):
     _cross(draw, router, "DOUT", "DOUTb", along_high=True)
     _cross(draw, router, "RESET", "SET")
     _cross(draw, router, "P", "Q")
+    _cross(draw, router, "P_INPUT", "Q_INPUT")
+    _twist(draw, router, "BL", "BLb")
 
     # Bring the bit lines down
+    # Both bit lines run from the outer edge of one Metal3 column to the outer edge of the other, so that each
+    # spends the same length on each track.
     for net, span in (("BL", outline.bl), ("BLb", outline.blb)):
-        bottom = tracks[net]
+        bottom = router.height(draw, net, (span[0] + span[1]) / 2)
         draw.box("Metal3", span[0], bottom, span[1], height)
-        draw.via(2, span[0], bottom, span[1], bottom + TRACK)
-        router.spans[net, False] += list(span)
-
-    # Lengthen both ends of Q
-    router.spans["Q", False].append(min(router.spans["Q", False]) - Q_TRIM)
-    router.spans["Q", True].append(max(router.spans["Q", True]) + Q_TRIM)
+        draw.via(2, span[0], bottom, span[1], bottom + track)
+    for net in ("BL", "BLb"):
+        router.spans[net, False].append(min(outline.bl[0], outline.blb[0]))
+        router.spans[net, True].append(max(outline.bl[1], outline.blb[1]))
     router.finish(draw, full=("SAENb",))
+
+    # Block metal fill over the matched rows
+    # The kit's filler honours NoMetFiller on Metal1 to Metal5, and Magic reads it as a comment. Magic reads the
+    # kit's nofill layers as obstructions that shield what lies under and beside them, which took 10 to 30% off the
+    # extracted capacitance of BL, P, Q and TAIL, so the cell draws none. No Activ or GatPoly fill fits here anyway,
+    # because the filler's squares of 3.4 um keep 1.1 um from any GatPoly or Cont.
+    for box in rows:
+        draw.box("NoMetFiller", *box)
 
     # Label the ports
     dout = router.tracks["DOUT"][0]
     places = {
         "BL": (outline.bl[0], height - 1.0, outline.bl[1], height),
         "BLb": (outline.blb[0], height - 1.0, outline.blb[1], height),
-        "SAENb": (0, tracks["SAENb"], 1.0, tracks["SAENb"] + TRACK),
-        "DOUT": (middle - 2.0, dout, middle - 1.0, dout + TRACK),
+        "SAENb": (0, tracks["SAENb"], 1.0, tracks["SAENb"] + track),
+        "DOUT": (middle - 2.0, dout, middle - 1.0, dout + track),
         "VDD": (0, height - RAIL, 1.0, height),
         "VSS": (0, 0, 1.0, RAIL),
     }
@@ -253,70 +436,112 @@ def _cross(draw, router, rising, falling, along_high=False):
 
     The Metal1 of falling runs along the low track and climbs on the left, or along the high track and drops on the
     right."""
-    middle = router.middle
+    middle, track = router.middle, router.track
     low, high = router.tracks[rising]
-    draw.box("Metal2", middle - 0.15, low, middle + 0.15, high + TRACK)
+    draw.box("Metal2", middle - 0.15, low, middle + 0.15, high + track)
     router.spans[rising, False].append(middle + 0.15)
     router.spans[rising, True].append(middle - 0.15)
+    inner = CROSSING - draw.kit.snap(router.track - 0.01)
     if along_high:
-        draw.box("Metal1", middle + 0.37, low, middle + 0.66, high + TRACK)
-        draw.box("Metal1", middle - 0.66, high, middle + 0.66, high + TRACK)
+        draw.box("Metal1", middle + inner, low, middle + CROSSING, high + track)
+        draw.box("Metal1", middle - CROSSING, high, middle + CROSSING, high + track)
     else:
-        draw.box("Metal1", middle - 0.66, low, middle - 0.37, high + TRACK)
-        draw.box("Metal1", middle - 0.66, low, middle + 0.66, low + TRACK)
-    router.land(draw, falling, middle - 0.66, middle - 0.37)
-    router.land(draw, falling, middle + 0.37, middle + 0.66)
+        draw.box("Metal1", middle - CROSSING, low, middle - inner, high + track)
+        draw.box("Metal1", middle - CROSSING, low, middle + CROSSING, low + track)
+    router.land(draw, falling, middle - CROSSING, middle - inner)
+    router.land(draw, falling, middle + inner, middle + CROSSING)
 
 
-def _gate_pad(draw, left, bottom, right, contact_x, contact):
-    """A GatPoly pad with one contact centred on contact_x, PAD tall from bottom."""
-    draw.box("GatPoly", left, bottom, right, bottom + PAD)
-    middle = bottom + PAD / 2
+def _twist(draw, router, falling, rising):
+    """Swap two nets between their tracks at the middle with neither on Metal2 there, so both keep the same Metal2.
+
+    Falling, high on the left, steps down on Metal3 and rising, low on the left, steps up on Metal4, each through the
+    height midway between the tracks, where the two pass one over the other."""
+    kit, middle, track = draw.kit, router.middle, router.track
+    inner = CROSSING - kit.snap(track - 0.01)
+    low, high = router.tracks[rising]
+    between = (low + high) / 2
+    left, right = (middle - CROSSING, middle - inner), (middle + inner, middle + CROSSING)
+
+    # Land both nets on both sides, each rising pad grown outwards to the least Metal3 area
+    grown = kit.snap(max(0.0, kit.rule("M3.d") / track - (CROSSING - inner)))
+    for net, (first, second) in ((falling, (high, low)), (rising, (low, high))):
+        for (start, end), bottom, side in ((left, first, False), (right, second, True)):
+            draw.via(2, start, bottom, end, bottom + track)
+            router.spans[net, side] += [start, end]
+            draw.box("Metal3", start - (0 if side else grown), bottom, end + (grown if side else 0),
+                     bottom + track)
+            if net == rising:
+                draw.via(3, start, bottom, end, bottom + track)
+
+    # Step falling down on Metal3 and rising up on Metal4
+    for layer, (first, second) in (("Metal3", (high, low)), ("Metal4", (low, high))):
+        draw.box(layer, left[0], min(first, between), left[1], max(first, between) + track)
+        draw.box(layer, left[0], between, right[1], between + track)
+        draw.box(layer, right[0], min(second, between), right[1], max(second, between) + track)
+
+
+def _gate_pad(draw, spacing, left, bottom, right, contact_x):
+    """A GatPoly pad with one contact centred on contact_x, one pad tall from bottom."""
+    contact = spacing.contact
+    draw.box("GatPoly", left, bottom, right, bottom + spacing.pad)
+    middle = bottom + spacing.pad / 2
     draw.box("Cont", contact_x - contact / 2, middle - contact / 2, contact_x + contact / 2, middle + contact / 2)
 
 
-def _gate_stub(draw, router, net, left, pad_bottom, contact):
+def _gate_stub(draw, router, spacing, net, left, pad_bottom):
     """Metal1 from a gate contact on a pad at pad_bottom to the track of its net, above or below."""
-    middle = pad_bottom + PAD / 2
-    track = router.height(draw, net, left + 0.145)
-    bottom = min(middle - contact / 2 - 0.05, track)
-    top = max(middle + contact / 2 + 0.05, track + TRACK)
-    draw.box("Metal1", left, bottom, left + 0.29, top)
-    router.land(draw, net, left, left + 0.29)
+    middle = pad_bottom + spacing.pad / 2
+    width = spacing.via
+    track = router.height(draw, net, left + width / 2)
+    bottom = min(middle - spacing.contact / 2 - 0.05, track)
+    top = max(middle + spacing.contact / 2 + 0.05, track + router.track)
+    draw.box("Metal1", left, bottom, left + width, top)
+    router.land(draw, net, left, left + width)
 
 
-def _implant(kit, draw, mos, centres, offset, bottom):
+def _implant(kit, draw, part, centres, offset, bottom):
     """One pSD over a PMOS row, which closes the gaps narrower than pSD.b between the PCells' own."""
-    top = bottom + mos.active.height()
-    left, right = centres[0] - offset, centres[-1] - offset + mos.active.width()
+    top = bottom + part.active.height()
+    left, right = centres[0] - offset, centres[-1] - offset + part.active.width()
     draw.box("pSD", left - kit.rule("pSD.c"), bottom - kit.rule("pSD.i"), right + kit.rule("pSD.c"),
              top + kit.rule("pSD.i"))
 
 
-def _input_row(kit, draw, router, mos, centres, roles, bottom, height, contact):
-    """The input pair as four halves between two dummies, gates contacted above."""
-    offset = (mos.gates[0][0] + mos.gates[0][1]) / 2
-    top = bottom + mos.active.height()
-    (source_left, source_right), (drain_left, drain_right) = mos.strips[0], mos.strips[-1]
-    _implant(kit, draw, mos, centres, offset, bottom)
-    for centre, role in zip(centres, roles):
-        left = centre - offset
-        draw.place(mos.cell, left, bottom)
-        gate_left, gate_right = left + mos.gates[0][0], left + mos.gates[0][1]
-        _gate_pad(draw, gate_left, top + 0.07, gate_right, centre, contact)
+def _input_row(kit, draw, router, spacing, part, centres, bottom, lift, height):
+    """The input pair as four halves between three dummies, gates joined and contacted above.
 
-        # Tie a dummy to VDD
-        if role == "dummy":
-            draw.box("Metal1", left + source_left, top - 0.1, left + drain_right, height - RAIL)
+    Each half's strips alternate source and drain from the left, so a half of two fingers has a source at each end."""
+    offset = centre(part)
+    top = bottom + part.active.height()
+    pad_bottom = top + lift
+    _implant(kit, draw, part, centres, offset, bottom)
+    for middle, role in zip(centres, ROLES):
+        left = middle - offset
+        draw.place(part.cell, left, bottom)
+        gate_left, gate_right = left + part.gates[0][0], left + part.gates[-1][1]
+        if lift > spacing.poly_to_active:
+            for gate in part.gates:
+                draw.box("GatPoly", left + gate[0], top, left + gate[1], pad_bottom + spacing.pad)
+        pad_left = min(gate_left, middle - spacing.pad / 2)
+        pad_right = max(gate_right, middle + spacing.pad / 2)
+        _gate_pad(draw, spacing, pad_left, pad_bottom, pad_right, middle)
+
+        # Tie a dummy's gate, source and drain to VDD
+        if role in ("dummy", "middle"):
+            draw.box("Metal1", left + part.strips[0][0], top - 0.1, left + part.strips[-1][1], height - RAIL)
             continue
 
-        # Take the gate to BL or BLb, source to TAIL, drain to P or Q
+        # Take the gate to BL or BLb, sources to TAIL, drains to P or Q
         net = "BL" if role == "A" else "BLb"
-        pad_bottom = top + 0.07 + PAD / 2 - contact / 2 - 0.05
-        draw.box("Metal1", centre - 0.15, pad_bottom, centre + 0.15, router.height(draw, net, centre) + TRACK)
-        router.land(draw, net, centre - 0.15, centre + 0.15)
-        _strip_down(draw, router, "TAIL", left + source_left, left + source_right, bottom)
-        _strip_down(draw, router, "P" if role == "A" else "Q", left + drain_left, left + drain_right, bottom)
+        contact_bottom = pad_bottom + spacing.pad / 2 - spacing.contact / 2 - kit.rule("M1.c1")
+        draw.box("Metal1", middle - 0.15, contact_bottom, middle + 0.15,
+                 router.height(draw, net, middle) + router.track)
+        router.land(draw, net, middle - 0.15, middle + 0.15)
+        for index, (strip_left, strip_right) in enumerate(part.strips):
+            drain = "P_INPUT" if role == "A" else "Q_INPUT"
+            _strip_down(draw, router, "TAIL" if index % 2 == 0 else drain, left + strip_left, left + strip_right,
+                        bottom)
 
 
 def _strip_down(draw, router, net, left, right, start):
@@ -326,45 +551,69 @@ def _strip_down(draw, router, net, left, right, start):
     router.land(draw, net, (left + right) / 2 - 0.145, (left + right) / 2 + 0.145)
 
 
-def _strip_up(draw, router, net, left, right, start):
-    """Run a Metal1 strip up from start to a track and land on it."""
-    top = router.height(draw, net, (left + right) / 2) + TRACK
+def _join(draw, router, spacing, nets, x):
+    """Join two tracks of one net with Metal1 centred on x."""
+    left, right = x - spacing.via / 2, x + spacing.via / 2
+    heights = [router.height(draw, net, x) for net in nets]
+    draw.box("Metal1", left, min(heights), right, max(heights) + router.track)
+    for net in nets:
+        router.land(draw, net, left, right)
+
+
+def _strip_up(draw, router, nets, left, right, start):
+    """Run a Metal1 strip up from start to the highest of some tracks and land on each."""
+    middle = (left + right) / 2
+    top = max(router.height(draw, net, middle) for net in nets) + router.track
     draw.box("Metal1", left, start - 0.1, right, top)
-    router.land(draw, net, (left + right) / 2 - 0.145, (left + right) / 2 + 0.145)
+    for net in nets:
+        router.land(draw, net, middle - 0.145, middle + 0.145)
 
 
-def _latch_rows(kit, draw, router, pmos, nmos, inputs, centres, roles, p_bottom, n_bottom, input_bottom, gate_row,
-                contact):
+def _latch_rows(kit, draw, router, spacing, parts, centres, p_bottom, n_bottom, gate_row, tail_x):
     """The cross-coupled pairs as columns of a PMOS half over an NMOS half that share their gate and drain."""
-    p_offset = (pmos.gates[0][0] + pmos.gates[0][1]) / 2
-    n_offset = (nmos.gates[0][0] + nmos.gates[0][1]) / 2
-    input_offset = (inputs.gates[0][0] + inputs.gates[0][1]) / 2
+    pmos, nmos = parts.latch_p, parts.latch_n
+    p_offset, n_offset = centre(pmos), centre(nmos)
     p_top, n_top = p_bottom + pmos.active.height(), n_bottom + nmos.active.height()
     gate = pmos.gates[0][1] - pmos.gates[0][0]
+    poly = draw.index("GatPoly")
     _implant(kit, draw, pmos, centres, p_offset, p_bottom)
-    for centre, role in zip(centres, roles):
-        p_left, n_left = centre - p_offset, centre - n_offset
-        draw.place(pmos.cell, p_left, p_bottom)
-        draw.place(nmos.cell, n_left, n_bottom)
+    for middle, role in zip(centres, ROLES):
+        p_left, n_left = middle - p_offset, middle - n_offset
         p_source, p_drain = pmos.strips[0], pmos.strips[-1]
         n_source, n_drain = nmos.strips[0], nmos.strips[-1]
 
-        # Tie the PMOS dummy to VDD above and the NMOS dummy to VSS below
+        # Fill the middle with one poly line at the columns' pitch
+        if role == "middle":
+            draw.box("GatPoly", middle - gate / 2, n_bottom + nmos.cell.dbbox_per_layer(poly).bottom,
+                     middle + gate / 2, p_bottom + pmos.cell.dbbox_per_layer(poly).top)
+            continue
+        draw.place(pmos.cell, p_left, p_bottom)
+        draw.place(nmos.cell, n_left, n_bottom)
+
+        # Tie the NMOS dummy to VSS below and the PMOS dummy, on Metal2 through the PMOS row, to the tail's VDD strip
+        # The PMOS dummy's gate pad lies below its row, so that nothing of the dummy climbs towards P and Q.
         if role == "dummy":
-            _gate_pad(draw, centre - 0.15, p_top + 0.07, centre + 0.15, centre, contact)
-            input_left = centre - input_offset
-            draw.box("Metal1", min(p_left + p_source[0], input_left + inputs.strips[0][0]), p_top - 0.1,
-                     max(p_left + p_drain[1], input_left + inputs.strips[-1][1]), input_bottom + 0.1)
-            _gate_pad(draw, centre - 0.15, n_bottom - 0.1 - PAD, centre + 0.15, centre, contact)
+            pad_bottom = p_bottom - spacing.poly_to_active - spacing.pad
+            _gate_pad(draw, spacing, middle - 0.15, pad_bottom, middle + 0.15, middle)
+            draw.box("Metal1", p_left + p_source[0],
+                     pad_bottom + spacing.pad / 2 - spacing.contact / 2 - kit.rule("M1.c1"), p_left + p_drain[1], p_top)
+            _gate_pad(draw, spacing, middle - 0.15, n_bottom - spacing.poly_to_active - spacing.pad, middle + 0.15,
+                      middle)
             draw.box("Metal1", n_left + n_source[0], RAIL - 0.1, n_left + n_drain[1], n_bottom + 0.1)
+            strip = tail_x + (parts.tail.strips[0][0] + parts.tail.strips[0][1]) / 2
+            strip = strip if middle < router.middle else draw.width - strip
+            bottom, top = p_top - spacing.via - 0.05, p_top - 0.05
+            for x in (strip, middle):
+                draw.via(1, x - spacing.via / 2, bottom, x + spacing.via / 2, top)
+            draw.box("Metal2", min(strip, middle), bottom, max(strip, middle), top)
             continue
 
         # Contact the shared gate on its left
-        draw.box("GatPoly", centre - gate / 2, n_top, centre + gate / 2, p_bottom)
-        pad_left = centre - 0.55
-        _gate_pad(draw, pad_left, gate_row, centre + gate / 2, pad_left + 0.15, contact)
+        draw.box("GatPoly", middle - gate / 2, n_top, middle + gate / 2, p_bottom)
+        pad_left = middle - LATCH_REACH
+        _gate_pad(draw, spacing, pad_left, gate_row, middle + gate / 2, pad_left + 0.15)
         gate_net, drain_net = ("SET", "RESET") if role == "A" else ("RESET", "SET")
-        _gate_stub(draw, router, gate_net, pad_left, gate_row, contact)
+        _gate_stub(draw, router, spacing, gate_net, pad_left, gate_row)
 
         # Join the drains
         drain_left = min(p_left + p_drain[0], n_left + n_drain[0])
@@ -373,15 +622,30 @@ def _latch_rows(kit, draw, router, pmos, nmos, inputs, centres, roles, p_bottom,
         router.land(draw, drain_net, (drain_left + drain_right) / 2 - 0.145, (drain_left + drain_right) / 2 + 0.145)
 
         # Take the sources to P or Q and VSS
-        _strip_up(draw, router, "P" if role == "A" else "Q", p_left + p_source[0], p_left + p_source[1], p_top)
+        _strip_up(draw, router, ("P" if role == "A" else "Q",), p_left + p_source[0], p_left + p_source[1], p_top)
         draw.box("Metal1", n_left + n_source[0], RAIL - 0.1, n_left + n_source[1], n_bottom + 0.1)
 
 
-def _side(draw, router, resets, nor_p, nor_n, net, n_bottom, p_bottom, gate_row, height, contact):
+def _matched_rows(parts, spacing, input_centres, latch_centres, input_bottom, lift, p_bottom, n_bottom):
+    """Boxes round the matched rows, their PCells and their gate pads, um."""
+    pads = spacing.poly_to_active + spacing.pad
+    boxes = []
+    for part, centres, bottom, below, above in ((parts.inputs, input_centres, input_bottom, 0.0, lift + spacing.pad),
+                                                (parts.latch_p, latch_centres, p_bottom, pads, 0.0),
+                                                (parts.latch_n, latch_centres, n_bottom, pads, 0.0)):
+        bounds = part.cell.dbbox()
+        top = bottom + part.active.height()
+        boxes.append((centres[0] - centre(part) + bounds.left, min(bottom - below, bottom + bounds.bottom),
+                      centres[-1] - centre(part) + bounds.right, max(top + above, bottom + bounds.top)))
+    return boxes
+
+
+def _side(draw, router, spacing, parts, columns, net, n_bottom, p_bottom, gate_row, height):
     """One NOR gate of the latch and the reset NMOS on its side, drawn for the left and mirrored."""
+    nor_p, nor_n, resets = parts.nor_p, parts.nor_n, parts.resets
     n_top = n_bottom + nor_n.active.height()
     nor_p_top = p_bottom + nor_p.active.height()
-    x = NOR_X
+    x = columns.nor
     first, second = nor_p.gates
 
     # Place the NOR gate
@@ -404,47 +668,50 @@ def _side(draw, router, resets, nor_p, nor_n, net, n_bottom, p_bottom, gate_row,
     router.land(draw, net["DOUT"], (mid_left + mid_right) / 2 - 0.145, (mid_left + mid_right) / 2 + 0.145)
 
     # Contact the gates outside the device
-    outer = x + first[0] - 0.64
-    _gate_pad(draw, outer, gate_row, x + first[1], outer + 0.15, contact)
-    _gate_stub(draw, router, net["RESET"], outer, gate_row, contact)
+    outer = x + first[0] - NOR_REACH
+    _gate_pad(draw, spacing, outer, gate_row, x + first[1], outer + 0.15)
+    _gate_stub(draw, router, spacing, net["RESET"], outer, gate_row)
     inner = x + second[1] + 0.2
-    _gate_pad(draw, x + second[0], gate_row, inner + 0.3, inner + 0.145, contact)
-    _gate_stub(draw, router, net["DOUTb"], inner, gate_row, contact)
+    _gate_pad(draw, spacing, x + second[0], gate_row, inner + spacing.pad, inner + 0.145)
+    _gate_stub(draw, router, spacing, net["DOUTb"], inner, gate_row)
 
     # Place the reset NMOS
     # Its strips are P, VSS, RESET, VSS and Q from the outside in. A poly bar above the device joins the gates,
     # high enough that its contact keeps clear of the strips.
-    x = RESET_X
+    x = columns.reset
     draw.place(resets.cell, x, n_bottom)
     bar = n_top + 0.3
     for left, right in resets.gates:
         draw.box("GatPoly", x + left, n_top, x + right, bar)
-    draw.box("GatPoly", x + resets.gates[0][0], bar, x + resets.gates[-1][1], bar + PAD)
+    draw.box("GatPoly", x + resets.gates[0][0], bar, x + resets.gates[-1][1], bar + spacing.pad)
     strips = resets.strips
     saenb = x + (strips[3][0] + strips[3][1]) / 2
-    draw.box("Cont", saenb - contact / 2, bar + PAD / 2 - contact / 2, saenb + contact / 2, bar + PAD / 2 + contact / 2)
-    draw.box("Metal1", saenb - 0.145, bar + 0.02, saenb + 0.145, router.height(draw, "SAENb", saenb) + TRACK)
+    contact = spacing.contact
+    middle = bar + spacing.pad / 2
+    draw.box("Cont", saenb - contact / 2, middle - contact / 2, saenb + contact / 2, middle + contact / 2)
+    draw.box("Metal1", saenb - 0.145, bar + 0.02, saenb + 0.145, router.height(draw, "SAENb", saenb) + router.track)
     router.land(draw, "SAENb", saenb - 0.145, saenb + 0.145)
     for left, right in (strips[1], strips[3]):
         draw.box("Metal1", x + left, RAIL - 0.1, x + right, n_bottom + 0.1)
-    _strip_up(draw, router, net["P"], x + strips[0][0], x + strips[0][1], n_top)
-    _strip_up(draw, router, net["RESET"], x + strips[2][0], x + strips[2][1], n_top)
-    _strip_up(draw, router, net["Q"], x + strips[4][0], x + strips[4][1], n_top)
+    _strip_up(draw, router, (net["P"],), x + strips[0][0], x + strips[0][1], n_top)
+    _strip_up(draw, router, (net["RESET"],), x + strips[2][0], x + strips[2][1], n_top)
+    _strip_up(draw, router, (net["Q"],), x + strips[4][0], x + strips[4][1], n_top)
 
 
-def _tail(draw, router, mos, resets, bottom, n_bottom, height, contact):
+def _tail(draw, router, spacing, parts, columns, bottom, n_bottom, height):
     """Half the tail PMOS beside the latch row: drain up to TAIL, source up to VDD, gate down to SAENb."""
-    x = TAIL_X
-    top = bottom + mos.active.height()
-    draw.place(mos.cell, x, bottom)
-    source, drain = mos.strips[0], mos.strips[-1]
+    part, resets = parts.tail, parts.resets
+    x = columns.tail
+    top = bottom + part.active.height()
+    draw.place(part.cell, x, bottom)
+    source, drain = part.strips[0], part.strips[-1]
     draw.box("Metal1", x + source[0], top - 0.1, x + source[1], height - RAIL)
-    _strip_up(draw, router, "TAIL", x + drain[0], x + drain[1], top)
+    _strip_up(draw, router, ("TAIL",), x + drain[0], x + drain[1], top)
 
     # Reach the SAENb stub of the reset NMOS
     strip = resets.strips[3]
-    stub = RESET_X + (strip[0] + strip[1]) / 2
-    gate_left, gate_right = x + mos.gates[0][0], x + mos.gates[0][1]
+    stub = columns.reset + (strip[0] + strip[1]) / 2
+    gate_left, gate_right = x + part.gates[0][0], x + part.gates[0][1]
     draw.box("GatPoly", gate_left, bottom - 0.46, gate_right, bottom)
-    _gate_pad(draw, gate_left, bottom - 0.53, stub + 0.145 + 0.075, stub, contact)
+    _gate_pad(draw, spacing, gate_left, bottom - 0.53, stub + 0.145 + 0.075, stub)
     draw.box("Metal1", stub - 0.145, n_bottom + resets.active.height() + 0.32, stub + 0.145, bottom - 0.2)
