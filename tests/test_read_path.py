@@ -394,10 +394,11 @@ def test_one_transient_search_matches_bisection(column_netlist, tmp_path, name, 
 SYSTEMATIC_MV = 2.0
 
 
-def test_extracted_sense_offset_without_mismatch(extracted_column, tmp_path, installed_kit):
-    corner = corners()["tt"]
-    found = sense.measure(extracted_column, runner.header(corner, "* tt"), tmp_path / "offset", corner.vdd, 0)
-    print(f"extracted column at tt, no mismatch: offset {found['offset_mv']:.3f} mV, "
+@pytest.mark.parametrize("name", ["tt", "slow", "fast"])
+def test_extracted_sense_offset_without_mismatch(extracted_column, tmp_path, name, installed_kit):
+    corner = corners()[name]
+    found = sense.measure(extracted_column, runner.header(corner, f"* {name}"), tmp_path / "offset", corner.vdd, 0)
+    print(f"extracted column at {name}, no mismatch: offset {found['offset_mv']:.3f} mV, "
           f"hysteresis {found['hysteresis_mv']:.3f} mV")
     assert abs(found["offset_mv"]) <= SYSTEMATIC_MV
 
