@@ -332,10 +332,14 @@ def draw(kit, layout, sizes, source):
     side_p_bottom = latch_p_top - parts.nor_p.active.height()
     tail_bottom = latch_p_top - parts.tail.active.height()
     upper = latch_p_top + 0.45
-    tracks.update({"P": (upper, upper + pitch), "Q": (upper + pitch, upper),
-                   "P_INPUT": (upper + 2 * pitch, upper + 3 * pitch), "Q_INPUT": (upper + 3 * pitch, upper + 2 * pitch),
-                   "TAIL": upper + 4 * pitch})
-    input_bottom = upper + 4 * pitch + track + 0.25
+    twisted = 2 * (track + kit.rule("M3.b"))
+    latch_high = upper + twisted
+    input_low = latch_high + pitch
+    input_high = input_low + twisted
+    tracks.update({"P": (upper, latch_high), "Q": (latch_high, upper),
+                   "P_INPUT": (input_high, input_low), "Q_INPUT": (input_low, input_high),
+                   "TAIL": input_high + pitch})
+    input_bottom = input_high + pitch + track + 0.25
     input_top = input_bottom + parts.inputs.active.height()
     lift = _pad_lift(kit, spacing, parts.inputs, centre(parts.inputs))
     bit_low = input_top + lift + spacing.pad + 0.08
@@ -371,26 +375,23 @@ def draw(kit, layout, sizes, source):
                          latch_n_bottom)
 
     # Draw the left side and mirror it with its nets exchanged
-    # Join each net's two tracks, the input row's above the latch row's, just outside the outermost strips that land
-    # on them.
-    latch_source = middle - 2 * columns.latch_pitch + centre_of(parts.latch_p.strips[0]) - centre(parts.latch_p)
-    input_drain = middle - 2 * columns.input_pitch + centre_of(parts.inputs.strips[1]) - centre(parts.inputs)
-    joint = kit.snap(min(latch_source, input_drain) - spacing.via - spacing.metal)
+    # The reset NMOS's Q strip joins Q's two tracks, the input row's above the latch row's. P's two are joined just
+    # outside the outermost strips that land on them, on either side.
+    joint = _joint(kit, parts, spacing, columns, middle, source)
     for mirror in (False, True):
         side = Painter(kit, layout, top, width, mirror)
         net = {name: MIRRORED.get(name, name) if mirror else name for name in MIRRORED}
         _side(side, router, spacing, parts, columns, net, latch_n_bottom, side_p_bottom, gate_row, height)
         _tail(side, router, spacing, parts, columns, tail_bottom, latch_n_bottom, height)
         _join(side, router, spacing, (net["P"], net["P_INPUT"]), joint)
-        _join(side, router, spacing, (net["Q"], net["Q_INPUT"]), joint - spacing.via - spacing.metal)
 
     # Swap the nets of each track pair in the middle
     # Take DOUTb under DOUT along the high track, so that it drops on the right, away from the SET drain of the left
     # inner latch half.
     _cross(draw, router, "DOUT", "DOUTb", along_high=True)
     _cross(draw, router, "RESET", "SET")
-    _cross(draw, router, "P", "Q")
-    _cross(draw, router, "P_INPUT", "Q_INPUT")
+    _twist(draw, router, "Q", "P")
+    _twist(draw, router, "P_INPUT", "Q_INPUT")
     _twist(draw, router, "BL", "BLb")
 
     # Bring the bit lines down
@@ -551,6 +552,21 @@ def _strip_down(draw, router, net, left, right, start):
     router.land(draw, net, (left + right) / 2 - 0.145, (left + right) / 2 + 0.145)
 
 
+def _joint(kit, parts, spacing, columns, middle, origin):
+    """x of the Metal1 that joins P's two tracks on the left, and on the right in mirror: clear of the outermost input
+    drain and latch source on both sides and of the reset NMOS's Q strip."""
+    clear = spacing.via + spacing.metal
+    drains = [centre_of(strip) - centre(parts.inputs) for strip in parts.inputs.strips[1::2]]
+    source = centre_of(parts.latch_p.strips[0]) - centre(parts.latch_p)
+    joint = kit.snap(min(middle - 2 * columns.input_pitch + min(drains), middle - 2 * columns.input_pitch - max(drains),
+                         middle - 2 * columns.latch_pitch + source, middle - 2 * columns.latch_pitch - source) - clear)
+    reset_q = columns.reset + centre_of(parts.resets.strips[4])
+    if joint < reset_q + clear - 1e-6:
+        raise InputError(origin, f"{NAME} leaves no room between the reset NMOS and the matched rows to join the "
+                                 f"input row's P track to the latch row's ({reset_q + clear - joint:.2f} um short)")
+    return joint
+
+
 def _join(draw, router, spacing, nets, x):
     """Join two tracks of one net with Metal1 centred on x."""
     left, right = x - spacing.via / 2, x + spacing.via / 2
@@ -695,7 +711,7 @@ def _side(draw, router, spacing, parts, columns, net, n_bottom, p_bottom, gate_r
         draw.box("Metal1", x + left, RAIL - 0.1, x + right, n_bottom + 0.1)
     _strip_up(draw, router, (net["P"],), x + strips[0][0], x + strips[0][1], n_top)
     _strip_up(draw, router, (net["RESET"],), x + strips[2][0], x + strips[2][1], n_top)
-    _strip_up(draw, router, (net["Q"],), x + strips[4][0], x + strips[4][1], n_top)
+    _strip_up(draw, router, (net["Q"], net["Q_INPUT"]), x + strips[4][0], x + strips[4][1], n_top)
 
 
 def _tail(draw, router, spacing, parts, columns, bottom, n_bottom, height):
