@@ -13,10 +13,11 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 CONDUCTORS = (*METALS, *[f"{metal}.filler" for metal in METALS], *VIAS)
 
-# Fill blocked over every link body. Activ is left out, because its fill keeps 1 um from NWell (AFil.d), which
-# the n-well check holds round every body, and Activ.nofill over a body makes Magic lose the rsil. The metal nofill
-# layers are left out, because Magic's extraction reads them as shields and the cells cannot draw them yet.
-NOFILL = ("GatPoly.nofill",)
+# Fill blocked over every link body: poly fill by GatPoly.nofill and metal fill by NoMetFiller, which the kit's
+# filler honours on every metal. Activ is left out, because its fill keeps 1 um from NWell (AFil.d), which the n-well
+# check holds round every body, and Activ.nofill over a body makes Magic lose the rsil. The metal nofill layers are
+# not asked for, because Magic's extraction reads them as shields.
+NOFILL = ("GatPoly.nofill", "NoMetFiller")
 
 
 def check(path, cell_name=None):

@@ -45,8 +45,9 @@ TIE = 0.95
 TOP_MARGIN = 0.3
 
 # Layers whose fill is kept off the matched rows
-# Metal fill is not blocked here, because Magic reads Metal1.nofill to Metal5.nofill as obstructions that stand in
-# for metal when it extracts capacitance, which drops most of the coupling of the wires beside them.
+# Metal fill is blocked by NoMetFiller, which the kit's filler honours on every metal and Magic reads as a comment.
+# Magic reads Metal1.nofill to Metal5.nofill as obstructions that stand in for metal when it extracts capacitance,
+# which drops most of the coupling of the wires beside them.
 NOFILL = ("Activ", "GatPoly")
 
 
@@ -225,6 +226,8 @@ def draw(kit, layout, sizes, source):
         for band in bands:
             blocked = db.Region(band.to_itype(layout.dbu))
             top.shapes(draw.index(f"{layer}.nofill")).insert(blocked - drawn if layer == "Activ" else blocked)
+    for band in bands:
+        draw.box("NoMetFiller", band.left, band.bottom, band.right, band.top)
 
     # Control rows and bit lines
     rows = {"LOADb_NORMAL": normal_gate, "LOADb_TEST": test_gate, "PRECHARGE": precharge_gate}

@@ -40,9 +40,10 @@ READ_LEFT = 6.0
 PROGRAM_X = RING + 1.7
 
 # Layers whose fill is blocked over each link, Activ drawn apart
-# Fill blocked over each link's island. The metal nofill layers are left out, because the kit's Magic technology,
-# which extraction uses, reads them as obstructions that shield wiring capacitance (PD lost 12% of its capacitance).
-NOFILL = ("GatPoly",)
+# Fill blocked over each link's island. Metal fill is blocked by NoMetFiller, which the kit's filler honours on every
+# metal, because the kit's Magic technology, which extraction uses, reads the metal nofill layers as obstructions
+# that shield wiring capacitance (PD lost 12% of its capacitance under them).
+NOFILL = ("GatPoly.nofill", "NoMetFiller")
 
 
 @dataclass(frozen=True)
@@ -220,7 +221,7 @@ def draw(kit, layout, sizes, source):
         draw.place(link_cell, link_x, link_y)
         draw.box("NWell", *island)
         for layer in NOFILL:
-            draw.box(f"{layer}.nofill", *island)
+            draw.box(layer, *island)
 
         # Activ.nofill stops at the link's EXTBlock, because Magic reads it over the link as an obstruction
         # that replaces the rsil. Activ fill keeps its own distance from the island's NWell anyway.

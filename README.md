@@ -101,7 +101,7 @@ Every case of bad input that the tests run is a row of `tests/cases/spec/cases.t
 | R1 | rsil | PD | | N | NWF1 | BL link |
 | R2 | rsil | PDb | | NB | NWF2 | BLb link |
 
-Each link lies on an NWell island of its own with no tap, so the body nets NWF1 and NWF2 float. Every simulation sets `.option rshunt=1e12`, because a floating node is singular in ngspice. The program NMOS pair sits inside one ptap guard ring. PD, PDb, BL and BLb run on Metal3 along the column, and WWL and RWL on Metal2 along the row. No metal or via lies over a link body, where the link melts when it blows, so PD and PDb step aside past the body and RWL runs along the bottom of the cell. GatPoly.nofill covers each link's n-well island, so poly fill keeps away from it. Activ.nofill leaves out the rsil's EXTBlock, because Magic loses the rsil under it, and Activ fill keeps 1 um from NWell in any case. The metal nofill layers are not drawn yet, because the kit's Magic technology, which signoff's extraction uses, reads them as obstructions that shield wiring capacitance, and `signoff/pending` holds that item. The read NMOS is drawn in the fingers that the sizes give, at most 3.795 um a finger and 12 fingers at the 20.6 um pitch. The starting sizes and their budget are in `doc/sizing_budget.md`.
+Each link lies on an NWell island of its own with no tap, so the body nets NWF1 and NWF2 float. Every simulation sets `.option rshunt=1e12`, because a floating node is singular in ngspice. The program NMOS pair sits inside one ptap guard ring. PD, PDb, BL and BLb run on Metal3 along the column, and WWL and RWL on Metal2 along the row. No metal or via lies over a link body, where the link melts when it blows, so PD and PDb step aside past the body and RWL runs along the bottom of the cell. GatPoly.nofill and NoMetFiller cover each link's n-well island, so poly and metal fill keep away from it (the kit's filler honours NoMetFiller on every metal). Activ.nofill leaves out the rsil's EXTBlock, because Magic loses the rsil under it, and Activ fill keeps 1 um from NWell in any case. The metal nofill layers are not drawn, because the kit's Magic technology, which signoff's extraction uses, reads them as obstructions that shield wiring capacitance, and `signoff/pending` holds that item. The read NMOS is drawn in the fingers that the sizes give, at most 3.795 um a finger and 12 fingers at the 20.6 um pitch. The starting sizes and their budget are in `doc/sizing_budget.md`.
 
 | Port | Layer | Direction |
 |---|---|---|
@@ -177,7 +177,7 @@ The read and sense benches are commands that `signoff` runs on the column at eac
 | Command | What it runs |
 |---|---|
 | `make check-nwell` | every rsil body lies inside NWell, and no island touches a tap, diffusion, foreign contact, gate or second link |
-| `make check-links` | no metal, metal fill or via lies over any rsil body, where the link melts when it blows, and GatPoly.nofill covers every body |
+| `make check-links` | no metal, metal fill or via lies over any rsil body, where the link melts when it blows, and GatPoly.nofill and NoMetFiller cover every body |
 | `make cells` | `signoff` DRC, LVS and extraction of every drawn cell |
 | `make bounds` | DRC and LVS of the read cells and the column at four corners of the read bounds |
 | `make layers` | rewrites the per-layer summaries of the drawn cells, which the cell tests compare |
