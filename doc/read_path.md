@@ -50,7 +50,7 @@ The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and c
 
 The latch's state moves the decision by a fraction of a millivolt (its hysteresis, whose mean over the samples is in Results), because the NOR gates load SET and RESET differently when DOUT is 0 and when it is 1. The sense bench therefore searches the offset after a 0 and after a 1 and takes the mean.
 
-The layout is 20.6 um wide, the bit cell's pitch, and 13.04 um tall, so it sits under bl_column in the column. VSS runs on Metal1 along the bottom edge and VDD along the top, and BL and BLb come down on Metal3 in the bit cell's columns to the input pair's gates. Three matched rows hold MP2 and MP3, then MP4 and MP5, then MN1 and MN2. Each device is two parallel halves in the order D A B B A D, all with their source on the left, and a dummy at each end whose terminals are tied to VDD (PMOS) or VSS (NMOS), so LVS drops it. The two inner halves stand 2.9 um apart to leave room for the track crossings between them. MN1 and MN2 split into halves of 0.25 um, which the PCell still contacts. Each half of MP4 and MP5 stands over its NMOS partner and shares its gate and drain. Everything beside the matched rows is drawn for the left side and mirrored to the right with the nets of each pair exchanged, so the two halves of the comparator see the same wiring. Each side holds one NOR gate, half of MP1, and one four-finger NMOS with half of MN3, MN5 in two fingers, and half of MN4, so the layout refuses sizes in which MN3 and MN5 differ. The two PMOS of each NOR gate and its two NMOS are the two fingers of one PCell. P and Q, SET and RESET, and DOUT and DOUTb each run on a pair of Metal2 tracks and swap tracks in the middle, so each net spends half its length on each track. TAIL runs next to the input row, and SAENb runs across the whole width between the DOUT pair and the SET pair, which keeps DOUT from coupling into SET and RESET. Q's track reaches 0.2 um further out than P's at both ends, which offsets the extra coupling of the outer halves to the dummies and centres the extracted offset over the corners. DOUT is labelled on its track left of the middle. Everything else keeps 0.3 um inside the edges, except the NWell, which reaches the top edge.
+The layout is 20.6 um wide, the bit cell's pitch, and 15.34 um tall with the committed sizes, so it sits under bl_column in the column. VSS runs on Metal1 along the bottom edge and VDD along the top, and BL and BLb come down on Metal3 in the bit cell's columns to the input pair's gates. Three matched rows hold MP2 and MP3, then MP4 and MP5, then MN1 and MN2. Each device is two parallel halves in the order D A B D B A D, all with their source on the left, with a dummy at each end and one in the middle, so every half has the same neighbours. A dummy's terminals are tied to VDD (PMOS) or VSS (NMOS), so LVS drops it, and the latch rows carry a poly line in the middle. MN1 and MN2 split into halves of 0.25 um, which the PCell still contacts. Each half of MP4 and MP5 stands over its NMOS partner and shares its gate and drain. Everything beside the matched rows is drawn for the left side and mirrored to the right with the nets of each pair exchanged, so the two halves of the comparator see the same wiring. Each side holds one NOR gate, half of MP1, and one four-finger NMOS with half of MN3, MN5 in two fingers, and half of MN4, so the layout refuses sizes in which MN3 and MN5 differ. The two PMOS of each NOR gate and its two NMOS are the two fingers of one PCell. P and Q (one pair of tracks for the input row and one for the latch row), SET and RESET, and DOUT and DOUTb each run on a pair of Metal2 tracks and swap tracks in the middle, so each net spends half its length on each track. BL and BLb cross the same way, one stepping over on Metal3 and the other on Metal4, so both keep the same Metal2, and each runs from the outer edge of one Metal3 column to the outer edge of the other. TAIL runs next to the input row, and SAENb runs across the whole width between the DOUT pair and the SET pair, which keeps DOUT from coupling into SET and RESET. DOUT is labelled on its track left of the middle. Everything else keeps 0.3 um inside the edges, except the NWell, which reaches the top edge. The positions of the parts, the pitch of each matched row and the track stack follow the sizes and the kit's rules, and the input pair is drawn in the fingers that the sizes give (an even count, each finger a half). NoMetFiller covers the three matched rows, which keeps the kit's metal fill away, and the extraction reads it as a comment. The cell carries no Activ.nofill or GatPoly.nofill, because Magic reads them as obstructions that took 6% off BL's capacitance (see `signoff/pending`).
 
 ### efuse_column_R
 
@@ -67,9 +67,9 @@ The layout is 20.6 um wide, the bit cell's pitch, and 13.04 um tall, so it sits 
 
 Each read cell is drawn by its cell module with the kit's SG13_dev PCells, at the bit cell's width, so that it sits under the bit cells of a column. BL and BLb run on Metal3 at the bit cell's x positions through the whole cell, and the control inputs run on Metal2 rows across it. Metal3 carries nothing else, so PD and PDb can continue down the column later. `make gds` writes every drawn cell to `build/gds`.
 
-bl_column is 20.6 x 10.275 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well under a VDD bus that ties the well. Every device is turned so that its current runs along the bit lines, and the right device of each pair is the mirror image of the left one about the cell's middle. Both devices of a pair therefore have their source on the same side, current flows the same way in both, and BL and BLb see mirror-image wiring (2.88 fF each in the extraction of bl_column alone, 3.48 fF each in the earlier layout whose load pairs had their sources facing outward). The normal loads stand on the VDD rail with their drains up, and the test loads and the precharge NMOS hang from their supplies with their drains down, so each control row lies between two rows of drains. The positions follow the sizes and the kit's rules, and the generator refuses a device with more than one finger or one wider than the pitch allows (8.6 um at 20.6 um). Activ.nofill and GatPoly.nofill cover the matched rows, cut round the drawn active, poly and contacts, because Magic reads them as an obstruction that would replace the gate poly. The metal nofill layers are not drawn (see `signoff/pending`), because Magic reads them as shields and the extracted wiring capacitance would no longer describe the drawn metal.
+bl_column is 20.6 x 10.275 um with the committed sizes. The VDD rail lies on its bottom edge, where it meets the VDD rail of sa_dff, and the VSS rail on its top edge, under the bit cells. Both load pairs sit in one n-well under a VDD bus that ties the well. Every device is turned so that its current runs along the bit lines, and the right device of each pair is the mirror image of the left one about the cell's middle. Both devices of a pair therefore have their source on the same side, current flows the same way in both, and BL and BLb see mirror-image wiring (2.88 fF each in the extraction of bl_column alone, 3.48 fF each in the earlier layout whose load pairs had their sources facing outward). The normal loads stand on the VDD rail with their drains up, and the test loads and the precharge NMOS hang from their supplies with their drains down, so each control row lies between two rows of drains. The positions follow the sizes and the kit's rules, and the generator refuses a device with more than one finger or one wider than the pitch allows (8.6 um at 20.6 um). Activ.nofill and GatPoly.nofill cover the matched rows, cut round the drawn active, poly and contacts, because Magic reads them as an obstruction that would replace the gate poly. NoMetFiller over both bands keeps the kit's metal fill away. The metal nofill layers are not drawn (see `signoff/pending`), because Magic reads them as shields and the extracted wiring capacitance would no longer describe the drawn metal.
 
-efuse_column_R stacks its parts from the bottom up: sa_dff, bl_column, then the R bit cells at the bit cell's pitch of 24.55 um, row 0 first. efuse_column_4 is 20.66 x 122.24 um (2525.5 um2), the bounding box of the GDS that `make gds` drew on commit 2d481b2. The bit cell's pSD around its guard ring reaches 0.03 um past each side of the 20.6 um pitch, which makes the box 0.06 um wider than the pitch. VDD of sa_dff and bl_column meet at their common edge. VSS of every part reaches a Metal4 strap at the left edge through a via stack on the part's VSS pin. Every port of the column is labelled in its top cell, at the pin of the first part that carries it. The column's generator refuses parts of different widths.
+efuse_column_R stacks its parts from the bottom up: sa_dff, bl_column, then the R bit cells at the bit cell's pitch of 24.55 um, row 0 first. efuse_column_4 is 20.66 x 123.815 um (2558.0 um2), the bounding box of the GDS that `make gds` drew on commit 63299cb with the fill blocks of the next commit. The bit cell's pSD around its guard ring reaches 0.03 um past each side of the 20.6 um pitch, which makes the box 0.06 um wider than the pitch. VDD of sa_dff and bl_column meet at their common edge. VSS of every part reaches a Metal4 strap at the left edge through a via stack on the part's VSS pin. Every port of the column is labelled in its top cell, at the pin of the first part that carries it. The column's generator refuses parts of different widths.
 
 The generator takes R from the specification, so efuse_column_8 comes from the same code. It was drawn once outside CI, on 2026-12-23 from the 4x8 sizes (the 8x8 sizes do not exist until the sizer writes them), with a netlist from the same cell module and its own `[[cell]]` entry in a copy of the sign-off configuration. It is 20.6 x 219.84 um and passed DRC, LVS and extraction there. CI does not build it.
 
@@ -198,11 +198,13 @@ The settling check would catch a doubled window or one on the wrong side of the 
 
 ### Bit-line wiring
 
-In the pex check of `signoff run signoff/efuse_otp.toml --only pex,spec` on commit 034391e with uncommitted changes, BL carries 18.4 fF of wiring in efuse_column_4 and BLb 18.1 fF, each the sum of Magic's capacitances on the net. In the same run bl_column alone carries 3.48 fF on each bit line, and sa_dff alone 2.4 fF on BL and 2.1 fF on BLb. Each bit cell adds 3.19 fF, the figure of `make study` that the benches' schematic column carries a row. The sizer will take 3.19 fF a row and these two parts as its estimate.
+Extracted with `signoff extract signoff/efuse_otp.toml` on commit 63299cb with uncommitted changes (NoMetFiller over the links and bl_column's rows, which leaves every capacitance as it was), BL carries 17.47 fF of wiring in efuse_column_4 and BLb 17.45 fF, each the sum of Magic's capacitances on the net. bl_column alone carries 2.88 fF on each bit line, and sa_dff alone 2.44 fF on BL and 2.47 fF on BLb, with 0.173 fF of each coupled to TAIL. Each bit cell adds 3.08 fF, the figure of `make study` that the benches' schematic column carries a row. The sizer will take 3.08 fF a row and these two parts as its estimate.
+
+`test_bit_lines_enter_alike` extracts sa_dff and holds BL's and BLb's total capacitance, and their couplings to TAIL, within 2% of each other (1.3% and 0.2% here). In the first layout BL ran on the upper track and BLb on the lower one, and they extracted at 2.42 and 2.09 fF with 0.12 and 0.22 fF to TAIL, whose jump at the SAENb falling edge then kicked the two bit lines unequally. The sense bench forces the bit lines through 1 ohm, so it cannot see such a difference.
 
 ### Balance of sa_dff
 
-The first sa_dff layout balanced its devices but not its wiring. P and RESET carried more wiring capacitance than Q and SET, and with no mismatch the extracted flip-flop's offset at tt lay beyond the sense bench's search range of 64 mV. The layout now mirrors everything outside the matched rows, crosses each pair of tracks in the middle and trims Q, and `test_extracted_sense_offset_without_mismatch` holds the offset without mismatch within 2 mV at tt. The specification judges the sigma of the offset over the differential about its mean, so a systematic offset would not show in that row, and this test stands for it.
+The first sa_dff layout balanced its devices but not its wiring. P and RESET carried more wiring capacitance than Q and SET, and with no mismatch the extracted flip-flop's offset at tt lay beyond the sense bench's search range of 64 mV. The layout now mirrors everything outside the matched rows and crosses each pair of tracks in the middle. A later layout faced the B halves of each row with a 2.4 um gap where the A halves faced neighbours, and lengthened Q's track by 0.2 um at both ends to make up for it. The middle dummy closes that gap and the trim is gone. `test_extracted_sense_offset_without_mismatch` holds the offset without mismatch within 2 mV at tt, slow and fast on the extracted column. It was -1.06, -1.19 and -1.00 mV with the trim and is -0.44, -0.63 and -0.25 mV now (the test's runs on commits 30daf00 and f706818). The specification judges the sigma of the offset over the differential about its mean, so a systematic offset would not show in that row, and this test stands for it. The read bench's side figures (read.rsense_normal_side_pct and read.rsense_test_side_pct, in Results) give the column's systematic asymmetry as the read sees it.
 
 ### Extraction with resistance
 
