@@ -21,7 +21,7 @@ make test   # the unit tests
 
 On two cores, `make` takes about half a minute and `make test` about 10 minutes (20 s and 612 s in the CI run of commit 4cf443b, restricted to two cores, where `make` ran after the tests had drawn the layouts).
 
-Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
+Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check and the link cover check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
 ```
 make SPEC=spec/efuse_otp_8x8.yaml spec
@@ -101,7 +101,7 @@ Every case of bad input that the tests run is a row of `tests/cases/spec/cases.t
 | R1 | rsil | PD | | N | NWF1 | BL link |
 | R2 | rsil | PDb | | NB | NWF2 | BLb link |
 
-Each link lies on an NWell island of its own with no tap, so the body nets NWF1 and NWF2 float. Every simulation sets `.option rshunt=1e12`, because a floating node is singular in ngspice. The program NMOS pair sits inside one ptap guard ring. PD, PDb, BL and BLb run on Metal3 along the column, and WWL and RWL on Metal2 along the row. The starting sizes and their budget are in `doc/sizing_budget.md`.
+Each link lies on an NWell island of its own with no tap, so the body nets NWF1 and NWF2 float. Every simulation sets `.option rshunt=1e12`, because a floating node is singular in ngspice. The program NMOS pair sits inside one ptap guard ring. PD, PDb, BL and BLb run on Metal3 along the column, and WWL and RWL on Metal2 along the row. No metal or via lies over a link body, where the link melts when it blows, so PD and PDb step aside past the body and RWL runs along the bottom of the cell. GatPoly.nofill and NoMetFiller cover each link's n-well island, so poly and metal fill keep away from it (the kit's filler honours NoMetFiller on every metal). Activ.nofill leaves out the rsil's EXTBlock, because Magic loses the rsil under it, and Activ fill keeps 1 um from NWell in any case. The metal nofill layers are not drawn, because the kit's Magic technology, which signoff's extraction uses, reads them as obstructions that shield wiring capacitance, and `signoff/pending` holds that item. The read NMOS is drawn in the fingers that the sizes give, at most 3.795 um a finger and 12 fingers at the 20.6 um pitch. The starting sizes and their budget are in `doc/sizing_budget.md`.
 
 | Port | Layer | Direction |
 |---|---|---|
@@ -112,7 +112,7 @@ Each link lies on an NWell island of its own with no tap, so the body nets NWF1 
 
 ## Cells
 
-Each cell is one module under `khufusesizer/cells/`, which holds its ports, its devices with their nodes and roles, its mirrored pairs and `netlist(devices, source)`. A drawn cell also holds the metal of each port label and `draw(kit, layout, devices, source)`. The netlist and the layout are made from the same sizes, so they cannot drift. A device's model must fit its role, and the two devices of a mirrored pair must be equal.
+Each cell is one module under `khufusesizer/cells/`, which holds its ports, its devices with their nodes and roles, its mirrored pairs and `netlist(devices, source)`. A drawn cell also holds the metal of each port label and `draw(kit, layout, sizes, source)`, which takes the whole sizes file, because the read cells follow the bit cell's pitch. Every MOS device is made from the kit's PCell through one helper, `drawing.mos`. The netlist and the layout are made from the same sizes, so they cannot drift. A device's model must fit its role, and the two devices of a mirrored pair must be equal.
 
 | Role | Models |
 |---|---|
@@ -136,6 +136,10 @@ make build/gds/efuse_bitcell.gds
 ```
 
 which runs `klayout -zz -rd cell=efuse_bitcell -rd sizes=sizing/efuse_otp_4x8.sizes.yaml -rd gds=build/gds/efuse_bitcell.gds -r layout/draw.py`. Bad sizes stop the drawing with an error that names the file, and no GDS is written.
+
+Each drawing is summarised layer by layer in `tests/cases/layers/CELL.layers.txt` (merged area, bounding box and every text), and `tests/test_cells.py` compares a fresh drawing with it. A change to a generator therefore shows in the diff of that file, and after you have checked it you rewrite the summaries with `make layers`.
+
+The read cells are drawn from their sizes and the kit's rules, so that every point of the read bounds in `sizer.bounds` can be drawn at the bit cell's pitch. `tests/cases/read_bounds` holds sizes files at four corners of those bounds (every read variable at its minimum, every one at its maximum, and two mixed points), and `make bounds` draws the read cells and the column from each into `build/read_bounds/POINT` and runs DRC and LVS on them through `signoff/read_bounds.toml`, one point a run (`signoff run signoff/read_bounds.toml -D point=POINT --only drc,lvs`). CI runs it as a step of its own.
 
 ## Kit data
 
@@ -173,7 +177,10 @@ The read and sense benches are commands that `signoff` runs on the column at eac
 | Command | What it runs |
 |---|---|
 | `make check-nwell` | every rsil body lies inside NWell, and no island touches a tap, diffusion, foreign contact, gate or second link |
+| `make check-links` | no metal, metal fill or via lies over any rsil body, where the link melts when it blows, and GatPoly.nofill and NoMetFiller cover every body |
 | `make cells` | `signoff` DRC, LVS and extraction of every drawn cell |
+| `make bounds` | DRC and LVS of the read cells and the column at four corners of the read bounds |
+| `make layers` | rewrites the per-layer summaries of the drawn cells, which the cell tests compare |
 | `make study` | the program-path extraction study, reported in `doc/bitcell_extraction.md` |
 | `make signoff` | the whole sign-off run, faults included |
 
@@ -185,7 +192,7 @@ The committed netlists in `netlists/` are generated by `python3 -m khufusesizer 
 
 | Folder | Contents |
 |---|---|
-| `khufusesizer/` | specification and sizes readers, kit data, netlist writer, n-well check |
+| `khufusesizer/` | specification and sizes readers, kit data, netlist and GDS writers, n-well check, per-layer summary |
 | `khufusesizer/cells/` | one module a cell, the registry and the drawing helpers |
 | `khufusesizer/benches/` | the bench runner, the link rewrite, the netlist flattener, the searches and the read and sense benches |
 | `layout/` | `draw.py`, the `klayout -zz` entry point that draws any registered cell |
