@@ -1,14 +1,12 @@
 # bl_column layout tests
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from copies import sizes_file
+from copies import draw_cell, sizes_file
 from khufusesizer import kit, sizes
 from khufusesizer.cells import bl_column
 
@@ -22,10 +20,7 @@ WIDEST = 8.6
 
 
 def draw(sizes_path, gds):
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path), PDK="ihp-sg13g2")
-    return subprocess.run(["klayout", "-zz", "-rd", "cell=bl_column", "-rd", f"sizes={sizes_path}", "-rd",
-                           f"gds={gds}", "-r", str(ROOT / "layout" / "draw.py")],
-                          capture_output=True, text=True, env=environment, timeout=300)
+    return draw_cell("bl_column", sizes_path, gds)
 
 
 @pytest.fixture(scope="module")

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from copies import draw_cell as draw
 from copies import sizes_file
 from khufusesizer import cells, gds, kit, layers, nwell
 from khufusesizer.__main__ import main
@@ -22,13 +23,6 @@ ROWS = 4
 NAMES = cells.names(ROWS)
 DRAWN = cells.drawn(ROWS)
 SIZED = list(cells.CELLS)
-
-
-def draw(name, sizes, gds):
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path), PDK="ihp-sg13g2")
-    return subprocess.run(["klayout", "-zz", "-rd", f"cell={name}", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}",
-                           "-r", str(ROOT / "layout" / "draw.py")],
-                          capture_output=True, text=True, env=environment, timeout=300)
 
 
 @pytest.fixture(scope="module")

@@ -1,11 +1,10 @@
 # Link cover check tests
 
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from copies import draw_cell
 from khufusesizer import cells, kit, link_cover
 from link_checks import LinkCheck, pytest_generate_tests  # noqa: F401
 
@@ -38,12 +37,6 @@ FAILS = [
 ]
 
 
-def klayout(arguments, installed_kit):
-    environment = dict(os.environ, KLAYOUT_PATH=str(installed_kit.klayout_path), PDK="ihp-sg13g2")
-    return subprocess.run(["klayout", "-zz", *arguments], capture_output=True, text=True, env=environment,
-                          timeout=300)
-
-
 class TestLinkCover(LinkCheck):
     MODULE, LABEL, DRAW, PASSES, FAILS, FAILING = link_cover, "link cover", DRAW, PASSES, FAILS, "over_Metal3"
 
@@ -57,8 +50,7 @@ def drawn(tmp_path_factory, installed_kit):
     folder = tmp_path_factory.mktemp("cells")
     for name, _ in LINKED:
         print(f"layout: drawing {name} from the 4x8 sizes")
-        result = klayout(["-rd", f"cell={name}", "-rd", f"sizes={SIZES}", "-rd", f"gds={folder / name}.gds",
-                          "-r", str(ROOT / "layout" / "draw.py")], installed_kit)
+        result = draw_cell(name, SIZES, folder / f"{name}.gds")
         assert result.returncode == 0, result.stderr
     return folder
 
@@ -75,8 +67,7 @@ def test_widest_read_nmos_passes(tmp_path, installed_kit, capsys):
     sizes = BOUNDS / "maximum" / "efuse_otp_4x8.sizes.yaml"
     gds = tmp_path / "efuse_bitcell.gds"
     print("layout: drawing efuse_bitcell at the maximum of the read bounds")
-    result = klayout(["-rd", "cell=efuse_bitcell", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}",
-                      "-r", str(ROOT / "layout" / "draw.py")], installed_kit)
+    result = draw_cell("efuse_bitcell", sizes, gds)
     assert result.returncode == 0, result.stderr
     assert link_cover.main([str(gds)]) == 0
     out = capsys.readouterr().out.strip()

@@ -1,12 +1,12 @@
 # sa_dff layout tests
 
-import os
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from copies import draw_cell
 from khufusesizer import capacitance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,10 +39,7 @@ def test_bit_lines_enter_alike(extracted_sense):
 
 
 def draw(sizes, gds, kit):
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path), PDK="ihp-sg13g2")
-    result = subprocess.run(["klayout", "-zz", "-rd", "cell=sa_dff", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}",
-                             "-r", str(ROOT / "layout" / "draw.py")],
-                            capture_output=True, text=True, env=environment, timeout=300)
+    result = draw_cell("sa_dff", sizes, gds)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
