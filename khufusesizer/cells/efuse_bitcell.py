@@ -39,7 +39,6 @@ RWL_Y = 0.3
 READ_LEFT = 6.0
 PROGRAM_X = RING + 1.7
 
-# Layers whose fill is blocked over each link, Activ drawn apart
 # Fill blocked over each link's island. Metal fill is blocked by NoMetFiller, which the kit's filler honours on every
 # metal, because the kit's Magic technology, which extraction uses, reads the metal nofill layers as obstructions
 # that shield wiring capacitance (PD lost 12% of its capacitance under them).
