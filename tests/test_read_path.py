@@ -296,6 +296,30 @@ def test_side_difference_follows_the_blown_side(column_netlist, bl, blb, percent
     assert results["rsense_normal_ohm"] == max(bl, blb)
 
 
+# A BL load 0.1 um wider than BLb's pulls BL up harder, so BL blown reaches 100 mV at a lower resistance
+def test_side_difference_sees_a_wider_bl_load(column_netlist, tmp_path, installed_kit):
+    corner = corners()["tt"]
+    text = column_netlist.read_text()
+    balanced = "XMP1 BL LOADb_NORMAL VDD VDD sg13_lv_pmos w=1.7u l=0.5u ng=1"
+    assert text.count(balanced) == 1
+    found = {}
+    for name, line in (("balanced", balanced), ("wider", balanced.replace("w=1.7u", "w=1.8u"))):
+        netlist = tmp_path / f"{name}.spice"
+        netlist.write_text(text.replace(balanced, line))
+        column = bench.load(netlist)
+        control = [*search.declare(), *read.search_control(column, 1, modes=("normal",))]
+        deck = bench.deck(f"normal searches on the {name} column", runner.header(corner, "* tt"), column, {}, control)
+        labels = [f"rsense_normal_{side}_ohm" for side in read.SIDES]
+        answers = runner.run(deck, tmp_path / name, [*labels, *(f"{label}_place" for label in labels)],
+                             prefix=search.RESULT)
+        sides = {side: search.answer(answers, f"rsense_normal_{side}_ohm", *read.RANGE_OHM) for side in read.SIDES}
+        found[name] = read.side_difference(sides)
+        print(f"{name} column at tt: BL blown {sides['bl']:.2f} ohm, BLb blown {sides['blb']:.2f} ohm, "
+              f"side difference {found[name]:+.3f} %")
+    assert abs(found["balanced"]) < 0.1
+    assert found["wider"] < -1.0
+
+
 def test_side_difference_needs_both_sides():
     with pytest.raises(KeyError):
         read.side_difference({"bl": 1500.0})

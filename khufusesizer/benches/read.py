@@ -83,11 +83,11 @@ def samples():
             for time in (bench.SAMPLE_AFTER_FALL, bench.SAMPLE_AFTER_RISE)]
 
 
-def search_control(column, seed):
-    """Control lines of the four bisections, normal and test load, BL and BLb blown in turn."""
+def search_control(column, seed, modes=MODES):
+    """Control lines of the bisections of the modes given, normal and test load, BL and BLb blown in turn."""
     last = column.rows - 1
     lines = []
-    for mode in MODES:
+    for mode in modes:
         for side in SIDES:
             value = int(side == "bl")
             other = "blb" if side == "bl" else "bl"
