@@ -19,7 +19,7 @@ make        # the main job on spec/efuse_otp_4x8.yaml
 make test   # the unit tests
 ```
 
-On two cores, `make` takes about half a minute and `make test` about 10 minutes (20 s and 612 s in the CI run of commit 4cf443b, restricted to two cores, where `make` ran after the tests had drawn the layouts).
+On two cores, `make` takes about half a minute and `make test` about 10 minutes (15 s and 578 s in the CI run of commit 35b19bd, restricted to two cores, where `make` ran after the tests had drawn the layouts). `make bounds`, which CI runs as a step of its own, took 81 s in that run.
 
 Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check and the link cover check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
