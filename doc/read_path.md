@@ -127,7 +127,7 @@ signoff sim signoff/efuse_otp.toml read --corner slow --schematic
 make mc
 ```
 
-`make mc` runs the sense bench with 500 samples at each of the row's corners on the extracted column, outside CI, and writes `doc/sense_monte_carlo.md` with a histogram of the offsets. Its run on commit 4cf443b (`make mc CORES=6`, pinned to six cores of an eight-core machine) took 35 minutes and gave sigmas of 0.0307, 0.0531 and 0.0184 at tt, slow and fast, close to the 50-sample figures in Results.
+`make mc` runs the sense bench with 500 samples at each of the row's corners on the extracted column, outside CI, and writes `doc/sense_monte_carlo.md` with a histogram of the offsets. Its run on commit 99566c7 (`make mc CORES=6`, pinned to six cores of an eight-core machine) took 31 minutes and gave sigmas of 0.0296, 0.0511 and 0.0177 at tt, slow and fast, close to the 50-sample figures in Results (0.0305, 0.0520 and 0.0182). On the layout before the read path repairs (commit 4cf443b) it gave 0.0307, 0.0531 and 0.0184.
 
 ## Results
 
