@@ -20,6 +20,11 @@ endif
 export KLAYOUT_PATH := $(KIT_FOLDER)/libs.tech/klayout
 override export PDK := ihp-sg13g2
 
+# KLayout in a temporary folder of its own. The kit's PCell library writes its preprocessed modules to fixed names
+# in the temporary folder and removes them after loading, so two KLayout processes that start together, as the
+# fault copies of a sign-off run do, can remove each other's files.
+KLAYOUT = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp klayout -zz
+
 SETUP := build/.setup
 SOURCES := $(wildcard khufusesizer/*.py khufusesizer/cells/*.py)
 
@@ -55,7 +60,8 @@ netlists: $(SIZES) $(SETUP)
 	$(PYTHON) -m khufusesizer netlists $(SIZES) --out build/netlists
 
 build/gds/%.gds: layout/draw.py $(SIZES) $(SOURCES) | $(SETUP)
-	klayout -zz -rd cell=$* -rd sizes=$(SIZES) -rd gds=$@ -r layout/draw.py
+	@echo "klayout -zz -rd cell=$* -rd sizes=$(SIZES) -rd gds=$@ -r layout/draw.py"
+	@$(KLAYOUT) -rd cell=$* -rd sizes=$(SIZES) -rd gds=$@ -r layout/draw.py
 
 gds: $(SIZES) $(SETUP)
 	@cells="$(DRAWN_CELLS)" && test -n "$$cells" && for cell in $$cells; do \
@@ -91,7 +97,7 @@ bounds: $(SETUP)
 		echo "bounds: drawing the read cells at $$point"; \
 		$(PYTHON) -m khufusesizer netlists $$sizes --out $$out/netlists || exit 1; \
 		for cell in $(BOUND_CELLS); do \
-			klayout -zz -rd cell=$$cell -rd sizes=$$sizes -rd gds=$$out/gds/$$cell.gds -r layout/draw.py || exit 1; done; \
+			( $(KLAYOUT) -rd cell=$$cell -rd sizes=$$sizes -rd gds=$$out/gds/$$cell.gds -r layout/draw.py ) || exit 1; done; \
 		signoff run signoff/read_bounds.toml -D point=$$point --only drc,lvs || exit 1; \
 	done
 

@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from khufusesizer import kit
@@ -22,9 +23,17 @@ def sizes_file(folder, text, name="efuse_otp_4x8.sizes.yaml"):
     return path
 
 
+def klayout(arguments):
+    """Run klayout -zz with the kit's KLayout folder, in a temporary folder of its own, and return the finished
+    process. The kit's PCell library writes files of fixed names to the temporary folder, which two KLayout
+    processes would share."""
+    with tempfile.TemporaryDirectory() as folder:
+        environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path), PDK="ihp-sg13g2", TMPDIR=folder)
+        return subprocess.run(["klayout", "-zz", *arguments], capture_output=True, text=True, env=environment,
+                              timeout=300)
+
+
 def draw_cell(cell, sizes, gds):
-    """Draw one cell from a sizes file with layout/draw.py under klayout -zz, and return the finished process."""
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path), PDK="ihp-sg13g2")
-    return subprocess.run(["klayout", "-zz", "-rd", f"cell={cell}", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}",
-                           "-r", str(ROOT / "layout" / "draw.py")],
-                          capture_output=True, text=True, env=environment, timeout=300)
+    """Draw one cell from a sizes file with layout/draw.py, and return the finished process."""
+    return klayout(["-rd", f"cell={cell}", "-rd", f"sizes={sizes}", "-rd", f"gds={gds}",
+                    "-r", str(ROOT / "layout" / "draw.py")])

@@ -2,13 +2,14 @@
 
 import contextlib
 import io
-import os
 import random
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from copies import klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -46,9 +47,7 @@ class LinkCheck:
     @classmethod
     def cases(cls, tmp_path_factory, installed_kit):
         folder = tmp_path_factory.mktemp(cls.LABEL.replace(" ", "_"))
-        environment = dict(os.environ, KLAYOUT_PATH=str(installed_kit.klayout_path), PDK="ihp-sg13g2")
-        result = subprocess.run(["klayout", "-zz", "-rd", f"folder={folder}", "-r", str(cls.DRAW)],
-                                capture_output=True, text=True, env=environment, timeout=300)
+        result = klayout(["-rd", f"folder={folder}", "-r", str(cls.DRAW)])
         assert result.returncode == 0, result.stdout + result.stderr
         names = [name for name, *_ in cls.PASSES + cls.FAILS] + ["no_link", "two_tops"]
         missing = [name for name in names if not (folder / f"{name}.gds").is_file()]

@@ -1,7 +1,5 @@
 # Registered cell tests
 
-import os
-import subprocess
 import tomllib
 import types
 from pathlib import Path
@@ -10,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from copies import draw_cell as draw
+from copies import klayout
 from copies import sizes_file
 from khufusesizer import cells, gds, kit, layers, nwell
 from khufusesizer.__main__ import main
@@ -99,9 +98,7 @@ def test_unknown_cell_is_refused(tmp_path):
 
 
 def test_missing_argument_is_refused():
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.load().klayout_path), PDK="ihp-sg13g2")
-    result = subprocess.run(["klayout", "-zz", "-rd", "cell=efuse_bitcell", "-r", str(ROOT / "layout" / "draw.py")],
-                            capture_output=True, text=True, env=environment, timeout=300)
+    result = klayout(["-rd", "cell=efuse_bitcell", "-r", str(ROOT / "layout" / "draw.py")])
     print(f"layout: {result.stderr.strip()}")
     assert result.returncode == 2 and "needs -rd sizes=" in result.stderr
 
