@@ -4,9 +4,7 @@ import sys
 
 import klayout.db as db
 
-from . import kit as kit_data
-from .errors import InputError
-from .nwell import POLYRES, RES, command, flat, load, place, shapes
+from .nwell import command, flat, link_bodies, load, place, shapes
 
 # Conductors kept off every link body, fill included
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -25,12 +23,7 @@ def check(path, cell_name=None):
     layout, cell = load(path, cell_name)
     dbu = layout.dbu
 
-    # The body is where RES overlaps PolyRes, between the two heads, as in the n-well check
-    bodies = flat(layout, cell, RES) & flat(layout, cell, POLYRES)
-    if bodies.is_empty():
-        kit = kit_data.load()
-        where = " over ".join(f"{name} {'/'.join(map(str, kit.layer(name)))}" for name in RES + POLYRES)
-        raise InputError(path, f"cell {cell.name} has no rsil body ({where})")
+    bodies = link_bodies(path, layout, cell)
 
     # Flatten each layer once
     conductors = {name: flat(layout, cell, (name,)) for name in CONDUCTORS}

@@ -81,6 +81,20 @@ def shapes(region, dbu):
     return text
 
 
+def link_bodies(path, layout, cell):
+    """The rsil bodies of a flattened cell, or an InputError when it holds none.
+
+    The rsil PCell draws its body as one rectangle on PolyRes, RES and HeatRes between the two GatPoly heads, and no
+    GatPoly over it. The body is taken where RES overlaps PolyRes, as in the kit's LVS deck, since rppd and rhigh draw
+    no RES."""
+    bodies = flat(layout, cell, RES) & flat(layout, cell, POLYRES)
+    if bodies.is_empty():
+        kit = kit_data.load()
+        where = " over ".join(f"{name} {'/'.join(map(str, kit.layer(name)))}" for name in RES + POLYRES)
+        raise InputError(path, f"cell {cell.name} has no rsil body ({where})")
+    return bodies
+
+
 def check(path, cell_name=None):
     """Check every rsil link of a layout and return (lines, links, failed links)."""
     layout, cell = load(path, cell_name)
@@ -92,14 +106,7 @@ def check(path, cell_name=None):
     gatpoly = flat(layout, cell, GATPOLY)
     cont = flat(layout, cell, CONT)
 
-    # The rsil PCell draws its body as one rectangle on PolyRes, RES and HeatRes between
-    # the two GatPoly heads, and no GatPoly over it. The body is taken where RES overlaps
-    # PolyRes, as in the kit's LVS deck, since rppd and rhigh draw no RES.
-    bodies = flat(layout, cell, RES) & flat(layout, cell, POLYRES)
-    if bodies.is_empty():
-        kit = kit_data.load()
-        where = " over ".join(f"{name} {'/'.join(map(str, kit.layer(name)))}" for name in RES + POLYRES)
-        raise InputError(path, f"cell {cell.name} has no rsil body ({where})")
+    bodies = link_bodies(path, layout, cell)
 
     # Find the islands
     body_list = sorted(bodies.each(), key=lambda body: (body.bbox().left, body.bbox().bottom))
