@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from .benches.netlists import statements
+from .benches.runner import BenchError
 from .errors import InputError
 from .kit import spice_number
 from .output import read_text
@@ -28,8 +30,12 @@ class Agreement:
 def capacitors(path):
     """[(net, net, F)] of every capacitor in a SPICE netlist, net names in lower case."""
     text = read_text(path, "extracted netlist")
+    try:
+        lines = statements(text)
+    except BenchError as error:
+        raise InputError(path, error.reason) from None
     found = []
-    for number, line in _statements(path, text):
+    for number, line in lines:
         fields = line.split()
         if not fields[0].lower().startswith("c"):
             continue
@@ -44,22 +50,6 @@ def capacitors(path):
             raise InputError(path, f"line {number}: capacitor {fields[0]} has a negative value {fields[3]}")
         found.append((fields[1].lower(), fields[2].lower(), value))
     return found
-
-
-def _statements(path, text):
-    """(line number, statement) of a netlist, comments dropped and continuation lines joined."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not joined:
-                raise InputError(path, f"line {number}: a continuation line opens the netlist")
-            joined[-1][1] += " " + line.lstrip()[1:]
-            continue
-        joined.append([number, line.strip()])
-    return [(number, line) for number, line in joined]
 
 
 def total(found, net):
