@@ -115,15 +115,14 @@ def _read_plan(kit, read, read_mos, outline, shelf_bottom, source):
     pad = max(kit.rule("V1.a") + 2 * kit.rule("V1.c1"), kit.rule("V2.a") + 2 * kit.rule("V2.c1"))
     rise = (pad - read_mos.strip) / 2
     space = max(kit.rule("M1.b"), kit.rule("M2.b"))
-    grid = kit.grid
 
     # Stack the fingers down from the shelf, the top strip's via pad one space below it
-    bottom = math.floor((shelf_bottom - space - rise - strips[-1][1]) / grid + 1e-6) * grid
+    bottom = kit.nearest(shelf_bottom - space - rise - strips[-1][1])[0]
     right = READ_LEFT + read_mos.active.height()
 
     # Gate bar beside the active, contacted below the first strip
     gate_left = right + 0.1
-    gate_y = math.floor((bottom + strips[0][0] - rise - space - pad / 2) / grid + 1e-6) * grid
+    gate_y = kit.nearest(bottom + strips[0][0] - rise - space - pad / 2)[0]
 
     # Source vias one space right of the bit line's pads
     source_left = outline.bl[1] + kit.rule("M2.b")
