@@ -21,7 +21,8 @@ CORNER_KEYS = {"name": True, "process": True, "vdd": True, "temp": True, "res": 
 ROW_KEYS = {"name": True, "figure": True, "min": False, "max": False, "unit": False, "stretch": False,
             "corners": False, "samples": False, "statistic": False}
 
-# Sizer variables, one for each mirrored pair: model for widths ("read" follows read_device), "length" or "count"
+# Sizer variables, one for each mirrored pair and one for the sense tail: model for widths ("read" follows
+# read_device), "length" or "count"
 VARIABLES = {
     "program_nmos_w_um": "sg13_hv_nmos",
     "pd_pmos_w_um": "sg13_hv_pmos",
@@ -34,6 +35,9 @@ VARIABLES = {
     "test_load_l_um": ("length", "sg13_lv_pmos"),
     "sense_w_um": "sg13_lv_pmos",
     "sense_l_um": ("length", "sg13_lv_pmos"),
+    "sense_tail_w_um": "sg13_lv_pmos",
+    "latch_pmos_w_um": "sg13_lv_pmos",
+    "latch_nmos_w_um": "sg13_lv_nmos",
     "read_timer_taps": "count",
 }
 WIDTH_FACTOR = 4

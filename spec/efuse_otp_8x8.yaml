@@ -58,6 +58,9 @@ sizer:
     test_load_l_um: {min: 0.5, max: 8}
     sense_w_um: {min: 0.6, max: 16}
     sense_l_um: {min: 0.13, max: 1}
+    sense_tail_w_um: {min: 0.6, max: 8}
+    latch_pmos_w_um: {min: 0.6, max: 4}
+    latch_nmos_w_um: {min: 0.6, max: 4}
     read_timer_taps: {min: 2, max: 16}
 
   # Each fraction moves the sizer's aim inside its row's limit, so 0.1 on a 2000 ohm max aims at 1800 ohm.

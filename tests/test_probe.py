@@ -47,8 +47,8 @@ KEYS = [
 ]
 
 # Each probe parses a whole specification (about 10 ms in the pure Python YAML parser, and the sizes
-# reader parses the specification as well), so the full product of the 233 nodes of both files by every
-# value, about 3000 probes, would run for most of a minute. A fixed subset of 287 probes is run instead.
+# reader parses the specification as well), so the full product of the 369 nodes of both files by every
+# value, about 3500 probes, would run for most of a minute. A fixed subset of 287 probes is run instead.
 # Only the nodes listed in PROBED are probed, one for each kind of reader check (mapping, list, word,
 # choice, flag, whole number, positive number, signed number, span, fraction, device size), and their
 # siblings that go through the same check are left out. A node is given every value except the one of

@@ -62,6 +62,9 @@ LATCH_REACH = 0.55
 # Crossings of track pairs take this much either side of the middle, um
 CROSSING = 0.66
 
+# Gap from the tail's active down to the top of the SAENb stub under it, um
+TAIL_STUB = 0.2
+
 # The PCell leaves out the contacts of a finger narrower than this that is no whole number of 10 nm
 CONTACTED = 0.3
 
@@ -327,7 +330,14 @@ def draw(kit, layout, sizes, source):
     gate_row = kit.snap(reset_low + track + 0.27)
     reset_high = kit.snap(gate_row + spacing.pad + 0.13)
     tracks.update({"RESET": (reset_low, reset_high), "SET": (reset_high, reset_low)})
+
+    # Raise the PMOS rows for a tail taller than the latch PMOS
+    # The tail hangs from the latch row's top over the reset NMOS, whose SAENb stub climbs to the SAENb track under
+    # the tail's drain. The tail's own SAENb stub must cover it, or the drain lands on SAENb.
     latch_p_bottom = reset_high + track + pitch
+    tail_floor = tracks["SAENb"] + track + TAIL_STUB
+    latch_p_bottom = max(latch_p_bottom,
+                         kit.snap(tail_floor + parts.tail.active.height() - parts.latch_p.active.height()))
     latch_p_top = latch_p_bottom + parts.latch_p.active.height()
     side_p_bottom = latch_p_top - parts.nor_p.active.height()
     tail_bottom = latch_p_top - parts.tail.active.height()
@@ -730,4 +740,4 @@ def _tail(draw, router, spacing, parts, columns, bottom, n_bottom, height):
     gate_left, gate_right = x + part.gates[0][0], x + part.gates[0][1]
     draw.box("GatPoly", gate_left, bottom - 0.46, gate_right, bottom)
     _gate_pad(draw, spacing, gate_left, bottom - 0.53, stub + 0.145 + 0.075, stub)
-    draw.box("Metal1", stub - 0.145, n_bottom + resets.active.height() + 0.32, stub + 0.145, bottom - 0.2)
+    draw.box("Metal1", stub - 0.145, n_bottom + resets.active.height() + 0.32, stub + 0.145, bottom - TAIL_STUB)

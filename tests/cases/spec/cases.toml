@@ -325,6 +325,13 @@ key = "sizer.bounds.read_nmos_w_um.min"
 reason = "below the least allowed value 1.2"
 
 [[case]]
+id = "latch_width_under_four"
+old = "latch_nmos_w_um: {min: 0.6,"
+new = "latch_nmos_w_um: {min: 0.5,"
+key = "sizer.bounds.latch_nmos_w_um.min"
+reason = "below the least allowed value 0.6"
+
+[[case]]
 id = "length_short"
 old = "sense_l_um: {min: 0.13,"
 new = "sense_l_um: {min: 0.12,"

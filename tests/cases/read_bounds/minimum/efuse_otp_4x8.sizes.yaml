@@ -20,13 +20,13 @@ cells:
     MP3: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.5, fingers: 1}
     MP4: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.5, fingers: 1}
   sa_dff:
-    MP1: {model: sg13_lv_pmos, w_um: 1.2, l_um: 0.5, fingers: 1}
+    MP1: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.5, fingers: 1}
     MP2: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.13, fingers: 1}
     MP3: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.13, fingers: 1}
-    MP4: {model: sg13_lv_pmos, w_um: 1.0, l_um: 0.13, fingers: 1}
-    MP5: {model: sg13_lv_pmos, w_um: 1.0, l_um: 0.13, fingers: 1}
-    MN1: {model: sg13_lv_nmos, w_um: 0.5, l_um: 0.13, fingers: 1}
-    MN2: {model: sg13_lv_nmos, w_um: 0.5, l_um: 0.13, fingers: 1}
+    MP4: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.13, fingers: 1}
+    MP5: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.13, fingers: 1}
+    MN1: {model: sg13_lv_nmos, w_um: 0.6, l_um: 0.13, fingers: 1}
+    MN2: {model: sg13_lv_nmos, w_um: 0.6, l_um: 0.13, fingers: 1}
     MN3: {model: sg13_lv_nmos, w_um: 0.3, l_um: 0.13, fingers: 1}
     MN4: {model: sg13_lv_nmos, w_um: 0.3, l_um: 0.13, fingers: 1}
     MN5: {model: sg13_lv_nmos, w_um: 0.3, l_um: 0.13, fingers: 1}

@@ -1,7 +1,8 @@
 # efuse_otp_4x8 sizes at a corner of the read bounds
-# Read devices with the read NMOS, the test load width and the lengths of the normal load and sense pair at their
-# maximum, the rest at their minimum, for DRC and LVS of the drawn read cells; every other device as in
-# sizing/efuse_otp_4x8.sizes.yaml. Written from the bounds of spec/efuse_otp_4x8.yaml, not by the sizer.
+# Read devices with the read NMOS, the test load width, the sense tail width and the lengths of the normal load and
+# sense pair at their maximum, the rest (the latch pair widths among them) at their minimum, for DRC and LVS of the
+# drawn read cells; every other device as in sizing/efuse_otp_4x8.sizes.yaml. Written from the bounds of
+# spec/efuse_otp_4x8.yaml, not by the sizer.
 made_by: budget
 spec: ../../../../spec/efuse_otp_4x8.yaml
 cells:
@@ -20,13 +21,13 @@ cells:
     MP3: {model: sg13_lv_pmos, w_um: 8.0, l_um: 0.5, fingers: 1}
     MP4: {model: sg13_lv_pmos, w_um: 8.0, l_um: 0.5, fingers: 1}
   sa_dff:
-    MP1: {model: sg13_lv_pmos, w_um: 1.2, l_um: 0.5, fingers: 1}
+    MP1: {model: sg13_lv_pmos, w_um: 8.0, l_um: 0.5, fingers: 1}
     MP2: {model: sg13_lv_pmos, w_um: 0.6, l_um: 1.0, fingers: 1}
     MP3: {model: sg13_lv_pmos, w_um: 0.6, l_um: 1.0, fingers: 1}
-    MP4: {model: sg13_lv_pmos, w_um: 1.0, l_um: 0.13, fingers: 1}
-    MP5: {model: sg13_lv_pmos, w_um: 1.0, l_um: 0.13, fingers: 1}
-    MN1: {model: sg13_lv_nmos, w_um: 0.5, l_um: 0.13, fingers: 1}
-    MN2: {model: sg13_lv_nmos, w_um: 0.5, l_um: 0.13, fingers: 1}
+    MP4: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.13, fingers: 1}
+    MP5: {model: sg13_lv_pmos, w_um: 0.6, l_um: 0.13, fingers: 1}
+    MN1: {model: sg13_lv_nmos, w_um: 0.6, l_um: 0.13, fingers: 1}
+    MN2: {model: sg13_lv_nmos, w_um: 0.6, l_um: 0.13, fingers: 1}
     MN3: {model: sg13_lv_nmos, w_um: 0.3, l_um: 0.13, fingers: 1}
     MN4: {model: sg13_lv_nmos, w_um: 0.3, l_um: 0.13, fingers: 1}
     MN5: {model: sg13_lv_nmos, w_um: 0.3, l_um: 0.13, fingers: 1}

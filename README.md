@@ -56,7 +56,7 @@ A specification file holds the array size, the supplies, the link, the required 
 | `read_device` | `sg13_lv_nmos`, or `sg13_hv_nmos` for the rival design |
 | `corners` | process, VDD, VIO, temperature, res and cap corner |
 | `limits` | the specification's rows, equal to `signoff/efuse_otp.limits.toml` |
-| `sizer.bounds` | range of each sizer variable, one for each mirrored pair (`program_nmos_w_um` sizes MN1 and MN3, `read_nmos_w_um` sizes MN2 and MN4), widths at least four times the kit minimum |
+| `sizer.bounds` | range of each sizer variable, one for each mirrored pair (`program_nmos_w_um` sizes MN1 and MN3, `read_nmos_w_um` sizes MN2 and MN4, and in sa_dff `latch_pmos_w_um` sizes MP4 and MP5 and `latch_nmos_w_um` MN1 and MN2) and one for sa_dff's tail MP1 (`sense_tail_w_um`), widths at least four times the kit minimum |
 | `sizer.guard_band` | fraction by which the sizer aims inside each row's limit |
 
 `make spec` checks a file. A missing key, a wrong type, an unknown key, a range with its minimum above its maximum, a row or column count that is not a power of two, or a kit that is not on this machine is an error that names the file, the key and the reason, and nothing is written. The file's `name` must equal its file name (`efuse_otp_4x8` in `spec/efuse_otp_4x8.yaml`), because the sizes and the build are found by that name.
@@ -139,7 +139,7 @@ which runs `klayout -zz -rd cell=efuse_bitcell -rd sizes=sizing/efuse_otp_4x8.si
 
 Each drawing is summarised layer by layer in `tests/cases/layers/CELL.layers.txt` (merged area, bounding box and every text), and `tests/test_cells.py` compares a fresh drawing with it. A change to a generator therefore shows in the diff of that file, and after you have checked it you rewrite the summaries with `make layers`.
 
-The read cells are drawn from their sizes and the kit's rules, so that every point of the read bounds in `sizer.bounds` can be drawn at the bit cell's pitch. All four points below are drawn and pass DRC and LVS at the 20.6 um pitch, so no read bound is narrowed. Within the bounds each generator has limits of its own, which it states when it refuses sizes: the bit cell's read NMOS takes at most 3.795 um a finger and 12 fingers, a bl_column device at most 8.6 um in one finger, and sa_dff's input pair an even finger count that fits the row in the pitch. `tests/cases/read_bounds` holds sizes files at four corners of those bounds (every read variable at its minimum, every one at its maximum, and two mixed points), and `make bounds` draws the read cells and the column from each into `build/read_bounds/POINT` and runs DRC and LVS on them through `signoff/read_bounds.toml`, one point a run (`signoff run signoff/read_bounds.toml -D point=POINT --only drc,lvs`). CI runs it as a step of its own.
+The read cells are drawn from their sizes and the kit's rules, so that every point of the read bounds in `sizer.bounds` can be drawn at the bit cell's pitch. All four points below are drawn and pass DRC and LVS at the 20.6 um pitch, so no read bound is narrowed. Within the bounds each generator has limits of its own, which it states when it refuses sizes: the bit cell's read NMOS takes at most 3.795 um a finger and 12 fingers, a bl_column device at most 8.6 um in one finger, and sa_dff's input pair an even finger count that fits the row in the pitch. sa_dff draws its tail and each latch device as two parallel halves, so their widths must split into two halves of at least the kit minimum on the grid. `tests/cases/read_bounds` holds sizes files at four corners of those bounds (every read variable at its minimum, every one at its maximum, and two mixed points), and `make bounds` draws the read cells and the column from each into `build/read_bounds/POINT` and runs DRC and LVS on them through `signoff/read_bounds.toml`, one point a run (`signoff run signoff/read_bounds.toml -D point=POINT --only drc,lvs`). CI runs it as a step of its own.
 
 ## Kit data
 

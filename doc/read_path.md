@@ -50,7 +50,7 @@ The tail is deliberately weak. When SAENb falls, TAIL jumps by about 0.7 V and c
 
 The latch's state moves the decision by a fraction of a millivolt (its hysteresis, whose mean over the samples is in Results), because the NOR gates load SET and RESET differently when DOUT is 0 and when it is 1. The sense bench therefore searches the offset after a 0 and after a 1 and takes the mean.
 
-The layout is 20.6 um wide, the bit cell's pitch, and 15.34 um tall with the committed sizes, so it sits under bl_column in the column. VSS runs on Metal1 along the bottom edge and VDD along the top, and BL and BLb come down on Metal3 in the bit cell's columns to the input pair's gates. Three matched rows hold MP2 and MP3, then MP4 and MP5, then MN1 and MN2. Each device is two parallel halves in the order D A B D B A D, all with their source on the left, with a dummy at each end and one in the middle, so every half has the same neighbours. A dummy's terminals are tied to VDD (PMOS) or VSS (NMOS), so LVS drops it, and the latch rows carry a poly line in the middle. MN1 and MN2 split into halves of 0.25 um, which the PCell still contacts. Each half of MP4 and MP5 stands over its NMOS partner and shares its gate and drain. Everything beside the matched rows is drawn for the left side and mirrored to the right with the nets of each pair exchanged, so the two halves of the comparator see the same wiring. Each side holds one NOR gate, half of MP1, and one four-finger NMOS with half of MN3, MN5 in two fingers, and half of MN4, so the layout refuses sizes in which MN3 and MN5 differ. The two PMOS of each NOR gate and its two NMOS are the two fingers of one PCell. P and Q (one pair of tracks for the input row and one for the latch row), SET and RESET, and DOUT and DOUTb each run on a pair of Metal2 tracks and swap tracks in the middle, so each net spends half its length on each track. BL and BLb cross the same way, one stepping over on Metal3 and the other on Metal4, so both keep the same Metal2, and each runs from the outer edge of one Metal3 column to the outer edge of the other. TAIL runs next to the input row, and SAENb runs across the whole width between the DOUT pair and the SET pair, which keeps DOUT from coupling into SET and RESET. DOUT is labelled on its track left of the middle. Everything else keeps 0.3 um inside the edges, except the NWell, which reaches the top edge. The positions of the parts, the pitch of each matched row and the track stack follow the sizes and the kit's rules, and the input pair is drawn in the fingers that the sizes give (an even count, each finger a half). NoMetFiller covers the three matched rows, which keeps the kit's metal fill away, and the extraction reads it as a comment. The cell carries no Activ.nofill or GatPoly.nofill, because Magic reads them as obstructions that took 6% off BL's capacitance (see `signoff/pending`).
+The layout is 20.6 um wide, the bit cell's pitch, and 15.34 um tall with the committed sizes, so it sits under bl_column in the column. VSS runs on Metal1 along the bottom edge and VDD along the top, and BL and BLb come down on Metal3 in the bit cell's columns to the input pair's gates. Three matched rows hold MP2 and MP3, then MP4 and MP5, then MN1 and MN2. Each device is two parallel halves in the order D A B D B A D, all with their source on the left, with a dummy at each end and one in the middle, so every half has the same neighbours. A dummy's terminals are tied to VDD (PMOS) or VSS (NMOS), so LVS drops it, and the latch rows carry a poly line in the middle. MN1 and MN2 split into halves of 0.25 um, which the PCell still contacts. Each half of MP4 and MP5 stands over its NMOS partner and shares its gate and drain. Everything beside the matched rows is drawn for the left side and mirrored to the right with the nets of each pair exchanged, so the two halves of the comparator see the same wiring. Each side holds one NOR gate, half of MP1, and one four-finger NMOS with half of MN3, MN5 in two fingers, and half of MN4, so the layout refuses sizes in which MN3 and MN5 differ. The two PMOS of each NOR gate and its two NMOS are the two fingers of one PCell. P and Q (one pair of tracks for the input row and one for the latch row), SET and RESET, and DOUT and DOUTb each run on a pair of Metal2 tracks and swap tracks in the middle, so each net spends half its length on each track. BL and BLb cross the same way, one stepping over on Metal3 and the other on Metal4, so both keep the same Metal2, and each runs from the outer edge of one Metal3 column to the outer edge of the other. TAIL runs next to the input row, and SAENb runs across the whole width between the DOUT pair and the SET pair, which keeps DOUT from coupling into SET and RESET. DOUT is labelled on its track left of the middle. Everything else keeps 0.3 um inside the edges, except the NWell, which reaches the top edge. The positions of the parts, the pitch of each matched row and the track stack follow the sizes and the kit's rules, and the input pair is drawn in the fingers that the sizes give (an even count, each finger a half). The tail hangs from the top of the latch PMOS row over the reset NMOS, so a tail much taller than the latch PMOS lifts the PMOS rows and makes the cell taller, because its drain would otherwise reach down onto the reset NMOS's SAENb stub. NoMetFiller covers the three matched rows, which keeps the kit's metal fill away, and the extraction reads it as a comment. The cell carries no Activ.nofill or GatPoly.nofill, because Magic reads them as obstructions that took 6% off BL's capacitance (see `signoff/pending`).
 
 ### efuse_column_R
 
