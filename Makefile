@@ -32,7 +32,7 @@ SOURCES := $(wildcard khufusesizer/*.py khufusesizer/cells/*.py)
 DRAWN_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --drawn)
 LINK_CELLS = $$($(PYTHON) -m khufusesizer cells $(SPEC) --links)
 
-.PHONY: all setup spec netlists gds check-nwell check-links layers cells bounds signoff study mc test clean
+.PHONY: all setup spec netlists gds check-nwell check-links layers cells bounds size signoff study mc test clean
 
 all: spec netlists gds check-nwell check-links cells study
 
@@ -100,6 +100,11 @@ bounds: $(SETUP)
 			( $(KLAYOUT) -rd cell=$$cell -rd sizes=$$sizes -rd gds=$$out/gds/$$cell.gds -r layout/draw.py ) || exit 1; done; \
 		signoff run signoff/read_bounds.toml -D point=$$point --only drc,lvs || exit 1; \
 	done
+
+# Read path sizes of the specification into build/NAME/NAME.sizes.yaml, every other device from $(SIZES).
+# CORES=N simulates N corners at once (the cores that make may use when not given).
+size: $(SETUP)
+	$(PYTHON) -m khufusesizer size $(SPEC) --base $(SIZES) $(if $(CORES),--cores $(CORES))
 
 # Whole sign-off run
 signoff: netlists gds

@@ -5,6 +5,7 @@ import sys
 
 from . import cells, netlist, spec
 from .errors import InputError
+from .sizer import command as sizer_command
 
 
 def main(argv=None):
@@ -20,7 +21,11 @@ def main(argv=None):
     choice = list_cells.add_mutually_exclusive_group()
     choice.add_argument("--drawn", action="store_true", help="only the cells that have a layout")
     choice.add_argument("--links", action="store_true", help="only the drawn cells that hold an rsil link")
+    size = commands.add_parser("size", help="size the read path of a specification and write its sizes file")
+    sizer_command.add_arguments(size)
     arguments = parser.parse_args(argv)
+    if arguments.command == "size":
+        return sizer_command.main(arguments)
 
     try:
         if arguments.command == "netlists":

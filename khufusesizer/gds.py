@@ -14,15 +14,9 @@ from .output import folder_for_output
 
 def build(cell_name, sizes_path, gds_path):
     """Draw a registered cell from a sizes file and write its GDS whole, or raise InputError and write nothing."""
-    module = cells.get(cell_name, "layout")
-    if not hasattr(module, "draw"):
-        raise InputError("layout", f"{cell_name} has no layout generator yet")
     kit = kit_data.load()
     sizes = sizes_file.load(sizes_path)
-    layout = db.Layout()
-    layout.technology_name = kit.technology
-    layout.dbu = 0.001
-    top = module.draw(kit, layout, sizes, sizes_path)
+    layout, top = draw(kit, cell_name, sizes, sizes_path)
 
     # Write beside the target, then move
     gds_path = Path(gds_path)
@@ -36,6 +30,22 @@ def build(cell_name, sizes_path, gds_path):
         partial.unlink(missing_ok=True)
         raise InputError(gds_path, f"cannot be written ({error})") from None
     os.replace(partial, gds_path)
-    boundary = top.dbbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
-    box = top.dbbox() if boundary.empty() else boundary
+    box = outline(kit, layout, top)
     print(f"layout: wrote {gds_path} ({box.width():.2f} x {box.height():.2f} um)")
+
+
+def draw(kit, cell_name, sizes, source):
+    """A new layout holding a registered cell drawn from loaded sizes, and its top cell."""
+    module = cells.get(cell_name, "layout")
+    if not hasattr(module, "draw"):
+        raise InputError("layout", f"{cell_name} has no layout generator yet")
+    layout = db.Layout()
+    layout.technology_name = kit.technology
+    layout.dbu = 0.001
+    return layout, module.draw(kit, layout, sizes, source)
+
+
+def outline(kit, layout, top):
+    """The cell's prBoundary box in um, or its bounding box when it draws none."""
+    boundary = top.dbbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary")))
+    return top.dbbox() if boundary.empty() else boundary

@@ -9,7 +9,7 @@ from . import spec as spec_file
 from .errors import InputError
 from .yamlfile import read_yaml
 
-TOP_KEYS = {"made_by", "spec", "cells"}
+TOP_KEYS = {"made_by", "spec", "sizer", "cells"}
 DEVICE_KEYS = {"model", "w_um", "l_um", "fingers"}
 SUFFIX = ".sizes.yaml"
 SLACK = 1e-9
@@ -32,6 +32,10 @@ def load_with_specification(path):
     made_by = data.get("made_by")
     if not isinstance(made_by, str) or not made_by:
         raise InputError(path, "made_by must name what made these sizes (budget, or the sizer)")
+    if "sizer" in data and not isinstance(data["sizer"], dict):
+        raise InputError(path, "sizer must be a mapping, the sizer's record of how it made these sizes")
+    if made_by == "sizer" and "sizer" not in data:
+        raise InputError(path, "made_by is sizer, but the file has no sizer record")
     specification = _specification(path, data)
 
     # Devices of each registered cell

@@ -37,6 +37,9 @@ LINK_X = 2.5
 LINK_Y = 2.5
 RWL_Y = 0.3
 READ_LEFT = 6.0
+
+# Gap between the read NMOS's active and its gate bar, um
+GATE_GAP = 0.1
 PROGRAM_X = RING + 1.7
 
 # Fill blocked over each link's island. Metal fill is blocked by NoMetFiller, which the kit's filler honours on every
@@ -95,6 +98,14 @@ def _wwl_bottom(link_length, finger):
     return program_top + 1.3 + RING + 0.3
 
 
+def widest_read_finger(kit, outline):
+    """Widest finger of the turned read NMOS that stays left of the cell's middle, with its gate contact."""
+    space = max(kit.rule("M1.b"), kit.rule("M2.b"))
+    middle = outline.width / 2 - space / 2
+    reach = GATE_GAP + kit.rule("Cnt.a") + 2 * kit.rule("Cnt.c")
+    return middle - reach - READ_LEFT
+
+
 @dataclass(frozen=True)
 class ReadPlan:
     """Where the turned read NMOS and its wiring lie in the left half, in um."""
@@ -121,7 +132,7 @@ def _read_plan(kit, read, read_mos, outline, shelf_bottom, source):
     right = READ_LEFT + read_mos.active.height()
 
     # Gate bar beside the active, contacted below the first strip
-    gate_left = right + 0.1
+    gate_left = right + GATE_GAP
     gate_y = kit.nearest(bottom + strips[0][0] - rise - space - pad / 2)[0]
 
     # Source vias one space right of the bit line's pads
@@ -130,9 +141,8 @@ def _read_plan(kit, read, read_mos, outline, shelf_bottom, source):
 
     # Refuse fingers that would cross the cell's middle
     middle = outline.width / 2 - space / 2
-    reach = gate_left + kit.rule("Cnt.a") + 2 * kit.rule("Cnt.c") - right
-    if right + reach > middle + 1e-9 or plan.source_right > middle + 1e-9:
-        widest = middle - reach - READ_LEFT
+    if right - READ_LEFT > widest_read_finger(kit, outline) + 1e-9 or plan.source_right > middle + 1e-9:
+        widest = widest_read_finger(kit, outline)
         finger = read["w_um"] / read["fingers"]
         raise InputError(source, f"{NAME} MN2 is {finger:g} um a finger, and at most {widest:.3f} um a finger fits "
                                  f"left of the cell's middle at the {outline.width:g} um pitch; give it at least "

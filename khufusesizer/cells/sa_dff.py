@@ -113,6 +113,14 @@ def _input_half(kit, source, devices, name):
     return kit.snap(fingers * finger), fingers
 
 
+def input_fingers(kit, model, width):
+    """Fewest fingers that draw an input device of this width: one, or an even count whose halves fit the kit."""
+    most = kit.maximum(model)[0]
+    if width / 2 <= most + 1e-9:
+        return 1
+    return 2 * math.ceil(width / (2 * most) - 1e-9)
+
+
 def _up(value, step=0.05):
     """A length rounded up to a step."""
     return math.ceil(value / step - 1e-6) * step

@@ -68,6 +68,20 @@ key = "made_by"
 reason = "must name what made these sizes"
 
 [[case]]
+id = "sizer_without_record"
+old = ["made_by: budget"]
+new = ["made_by: sizer"]
+key = "made_by"
+reason = "is sizer, but the file has no sizer record"
+
+[[case]]
+id = "sizer_record_not_mapping"
+old = ["made_by: budget"]
+new = ["made_by: sizer\nsizer: [seed, 1]"]
+key = "sizer"
+reason = "must be a mapping"
+
+[[case]]
 id = "unknown_device_key"
 old = ["R2: {model: rsil, w_um: 0.5, l_um: 5.0}"]
 new = ["R2: {model: rsil, w_um: 0.5, l_um: 5.0, colour: red}"]

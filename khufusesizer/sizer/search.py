@@ -1,0 +1,277 @@
+# Read path search
+
+import math
+import os
+import shutil
+import warnings
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import optuna
+from scipy import optimize
+
+from .. import cells
+from .. import kit as kit_data
+from ..benches import column as bench
+from ..benches.runner import BenchError
+from ..errors import InputError
+from . import area, judge, trial, variables
+
+SEED = 1
+SEARCH_TRIALS = 64
+REFINEMENT_EVALUATIONS = 32
+
+# Figures that the read path's trials estimate; rows of other figures are left to their own benches
+ESTIMATED = ("read.rsense_normal_ohm", "read.rsense_ratio", "read.peak_link_current_ua", "sense.offset_per_dv",
+             "access.rd_to_dout_ns", "pattern.bit_errors")
+
+# Weights that fold the ranking into one number for the optimisers. A missed limit outweighs any shortfall, a
+# shortfall any change of area, and area any change of read current, for points within the bounds.
+MISSED = 1000.0
+FAILED = 2000.0
+LARGEST_SHORTFALL = 100.0
+AREA_WEIGHT = 1e-3
+CURRENT_WEIGHT = 1e-6
+
+# First step of the refinement along each variable, as a fraction of its log range
+SIMPLEX_STEP = 0.05
+
+
+@dataclass
+class Result:
+    """One trial: its snapped point and sizes, its figures at each corner, and how it ranks."""
+
+    number: int
+    phase: str
+    point: dict
+    sizes: dict = None
+    figures: dict = field(default_factory=dict)
+    judgements: list = field(default_factory=list)
+    area_um2: float = math.inf
+    current_ua: float = math.inf
+    error: str = None
+    same_as: int = None
+
+    @property
+    def key(self):
+        if self.error:
+            return (2, math.inf, math.inf, math.inf)
+        return judge.key(self.judgements, (self.area_um2, self.current_ua))
+
+    @property
+    def met(self):
+        return not self.error and all(judgement.met for judgement in self.judgements)
+
+
+class Exhausted(Exception):
+    """The refinement has used its evaluations."""
+
+
+class Sizer:
+    """Sizes the read path of a specification from base sizes, one trial a point."""
+
+    def __init__(self, specification, base, base_path, folder, cores, seed=SEED, search_trials=SEARCH_TRIALS,
+                 refinement=REFINEMENT_EVALUATIONS, factors=None, corner_names=None, echo=print):
+        self.specification = specification
+        self.base = base
+        self.base_path = Path(base_path)
+        self.folder = Path(folder)
+        self.cores = cores
+        self.seed = seed
+        self.search_trials = search_trials
+        self.refinement = refinement
+        self.echo = echo
+        self.kit = kit_data.load(specification.kit)
+        self.factors = factors or trial.starting_factors()
+        self.variables = variables.read_variables(specification)
+        self.snap = variables.Snap(self.kit, base, specification, base_path)
+        self.rows = [row for row in specification.limits if row.figure in ESTIMATED]
+        self.skipped = [row for row in specification.limits if row.figure not in ESTIMATED]
+        if not self.rows:
+            raise InputError(specification.path, "holds no row that the read path's trials estimate "
+                                                 f"({', '.join(ESTIMATED)})")
+
+        # Corners of the rows, in the specification's order
+        wanted = set()
+        for row in self.rows:
+            wanted.update(judge.corners_of(row, specification))
+        names = corner_names if corner_names is not None else [corner.name for corner in specification.corners]
+        self.corners = [specification.corner(name, "the sizer") for name in names if name in wanted]
+        self.results = []
+        self.seen = {}
+
+    @property
+    def total(self):
+        return self.search_trials + self.refinement
+
+    def bounds(self, variable):
+        return self.specification.bounds[variable.name]
+
+    # Trials
+    def evaluate(self, point, phase):
+        """Run a trial at a point, or reuse the trial of the same snapped point."""
+        number = len(self.results) + 1
+        try:
+            sizes, snapped = variables.apply(self.snap, self.base, self.variables, point)
+        except InputError as error:
+            result = Result(number, phase, dict(point), error=str(error))
+            return self.record(result)
+        signature = tuple(snapped[variable.name] for variable in self.variables)
+        if signature in self.seen:
+            earlier = self.results[self.seen[signature] - 1]
+            result = Result(number, phase, snapped, earlier.sizes, earlier.figures, earlier.judgements,
+                            earlier.area_um2, earlier.current_ua, earlier.error, earlier.number)
+            return self.record(result)
+        self.seen[signature] = number
+        result = Result(number, phase, snapped, sizes)
+        try:
+            self.simulate(result)
+        except (BenchError, InputError) as error:
+            result.error = str(error)
+            if number == 1:
+                raise
+        return self.record(result)
+
+    def simulate(self, result):
+        folder = self.folder / f"trial_{result.number:04d}"
+        folder.mkdir(parents=True)
+        rows = self.specification.rows
+        parts = [*cells.CELLS, cells.efuse_column.name(rows)]
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(cells.netlist(name, result.sizes, str(netlist)) for name in parts))
+        column = bench.load(netlist)
+
+        # Area of the drawn column, then each corner in a process of its own
+        width, height = area.column_box(self.kit, rows, result.sizes, str(netlist))
+        result.area_um2 = width * height
+        title = f"sizer trial {result.number} of {self.specification.name}"
+        with ThreadPoolExecutor(max_workers=self.cores) as pool:
+            found = list(pool.map(lambda corner: trial.run(column, corner, folder / corner.name,
+                                                           f"{title} at {corner.name}"), self.corners))
+        for corner, values in zip(self.corners, found):
+            result.figures[corner.name] = trial.figures(values, corner, result.sizes, self.factors)
+        result.judgements = self.judgements(result.figures, folder)
+        result.current_ua = max(figures["read.normal_link_current_ua"] for figures in result.figures.values())
+
+    def judgements(self, figures, source):
+        found = []
+        for row in self.rows:
+            corners = [name for name in judge.corners_of(row, self.specification)
+                       if name in {corner.name for corner in self.corners}]
+            values = {corner: figures[corner][row.figure] for corner in corners if corner in figures}
+            found += judge.judge(row, values, corners, self.specification.guard_band.get(row.name, 0.0), source)
+        return found
+
+    def record(self, result):
+        self.results.append(result)
+        best = self.best()
+        self.echo(f"trial {result.number} of {self.total} ({result.phase}): {describe(result)}")
+        self.echo(f"  best so far: trial {best.number}, {describe(best)}")
+        if best is result:
+            self.echo("  best point: " + ", ".join(f"{name} {value:g}" for name, value in result.point.items()))
+        return result
+
+    def best(self):
+        return min(self.results, key=lambda result: (result.key, result.number))
+
+    # Scores for the optimisers
+    def score(self, result):
+        if result.error:
+            return FAILED
+        first = next(earlier for earlier in self.results if not earlier.error)
+        missed, shortfall, area_um2, current = result.key
+        return (missed * MISSED + min(shortfall, LARGEST_SHORTFALL) + AREA_WEIGHT * area_um2 / first.area_um2
+                + CURRENT_WEIGHT * current / first.current_ua)
+
+    def distributions(self):
+        return {variable.name: optuna.distributions.FloatDistribution(*self.bounds(variable), log=True)
+                for variable in self.variables}
+
+    def start(self):
+        """The base sizes' point, each variable moved inside its bounds."""
+        point = variables.base_point(self.base, self.variables)
+        return {name: min(max(value, self.specification.bounds[name][0]), self.specification.bounds[name][1])
+                for name, value in point.items()}
+
+    def search(self):
+        """TPE over the bounds, the base point first, for a fixed count of trials."""
+        optuna.logging.set_verbosity(optuna.logging.WARNING)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+            sampler = optuna.samplers.TPESampler(seed=self.seed, multivariate=True)
+        study = optuna.create_study(direction="minimize", sampler=sampler)
+        study.enqueue_trial(self.start())
+        distributions = self.distributions()
+        for _ in range(self.search_trials):
+            asked = study.ask(distributions)
+            result = self.evaluate(asked.params, "search")
+            study.tell(asked, self.score(result))
+
+    def refine(self):
+        """Nelder-Mead from the best point, in log coordinates scaled to the bounds, for a fixed count."""
+        if not self.refinement:
+            return
+        lows = [math.log(self.bounds(variable)[0]) for variable in self.variables]
+        spans = [math.log(self.bounds(variable)[1]) - low for variable, low in zip(self.variables, lows)]
+        best = self.best()
+        start = [(math.log(best.point[variable.name]) - low) / span if span else 0.0
+                 for variable, low, span in zip(self.variables, lows, spans)]
+        used = [0]
+
+        def point(coordinates):
+            return {variable.name: math.exp(low + min(max(value, 0.0), 1.0) * span)
+                    for variable, low, span, value in zip(self.variables, lows, spans, coordinates)}
+
+        def score(coordinates):
+            if used[0] >= self.refinement:
+                raise Exhausted
+            used[0] += 1
+            return self.score(self.evaluate(point(coordinates), "refinement"))
+
+        simplex = [start]
+        for index in range(len(start)):
+            corner = list(start)
+            corner[index] += SIMPLEX_STEP if corner[index] + SIMPLEX_STEP <= 1 else -SIMPLEX_STEP
+            simplex.append(corner)
+        try:
+            optimize.minimize(score, start, method="Nelder-Mead", bounds=[(0.0, 1.0)] * len(start),
+                              options={"initial_simplex": simplex, "maxfev": self.refinement + len(start) + 1,
+                                       "xatol": 0.0, "fatol": 0.0})
+        except Exhausted:
+            pass
+        if used[0] < self.refinement:
+            raise InputError("sizer", f"the refinement stopped after {used[0]} of {self.refinement} evaluations")
+
+    def run(self):
+        """The whole search; return the best result."""
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        self.echo(f"size: {self.specification.name}, read path, {len(self.variables)} variables, corners "
+                  f"{', '.join(corner.name for corner in self.corners)}, {self.search_trials} search trials and "
+                  f"{self.refinement} refinement evaluations, seed {self.seed}, {self.cores} cores")
+        for name, reason in variables.UNSIZED.items():
+            self.echo(f"size: {name} is not sized ({reason})")
+        if self.skipped:
+            self.echo("size: rows not estimated by the read path's trials: "
+                      + ", ".join(row.name for row in self.skipped))
+        self.search()
+        self.refine()
+        return self.best()
+
+
+def describe(result):
+    """One line of a trial: failed, or its binding row, its limits and its area."""
+    if result.error:
+        return f"failed ({result.error})"
+    bound = judge.binding(result.judgements)
+    state = "every limit met" if result.met else "a limit missed"
+    same = f" (same snapped point as trial {result.same_as})" if result.same_as else ""
+    return (f"{state}, worst shortfall {max(j.shortfall for j in result.judgements):.3g}, binding "
+            f"{bound.row} {bound.value:.4g} at {bound.corner} (limit {bound.limit:g}, aim {bound.aim:g}), "
+            f"area {result.area_um2:.0f} um2{same}")
+
+
+def cores():
+    return len(os.sched_getaffinity(0))

@@ -1,0 +1,293 @@
+# Sizer variables and trial tests
+
+import math
+import statistics
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from khufusesizer import cells, gds
+from khufusesizer import sizes as sizes_file
+from khufusesizer.benches import column as bench
+from khufusesizer.benches import read, runner, sense
+from khufusesizer.benches.runner import BenchError
+from khufusesizer.cells import efuse_bitcell
+from khufusesizer.errors import InputError
+from khufusesizer.sizer import area, trial, variables
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "sizing" / "efuse_otp_4x8.sizes.yaml"
+
+# A point away from the budget sizes, at which the factors were not measured
+COMPARED = {"read_nmos_w_um": 1.2, "normal_load_w_um": 1.5, "normal_load_l_um": 0.5, "test_load_w_um": 0.8,
+            "test_load_l_um": 2.0, "sense_w_um": 3.0, "sense_l_um": 0.5, "sense_tail_w_um": 1.6,
+            "latch_pmos_w_um": 1.4, "latch_nmos_w_um": 0.8}
+SEEDS = range(1, 13)
+
+
+@pytest.fixture(scope="module")
+def loaded(installed_kit):
+    sizes, specification = sizes_file.load_with_specification(SIZES)
+    return installed_kit, sizes, specification
+
+
+@pytest.fixture(scope="module")
+def snap(loaded):
+    kit, sizes, specification = loaded
+    return variables.Snap(kit, sizes, specification, SIZES)
+
+
+def corner(specification, name):
+    return specification.corner(name, "the test")
+
+
+def column_of(sizes, folder, rows=4):
+    """The schematic column of loaded sizes, written as signoff hands a netlist to a bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    parts = [*cells.CELLS, cells.efuse_column.name(rows)]
+    path.write_text("".join(cells.netlist(name, sizes, str(path)) for name in parts))
+    return path
+
+
+# Snapping
+@pytest.mark.parametrize("name, value, width, fingers", [
+    ("read_nmos_w_um", 3.795, 3.795, 1), ("read_nmos_w_um", 3.8, 3.8, 2), ("read_nmos_w_um", 8.0, 7.995, 3),
+    ("read_nmos_w_um", 8.004, 7.995, 3), ("read_nmos_w_um", 0.59, 0.6, 1), ("sense_w_um", 16.003, 16.0, 1),
+    ("sense_w_um", 0.6123, 0.61, 1), ("sense_tail_w_um", 1.234, 1.23, 1), ("latch_nmos_w_um", 0.6049, 0.6, 1),
+    ("normal_load_w_um", 1.7024, 1.7, 1), ("test_load_w_um", 8.1, 8.0, 1),
+])
+def test_snap_puts_each_width_on_its_cells_grid(loaded, snap, name, value, width, fingers):
+    kit, sizes, specification = loaded
+    variable = next(variable for variable in variables.READ if variable.name == name)
+    snapped, _ = variables.apply(snap, sizes, variables.READ, {**variables.base_point(sizes, variables.READ),
+                                                              name: value})
+    size = snapped[variable.cell][variable.devices[0]]
+    print(f"{name} {value} um: {size['w_um']} um in {size['fingers']} fingers")
+    assert (size["w_um"], size["fingers"]) == (pytest.approx(width), fingers)
+    assert kit.on_grid(size["w_um"] / size["fingers"])
+
+
+@pytest.mark.parametrize("name, value, length", [("normal_load_l_um", 0.1337, 0.135), ("test_load_l_um", 8.2, 8.0),
+                                                 ("sense_l_um", 0.12, 0.13)])
+def test_snap_puts_each_length_on_the_grid_inside_its_bound(loaded, snap, name, value, length):
+    _, sizes, _ = loaded
+    _, snapped = variables.apply(snap, sizes, variables.READ, {**variables.base_point(sizes, variables.READ),
+                                                               name: value})
+    assert snapped[name] == pytest.approx(length)
+
+
+def test_each_pair_is_set_alike(loaded, snap):
+    _, sizes, _ = loaded
+    point = {variable.name: 1.13 for variable in variables.READ}
+    snapped, _ = variables.apply(snap, sizes, variables.READ, point)
+    for name, module in cells.CELLS.items():
+        cells.common.check(module, snapped[name], "test")
+    assert snapped["sa_dff"]["MP4"] == snapped["sa_dff"]["MP5"]
+    assert sizes["sa_dff"]["MN1"]["w_um"] == 0.5, "the base sizes were changed"
+
+
+def test_widest_read_finger_is_where_the_drawing_refuses(loaded, snap):
+    kit, sizes, _ = loaded
+    area.load_library(kit)
+    widest = snap.widest_read
+    print(f"widest read finger {widest:g} um")
+    for width, drawn in ((widest, True), (widest + kit.grid, False)):
+        changed = {**sizes, "efuse_bitcell": {**sizes["efuse_bitcell"]}}
+        for device in ("MN2", "MN4"):
+            changed["efuse_bitcell"][device] = {**sizes["efuse_bitcell"][device], "w_um": width, "fingers": 1}
+        if drawn:
+            gds.draw(kit, "efuse_bitcell", changed, "test")
+        else:
+            with pytest.raises(InputError, match="um a finger fits"):
+                gds.draw(kit, "efuse_bitcell", changed, "test")
+
+
+# Estimates by hand
+def test_offset_estimate_by_hand(loaded):
+    _, sizes, _ = loaded
+    factors = trial.starting_factors()
+    measured = {**sizes, "sa_dff": {**sizes["sa_dff"]}}
+    for device, (_, width, length) in (("MN1", trial.MEASURED_SIZES["latch_n"]),
+                                       ("MP4", trial.MEASURED_SIZES["latch_p"])):
+        measured["sa_dff"][device] = {**sizes["sa_dff"][device], "w_um": width, "l_um": length}
+    assert trial.offset_sigma(measured, "tt", factors) == pytest.approx(trial.MEASURED_OFFSET_MV / 1000)
+
+    # Every latch device four times the area halves the latch term
+    pair, latch_p, latch_n = 3.11e-3, 8.629e-3, 21.633e-3
+    wide = {**measured, "sa_dff": {**measured["sa_dff"]}}
+    for device in ("MN1", "MP4"):
+        wide["sa_dff"][device] = {**measured["sa_dff"][device], "w_um": 4 * measured["sa_dff"][device]["w_um"]}
+    by_hand = math.sqrt(pair ** 2 + (factors.latch * math.hypot(latch_p, latch_n) / 2) ** 2)
+    print(f"latch factor {factors.latch:.4f}, estimate {trial.offset_sigma(wide, 'tt', factors) * 1e3:.3f} mV, "
+          f"by hand {by_hand * 1e3:.3f} mV")
+    assert factors.latch == pytest.approx(math.sqrt(5.93e-3 ** 2 - pair ** 2) / math.hypot(latch_p, latch_n),
+                                          rel=1e-3)
+    assert trial.offset_sigma(wide, "tt", factors) == pytest.approx(by_hand, rel=1e-3)
+
+
+def found(normal_ua=90.0, test_ua=30.0, decisions=(0.8, 1.1), developed=((0.30, 0.12), (0.12, 0.31)),
+          dout=((1.2, 1.2), (0.0, 0.0)), peak_ua=120.0):
+    values = {"normal_ohm": 1100.0, "normal_ohm_place": 0, "test_ohm": 7700.0, "test_ohm_place": 0,
+              "normal_ua": normal_ua, "test_ua": test_ua, "peak_ua": peak_ua}
+    for index in range(2):
+        values[f"bl_{index}_v"], values[f"blb_{index}_v"] = developed[index]
+        values[f"dout_{index}_fall_v"], values[f"dout_{index}_rise_v"] = dout[index]
+        values[f"decision_{index}_ns"] = decisions[index]
+    return values
+
+
+@pytest.mark.parametrize("currents", [(90.0, 30.0), (30.0, 90.0)], ids=["normal_larger", "test_larger"])
+def test_steady_current_takes_the_larger_mode(loaded, currents):
+    _, sizes, specification = loaded
+    results = trial.figures(found(*currents), corner(specification, "tt"), sizes, trial.starting_factors())
+    assert results["read.steady_link_current_ua"] == 90.0
+    assert results["read.peak_link_current_ua"] == pytest.approx(120.0 * trial.KICKBACK)
+    assert results["read.rsense_ratio"] == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("volts", [(0.1, 1.0, 0.5, 0.2), (1.0, 0.1, 0.2, 0.5), (0.2, 0.5, 0.1, 1.0)],
+                         ids=["second_largest", "first_largest", "last_largest"])
+def test_peak_takes_the_largest_link_current(tmp_path, installed_kit, volts):
+    """Four links held at fixed voltages, so that each link's current is its voltage over the value that the
+    peak transient gives it; the largest must be echoed wherever it lies."""
+    rows = 4
+    lines, links = [], {}
+    for row in range(rows):
+        for side in ("bl", "blb"):
+            name = f"r{side}{row}"
+            lines += [f"R{name} n_{name} 0 {{{name}}}", f"V{bench.PROBE}{name} s_{name} n_{name} 0"]
+            links[name] = (f"s_{name}", f"n_{name}")
+    order = [("bl", rows - 1), ("blb", rows - 1), ("bl", 0), ("blb", 0)]
+    for (side, row), volt in zip(order, volts):
+        lines.append(f"Vs_r{side}{row} s_r{side}{row} 0 {volt:g}")
+    for row in range(1, rows - 1):
+        lines += [f"Vs_rbl{row} s_rbl{row} 0 0", f"Vs_rblb{row} s_rblb{row} 0 0"]
+    column = bench.Column("efuse_column_4", rows, lines, links, True)
+    resistors = {(row, side): trial.element(column, column.parameter(row, side))
+                 for row in range(rows) for side in ("bl", "blb")}
+    values = {("bl", rows - 1): bench.SENSED_BLOWN_OHM, ("blb", rows - 1): bench.LOW_INTACT_OHM,
+              ("bl", 0): bench.LOW_INTACT_OHM, ("blb", 0): bench.SENSED_BLOWN_OHM}
+    expected = max(volt / values[key] for key, volt in zip(order, volts)) * 1e6
+    params = ".param " + " ".join(f"{column.parameter(row, side)}=200" for row in range(rows)
+                                  for side in ("bl", "blb"))
+    text = "\n".join(["* peak of four links", params, *lines, ".control", *trial.peak(column, resistors), ".endc",
+                      ".end", ""])
+    result = runner.run(text, tmp_path / "peak", ["peak_ua"], prefix=trial.RESULT)
+    print(f"link voltages {volts}: peak {result['peak_ua']:.2f} uA, by hand {expected:.2f} uA")
+    assert result["peak_ua"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("decisions", [(0.8, 1.1), (1.1, 0.8)], ids=["second_later", "first_later"])
+def test_access_takes_the_later_decision(loaded, decisions):
+    _, sizes, specification = loaded
+    results = trial.figures(found(decisions=decisions), corner(specification, "tt"), sizes,
+                            trial.starting_factors())
+    assert results["access.rd_to_dout_ns"] == pytest.approx(bench.SAEN_FALL + 1.1)
+
+
+@pytest.mark.parametrize("developed, least, common", [
+    (((0.30, 0.12), (0.12, 0.31)), 180.0, 0.215), (((0.31, 0.12), (0.12, 0.30)), 180.0, 0.215),
+], ids=["second_larger", "first_larger"])
+def test_margin_takes_the_least_differential(loaded, developed, least, common):
+    _, sizes, specification = loaded
+    factors = trial.starting_factors()
+    results = trial.figures(found(developed=developed), corner(specification, "tt"), sizes, factors)
+    assert results["read.developed_mv"] == pytest.approx(least)
+    assert results["read.common_mode_v"] == pytest.approx(common)
+    assert results["sense.offset_per_dv"] == pytest.approx(trial.offset_sigma(sizes, "tt", factors) / 0.18)
+
+
+@pytest.mark.parametrize("dout, decisions, errors", [(((1.2, 1.2), (0.0, 0.0)), (0.8, 1.1), 0),
+                                                      (((0.0, 0.0), (0.0, 0.0)), (-1, -1), 2),
+                                                      (((1.2, 1.2), (1.2, 1.2)), (0.8, -1), 2)],
+                         ids=["both_decided", "stuck_low", "stuck_high"])
+def test_read_that_does_not_change_dout_fails(loaded, dout, decisions, errors):
+    _, sizes, specification = loaded
+    results = trial.figures(found(dout=dout, decisions=decisions), corner(specification, "tt"), sizes,
+                            trial.starting_factors())
+    assert results["pattern.bit_errors"] == errors
+    assert (results["access.rd_to_dout_ns"] == math.inf) is (errors > 0)
+
+
+def test_missing_result_fails(loaded, tmp_path):
+    _, sizes, specification = loaded
+    values = found()
+    del values["test_ua"]
+    with pytest.raises(KeyError):
+        trial.figures(values, corner(specification, "tt"), sizes, trial.starting_factors())
+
+
+def test_column_without_links_is_refused(tmp_path, installed_kit):
+    column = bench.Column("efuse_column_4", 4, ["XM1 a b c d sg13_lv_nmos w=1u l=0.13u"], {}, True)
+    with pytest.raises(BenchError, match="holds no resistor set by rbl0"):
+        trial.deck(column, None, "test")
+
+
+# Trials
+def test_trial_fails_a_read_that_does_not_decide(loaded, snap, tmp_path):
+    """A quarter-width read NMOS leaves both bit lines high at slow, where the input pair cannot decide."""
+    _, sizes, specification = loaded
+    quarter = {**sizes, "efuse_bitcell": {**sizes["efuse_bitcell"]}}
+    for device in ("MN2", "MN4"):
+        quarter["efuse_bitcell"][device] = {**sizes["efuse_bitcell"][device], "w_um": 0.25}
+    slow = corner(specification, "slow")
+    column = bench.load(column_of(quarter, tmp_path))
+    results = trial.figures(trial.run(column, slow, tmp_path / "slow", "quarter-width read NMOS"), slow, quarter,
+                            trial.starting_factors())
+    print({name: round(value, 4) for name, value in results.items()})
+    assert results["pattern.bit_errors"] > 0
+    assert results["access.rd_to_dout_ns"] == math.inf
+
+
+@pytest.fixture(scope="module")
+def compared(loaded, snap, tmp_path_factory):
+    """Trial figures and the transient benches' figures at the compared point, two runs at a time."""
+    _, sizes, specification = loaded
+    folder = tmp_path_factory.mktemp("compared")
+    point, _ = variables.apply(snap, sizes, variables.READ, COMPARED)
+    netlist = column_of(point, folder)
+    column = bench.load(netlist)
+    factors = trial.starting_factors()
+    slow, fast, typical = (corner(specification, name) for name in ("slow", "fast", "tt"))
+
+    def trial_at(at):
+        return trial.figures(trial.run(column, at, folder / f"trial_{at.name}", "compared point"), at, point,
+                             factors)
+
+    def bench_at(at):
+        return read.measure(netlist, runner.header(at, f"* {at.name}"), folder / f"read_{at.name}", at.vdd, 0)
+
+    def sample(seed):
+        header = runner.header(typical, "* tt", mismatch=True, seed=seed)
+        return sense.measure(netlist, header, folder / f"seed{seed}", typical.vdd, seed)["offset_mv"]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trials = {at.name: pool.submit(trial_at, at) for at in (slow, fast, typical)}
+        benches = {at.name: pool.submit(bench_at, at) for at in (slow, fast)}
+        offsets = [pool.submit(sample, seed) for seed in SEEDS]
+        return ({name: job.result() for name, job in trials.items()},
+                {name: job.result() for name, job in benches.items()},
+                [job.result() for job in offsets])
+
+
+@pytest.mark.parametrize("figure, at, tolerance", [("rsense_normal_ohm", "slow", 0.02),
+                                                   ("rsense_test_ohm", "slow", 0.02),
+                                                   ("peak_link_current_ua", "fast", 0.05)])
+def test_trial_against_read_bench(compared, figure, at, tolerance):
+    trials, benches, _ = compared
+    estimate, measured = trials[at][f"read.{figure}"], benches[at][figure]
+    print(f"{figure} at {at}: trial {estimate:.4g}, read bench {measured:.4g}, "
+          f"{100 * (estimate / measured - 1):+.2f}% (tolerance {100 * tolerance:g}%)")
+    assert estimate == pytest.approx(measured, rel=tolerance)
+
+
+def test_offset_estimate_against_sense_bench(compared):
+    trials, _, offsets = compared
+    sigma = statistics.stdev(offsets)
+    estimate = trials["tt"]["sense.offset_sigma_mv"]
+    ratio = sigma / estimate
+    print(f"offsets over {len(offsets)} seeds at tt: " + ", ".join(f"{value:.3f}" for value in offsets))
+    print(f"sigma {sigma:.3f} mV, estimate {estimate:.3f} mV, ratio {ratio:.2f} (bounds 1/1.5 to 1.5)")
+    assert 1 / 1.5 <= ratio <= 1.5
