@@ -20,9 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizing" / "efuse_otp_4x8.sizes.yaml"
 
 # A point away from the budget sizes, at which the factors were not measured
-COMPARED = {"read_nmos_w_um": 1.2, "normal_load_w_um": 1.5, "normal_load_l_um": 0.5, "test_load_w_um": 0.8,
-            "test_load_l_um": 2.0, "sense_w_um": 3.0, "sense_l_um": 0.5, "sense_tail_w_um": 1.6,
-            "latch_pmos_w_um": 1.4, "latch_nmos_w_um": 0.8}
+COMPARED = ROOT / "tests" / "cases" / "sizer" / "compared" / "efuse_otp_4x8.sizes.yaml"
 SEEDS = range(1, 13)
 
 
@@ -106,24 +104,25 @@ def test_widest_read_finger_is_where_the_drawing_refuses(loaded, snap):
 
 # Estimates by hand
 def test_offset_estimate_by_hand(loaded):
+    """The kit draws delvto of sg13_lv_pmos with 2.2 mV um over sqrt(W L), so a 2/0.5 um pair has sqrt(2) times
+    2.2 mV, and four times its area half that."""
     _, sizes, _ = loaded
     factors = trial.starting_factors()
-    measured = {**sizes, "sa_dff": {**sizes["sa_dff"]}}
-    for device, (_, width, length) in (("MN1", trial.MEASURED_SIZES["latch_n"]),
-                                       ("MP4", trial.MEASURED_SIZES["latch_p"])):
-        measured["sa_dff"][device] = {**sizes["sa_dff"][device], "w_um": width, "l_um": length}
-    assert trial.offset_sigma(measured, "tt", factors) == pytest.approx(trial.MEASURED_OFFSET_MV / 1000)
+    pair = math.sqrt(2) * 2.2e-3
+    rest = math.sqrt(trial.MEASURED_OFFSET_MV ** 2 - (pair * 1000) ** 2)
+    print(f"rest of sa_dff {factors.latch_mv:.3f} mV, by hand {rest:.3f} mV")
+    assert factors.latch_mv == pytest.approx(rest, rel=1e-3)
+    assert sizes["sa_dff"]["MP2"]["w_um"] == 2.0 and sizes["sa_dff"]["MP2"]["l_um"] == 0.5
+    assert trial.offset_sigma(sizes, "tt", factors) == pytest.approx(trial.MEASURED_OFFSET_MV / 1000, rel=1e-3)
 
-    # Every latch device four times the area halves the latch term
-    pair, latch_p, latch_n = 3.11e-3, 8.629e-3, 21.633e-3
-    wide = {**measured, "sa_dff": {**measured["sa_dff"]}}
-    for device in ("MN1", "MP4"):
-        wide["sa_dff"][device] = {**measured["sa_dff"][device], "w_um": 4 * measured["sa_dff"][device]["w_um"]}
-    by_hand = math.sqrt(pair ** 2 + (factors.latch * math.hypot(latch_p, latch_n) / 2) ** 2)
-    print(f"latch factor {factors.latch:.4f}, estimate {trial.offset_sigma(wide, 'tt', factors) * 1e3:.3f} mV, "
-          f"by hand {by_hand * 1e3:.3f} mV")
-    assert factors.latch == pytest.approx(math.sqrt(5.93e-3 ** 2 - pair ** 2) / math.hypot(latch_p, latch_n),
-                                          rel=1e-3)
+    # Four times the pair's area, and latch pairs that the estimate leaves to the measured rest
+    wide = {**sizes, "sa_dff": {**sizes["sa_dff"]}}
+    for device in ("MP2", "MP3"):
+        wide["sa_dff"][device] = {**sizes["sa_dff"][device], "w_um": 8.0}
+    for device in ("MP4", "MP5", "MN1", "MN2"):
+        wide["sa_dff"][device] = {**sizes["sa_dff"][device], "w_um": 3.0}
+    by_hand = math.hypot(pair / 2, rest / 1000)
+    print(f"wide pair: estimate {trial.offset_sigma(wide, 'tt', factors) * 1e3:.3f} mV, by hand {by_hand * 1e3:.3f} mV")
     assert trial.offset_sigma(wide, "tt", factors) == pytest.approx(by_hand, rel=1e-3)
 
 
@@ -242,11 +241,11 @@ def test_trial_fails_a_read_that_does_not_decide(loaded, snap, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def compared(loaded, snap, tmp_path_factory):
+def compared(loaded, tmp_path_factory):
     """Trial figures and the transient benches' figures at the compared point, two runs at a time."""
-    _, sizes, specification = loaded
+    _, _, specification = loaded
     folder = tmp_path_factory.mktemp("compared")
-    point, _ = variables.apply(snap, sizes, variables.READ, COMPARED)
+    point = sizes_file.load(COMPARED)
     netlist = column_of(point, folder)
     column = bench.load(netlist)
     factors = trial.starting_factors()

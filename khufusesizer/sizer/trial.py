@@ -21,32 +21,38 @@ RESULT = "result "
 
 @dataclass(frozen=True)
 class Factors:
-    """Factors that turn operating points into the benches' figures, each with the measurement it came from."""
+    """Factors that turn the trial's runs into the benches' figures, each with the measurement it came from.
+
+    kickback multiplies the trial's transient peak link current. latch_mv is the offset sigma, referred to the
+    input, that sa_dff's devices other than its input pair add to the pair's own Pelgrom estimate.
+    """
 
     kickback: float
-    latch: float
+    latch_mv: float
     kickback_source: str
     latch_source: str
     wire_ff: float = bench.BITCELL_BL_WIRE_FF
     wire_source: str = "the sum of Magic's capacitances on BL in the extracted efuse_bitcell, as the read bench takes it"
 
 
-# The read bench's peak link current over the trial's, both on the schematic efuse_column_4 of the budget sizes at
-# fast. The trial takes the largest link current of its two normal reads at a 0.1 ns step, where the bench takes
-# every read, normal and test, at 0.01 ns.
+# Measured by studies/sizer_factors/run.py on the schematic efuse_column_4 of sizing/efuse_otp_4x8.sizes.yaml
+STUDY = "python3 studies/sizer_factors/run.py on commit 55a05e1"
+
+# The read bench's peak link current over the trial's at fast. The trial takes the largest link current of its two
+# normal reads at a 0.1 ns step, where the bench takes every read, normal and test, at 0.01 ns.
 BENCH_PEAK_UA = 197.914
 TRIAL_PEAK_UA = 198.441
 KICKBACK = BENCH_PEAK_UA / TRIAL_PEAK_UA
-KICKBACK_SOURCE = ("read bench's peak link current over the trial's transient peak, schematic efuse_column_4 of the "
-                   f"budget sizes at fast: {BENCH_PEAK_UA:g} over {TRIAL_PEAK_UA:g} uA")
+KICKBACK_SOURCE = (f"read bench's peak link current over the trial's transient peak at fast, {BENCH_PEAK_UA:g} over "
+                   f"{TRIAL_PEAK_UA:g} uA ({STUDY})")
 
-# Offset sigma of sa_dff measured with 500 samples at tt on the extracted efuse_column_4 of the budget sizes, with the
-# sizes of its input pair and latch pairs then
-MEASURED_OFFSET_MV = 5.93
-MEASURED_SIZES = {"pair": ("sg13_lv_pmos", 2.0, 0.5), "latch_p": ("sg13_lv_pmos", 1.0, 0.13),
-                  "latch_n": ("sg13_lv_nmos", 0.5, 0.13)}
-LATCH_SOURCE = ("sense bench, 500 samples at tt on the extracted efuse_column_4 of the budget sizes (make mc on "
-                "commit 99566c7): offset sigma 5.93 mV against the input pair's Pelgrom estimate of 3.11 mV")
+# Offset sigma of the sense bench over seeds 1 to 48 at tt, and the input pair (2/0.5 um) that it was measured with.
+# Sizing the input pair and the latch pairs of this cell together moved the sigma over the same seeds as the pair's
+# term alone predicts, so the rest of the cell adds a sigma that the read variables do not change.
+MEASURED_OFFSET_MV = 7.065
+MEASURED_PAIR = ("sg13_lv_pmos", 2.0, 0.5)
+LATCH_SOURCE = (f"sense bench offset sigma over seeds 1 to 48 at tt, {MEASURED_OFFSET_MV:g} mV, less the "
+                f"{MEASURED_PAIR[1]:g}/{MEASURED_PAIR[2]:g} um input pair's Pelgrom estimate in quadrature ({STUDY})")
 
 
 @functools.cache
@@ -54,41 +60,28 @@ def mismatch(model, process):
     return pelgrom.kit_mismatch(model, process)
 
 
-def pair_sigmas(sense, process):
-    """One-sigma Pelgrom offsets in V of sa_dff's input pair, latch PMOS pair and latch NMOS pair."""
-    return {part: mismatch(model, process).pair(width, length) for part, (model, width, length) in sense.items()}
+def pair_sigma(model, width, length, process):
+    """One-sigma Pelgrom offset in V of a pair of the kit's model."""
+    return mismatch(model, process).pair(width, length)
 
 
-def latch_factor():
-    """The share of each latch pair's offset that reaches the input, from the measured sigma.
-
-    The input-referred sigma is taken as sqrt(pair^2 + (latch * latch_p)^2 + (latch * latch_n)^2), each term the
-    Pelgrom offset of that pair, and the measured sigma fixes the one factor.
-    """
-    sigmas = pair_sigmas(MEASURED_SIZES, "tt")
-    measured = MEASURED_OFFSET_MV / 1000
-    if measured <= sigmas["pair"]:
+def latch_offset_mv():
+    """The offset sigma in mV that the rest of sa_dff adds to the input pair's, from the measurement."""
+    pair = pair_sigma(*MEASURED_PAIR, "tt") * 1000
+    if MEASURED_OFFSET_MV <= pair:
         raise InputError("sizer", f"the measured offset sigma {MEASURED_OFFSET_MV:g} mV lies at or below the input "
-                                  f"pair's own estimate of {sigmas['pair'] * 1000:.3g} mV")
-    return math.sqrt(measured ** 2 - sigmas["pair"] ** 2) / math.hypot(sigmas["latch_p"], sigmas["latch_n"])
+                                  f"pair's own estimate of {pair:.3g} mV")
+    return math.sqrt(MEASURED_OFFSET_MV ** 2 - pair ** 2)
 
 
 def starting_factors():
-    return Factors(KICKBACK, latch_factor(), KICKBACK_SOURCE, LATCH_SOURCE)
-
-
-def sense_sizes(sizes):
-    """Model, width and length of sa_dff's input pair and latch pairs in loaded sizes."""
-    devices = sizes["sa_dff"]
-    return {part: (devices[name]["model"], devices[name]["w_um"], devices[name]["l_um"])
-            for part, name in (("pair", "MP2"), ("latch_p", "MP4"), ("latch_n", "MN1"))}
+    return Factors(KICKBACK, latch_offset_mv(), KICKBACK_SOURCE, LATCH_SOURCE)
 
 
 def offset_sigma(sizes, process, factors):
-    """Estimated input-referred offset sigma of sa_dff in V."""
-    sigmas = pair_sigmas(sense_sizes(sizes), process)
-    latch = factors.latch * math.hypot(sigmas["latch_p"], sigmas["latch_n"])
-    return math.hypot(sigmas["pair"], latch)
+    """Estimated input-referred offset sigma of sa_dff in V: the input pair's Pelgrom term and the rest's."""
+    pair = sizes["sa_dff"]["MP2"]
+    return math.hypot(pair_sigma(pair["model"], pair["w_um"], pair["l_um"], process), factors.latch_mv / 1000)
 
 
 def element(column, parameter):

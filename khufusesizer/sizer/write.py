@@ -57,7 +57,7 @@ def record(sizer, result):
         "trial": result.number,
         "factors": {
             "kickback": {"value": figure(factors.kickback), "source": factors.kickback_source},
-            "latch": {"value": figure(factors.latch), "source": factors.latch_source},
+            "latch_mv": {"value": figure(factors.latch_mv), "source": factors.latch_source},
             "wire_ff_per_row": {"value": figure(factors.wire_ff), "source": factors.wire_source}},
         "point": {name: figure(value) for name, value in result.point.items()},
         "area_um2": figure(result.area_um2),
