@@ -78,3 +78,17 @@ def write_texts(texts):
         raise
     for temporary, path in staged:
         os.replace(temporary, path)
+
+
+def replace_block(doc, begin, end, block):
+    """A document's text with the block between its begin and end marker lines replaced."""
+    text = read_text(doc, "document to hold the results")
+    lines = text.splitlines(keepends=True)
+    starts = [index for index, line in enumerate(lines) if line.rstrip() == begin]
+    ends = [index for index, line in enumerate(lines) if line.rstrip() == end]
+    for marker, found in ((begin, starts), (end, ends)):
+        if len(found) != 1:
+            raise InputError(doc, f"holds the marker line '{marker}' {len(found)} times, not once")
+    if ends[0] < starts[0]:
+        raise InputError(doc, "holds the end marker before the start marker")
+    return "".join(lines[:starts[0] + 1]) + block + "".join(lines[ends[0]:])

@@ -2,13 +2,14 @@
 
 import argparse
 import shutil
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
 
 from khufusesizer import sizes as sizes_file
 from khufusesizer.errors import InputError
-from khufusesizer.sizer import command
+from khufusesizer.sizer import command, judge, search
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizer"
@@ -123,3 +124,21 @@ def test_garbled_specification_is_refused(tmp_path, installed_kit):
 def test_wrongly_named_output_is_refused(tmp_path, installed_kit):
     with pytest.raises(InputError, match="must be named sizer_band_unmet.sizes.yaml"):
         size("sizer_band_unmet", tmp_path, out=tmp_path / "other.sizes.yaml")
+
+
+# Closest approach to a missed limit
+def trial_result(number, value, side="max", limit=300.0):
+    judgement = judge.Judgement("rsense_normal", "read.rsense_normal_ohm", side, limit, limit, "slow", value,
+                                value <= limit if side == "max" else value >= limit, 1.0, 30.0)
+    return search.Result(number, "search", {}, judgements=[judgement], area_um2=1.0, current_ua=1.0)
+
+
+@pytest.mark.parametrize("values, side, trial", [((389.3, 623.9), "max", 1), ((623.9, 389.3), "max", 2),
+                                                 ((1.5, 1.9), "min", 2), ((1.9, 1.5), "min", 1)],
+                         ids=["max_first", "max_second", "min_second", "min_first"])
+def test_closest_approach_in_both_orders(values, side, trial):
+    limit = 300.0 if side == "max" else 2.0
+    sizer = SimpleNamespace(results=[trial_result(number, value, side, limit)
+                                     for number, value in enumerate(values, start=1)])
+    reached = command.closest(sizer, "rsense_normal")
+    assert command.reached_trial(sizer, reached) == trial

@@ -52,7 +52,7 @@ def column_of(sizes, folder, rows=4):
 # Snapping
 @pytest.mark.parametrize("name, value, width, fingers", [
     ("read_nmos_w_um", 3.795, 3.795, 1), ("read_nmos_w_um", 3.8, 3.8, 2), ("read_nmos_w_um", 8.0, 7.995, 3),
-    ("read_nmos_w_um", 8.004, 7.995, 3), ("read_nmos_w_um", 0.59, 0.6, 1), ("sense_w_um", 16.003, 16.0, 1),
+    ("read_nmos_w_um", 8.004, 7.995, 3), ("read_nmos_w_um", 0.59, 0.6, 1), ("sense_w_um", 16.003, 16.0, 2), ("sense_w_um", 10.0, 10.0, 1), ("sense_w_um", 10.013, 10.01, 2),
     ("sense_w_um", 0.6123, 0.61, 1), ("sense_tail_w_um", 1.234, 1.23, 1), ("latch_nmos_w_um", 0.6049, 0.6, 1),
     ("normal_load_w_um", 1.7024, 1.7, 1), ("test_load_w_um", 8.1, 8.0, 1),
 ])
@@ -74,6 +74,22 @@ def test_snap_puts_each_length_on_the_grid_inside_its_bound(loaded, snap, name, 
     _, snapped = variables.apply(snap, sizes, variables.READ, {**variables.base_point(sizes, variables.READ),
                                                                name: value})
     assert snapped[name] == pytest.approx(length)
+
+
+@pytest.mark.parametrize("point", ["minimum", "maximum", "mixed_wide_read", "mixed_wide_sense"])
+def test_read_bounds_are_points_that_the_sizer_writes(loaded, point):
+    """Each corner of the read bounds, which make bounds draws and checks, holds its read devices as the sizer
+    snaps them, so that the sizer's points at the bounds are the ones that are drawn."""
+    kit, _, specification = loaded
+    path = ROOT / "tests" / "cases" / "read_bounds" / point / "efuse_otp_4x8.sizes.yaml"
+    sizes = sizes_file.load(path)
+    ends = {}
+    for name, value in variables.base_point(sizes, variables.READ).items():
+        low, high = specification.bounds[name]
+        ends[name] = low if abs(value - low) < abs(value - high) else high
+        assert min(abs(value - low), abs(value - high)) < 0.01, f"{point}: {name} {value:g} is no end of its bound"
+    snapped, _ = variables.apply(variables.Snap(kit, sizes, specification, path), sizes, variables.READ, ends)
+    assert snapped == sizes
 
 
 def test_each_pair_is_set_alike(loaded, snap):

@@ -114,9 +114,9 @@ def _input_half(kit, source, devices, name):
 
 
 def input_fingers(kit, model, width):
-    """Fewest fingers that draw an input device of this width: one, or an even count whose halves fit the kit."""
+    """Fewest fingers that give an input device of this width fingers the kit allows: one, or an even count."""
     most = kit.maximum(model)[0]
-    if width / 2 <= most + 1e-9:
+    if width <= most + 1e-9:
         return 1
     return 2 * math.ceil(width / (2 * most) - 1e-9)
 

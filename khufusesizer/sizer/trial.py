@@ -14,7 +14,7 @@ SWEEPS = {"normal": (200.0, 5000.0, 20.0), "test": (200.0, 50000.0, 200.0)}
 SENSED_V = read.SENSED_MV / 1000
 
 # Decision transient: two reads, the last row's word 1 after the latch starts at 0, then row 0's word 0
-STEP_NS = read.SEARCH_STEP_NS
+STEP_NS = 0.2
 STOP_NS = bench.STOP
 RESULT = "result "
 
@@ -36,10 +36,10 @@ class Factors:
 
 
 # Measured by studies/sizer_factors/run.py on the schematic efuse_column_4 of sizing/efuse_otp_4x8.sizes.yaml
-STUDY = "python3 studies/sizer_factors/run.py on commit 55a05e1"
+STUDY = "python3 studies/sizer_factors/run.py on commit 7c36864"
 
 # The read bench's peak link current over the trial's at fast. The trial takes the largest link current of its two
-# normal reads at a 0.1 ns step, where the bench takes every read, normal and test, at 0.01 ns.
+# normal reads at a 0.2 ns step, where the bench takes every read, normal and test, at 0.01 ns.
 BENCH_PEAK_UA = 197.914
 TRIAL_PEAK_UA = 198.441
 KICKBACK = BENCH_PEAK_UA / TRIAL_PEAK_UA
@@ -49,7 +49,7 @@ KICKBACK_SOURCE = (f"read bench's peak link current over the trial's transient p
 # Offset sigma of the sense bench over seeds 1 to 48 at tt, and the input pair (2/0.5 um) that it was measured with.
 # Sizing the input pair and the latch pairs of this cell together moved the sigma over the same seeds as the pair's
 # term alone predicts, so the rest of the cell adds a sigma that the read variables do not change.
-MEASURED_OFFSET_MV = 7.065
+MEASURED_OFFSET_MV = 7.06477
 MEASURED_PAIR = ("sg13_lv_pmos", 2.0, 0.5)
 LATCH_SOURCE = (f"sense bench offset sigma over seeds 1 to 48 at tt, {MEASURED_OFFSET_MV:g} mV, less the "
                 f"{MEASURED_PAIR[1]:g}/{MEASURED_PAIR[2]:g} um input pair's Pelgrom estimate in quadrature ({STUDY})")

@@ -1,15 +1,15 @@
 # efuse_otp_4x8 sizes at a corner of the read bounds
 # Read devices with every read variable of sizer.bounds at its maximum, for DRC and LVS of the drawn read cells;
-# every other device as in sizing/efuse_otp_4x8.sizes.yaml. Written from the bounds of spec/efuse_otp_4x8.yaml, not
-# by the sizer.
+# every other device as in sizing/efuse_otp_4x8.sizes.yaml. Written from the bounds of spec/efuse_otp_4x8.yaml, each
+# width snapped and split into fingers as the sizer does, not by the sizer.
 made_by: budget
 spec: ../../../../spec/efuse_otp_4x8.yaml
 cells:
   efuse_bitcell:
     MN1: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 8}
-    MN2: {model: sg13_lv_nmos, w_um: 8.0, l_um: 0.13, fingers: 4}
+    MN2: {model: sg13_lv_nmos, w_um: 7.995, l_um: 0.13, fingers: 3}
     MN3: {model: sg13_hv_nmos, w_um: 80.0, l_um: 0.45, fingers: 8}
-    MN4: {model: sg13_lv_nmos, w_um: 8.0, l_um: 0.13, fingers: 4}
+    MN4: {model: sg13_lv_nmos, w_um: 7.995, l_um: 0.13, fingers: 3}
     R1: {model: rsil, w_um: 0.5, l_um: 5.0}
     R2: {model: rsil, w_um: 0.5, l_um: 5.0}
   bl_column:

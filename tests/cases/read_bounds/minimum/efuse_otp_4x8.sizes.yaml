@@ -1,7 +1,7 @@
 # efuse_otp_4x8 sizes at a corner of the read bounds
 # Read devices with every read variable of sizer.bounds at its minimum, for DRC and LVS of the drawn read cells;
-# every other device as in sizing/efuse_otp_4x8.sizes.yaml. Written from the bounds of spec/efuse_otp_4x8.yaml, not
-# by the sizer.
+# every other device as in sizing/efuse_otp_4x8.sizes.yaml. Written from the bounds of spec/efuse_otp_4x8.yaml, each
+# width snapped and split into fingers as the sizer does, not by the sizer.
 made_by: budget
 spec: ../../../../spec/efuse_otp_4x8.yaml
 cells:

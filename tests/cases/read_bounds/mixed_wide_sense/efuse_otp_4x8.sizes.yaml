@@ -2,7 +2,7 @@
 # Read devices with the sense pair width, the normal load width, the latch PMOS and NMOS widths and the test load
 # length at their maximum, the rest (the sense tail width among them) at their minimum, for DRC and LVS of the drawn
 # read cells; every other device as in sizing/efuse_otp_4x8.sizes.yaml. Written from the bounds of
-# spec/efuse_otp_4x8.yaml, not by the sizer.
+# spec/efuse_otp_4x8.yaml, each width snapped and split into fingers as the sizer does, not by the sizer.
 made_by: budget
 spec: ../../../../spec/efuse_otp_4x8.yaml
 cells:

@@ -2,7 +2,7 @@
 
 khufusesizer sizes and checks the read and program paths of a differential paired eFuse OTP array on IHP SG13G2. Each bit is a pair of rsil links with a program NMOS and a read NMOS on each side, after the two-dimensional cell of "Design of 32-bit differential paired eFuse OTP memory in a form of two-dimensional array" (Journal of Central South University, 2012), Section 2. You describe the array in a YAML specification, and the tool gives you device sizes, a SPICE netlist per cell, layouts, and the checks that sign them off.
 
-Today the bit cell (efuse_bitcell) is built through layout, the floating n-well check, DRC, LVS and extraction, and so is the read path of one column (bl_column, sa_dff and efuse_column_R). Its read and sense benches sign off four rows of the specification on the extracted column (`doc/read_path.md`). The other peripheral blocks and the sizer are not built yet. `signoff/pending` lists every row, cell, bench, fault and view that is still open, and CI prints it.
+Today the bit cell (efuse_bitcell) is built through layout, the floating n-well check, DRC, LVS and extraction, and so is the read path of one column (bl_column, sa_dff and efuse_column_R). Its read and sense benches sign off four rows of the specification on the extracted column (`doc/read_path.md`). The sizer's search on the read path is built (`make size`, `doc/sizer.md`), without its outer loop through layout and extraction, so the committed sizes are still the budget sizes. The other peripheral blocks are not built yet. `signoff/pending` lists every row, cell, bench, fault and view that is still open, and CI prints it.
 
 ## Getting started
 
@@ -38,8 +38,9 @@ The sizes are read from `sizing/NAME.sizes.yaml`, where NAME is the specificatio
 | Magic and Netgen | the machine | extraction and LVS, through `signoff` |
 | signoff | the machine | DRC, LVS, extraction, the specification's rows and the faults |
 | PyYAML, pytest | PyPI | the specification loader and the tests |
+| optuna, SciPy | PyPI | the sizer's TPE search and Nelder-Mead refinement |
 
-The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Without it, `make` stops before it runs anything with `PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit`, and every test that reads the kit fails with that message. If PDK_ROOT names a folder without the kit, `make` stops in the same way and names the folder it looked in (`$PDK_ROOT/ihp-sg13g2`). The Makefile sets PDK to ihp-sg13g2 for the tools it runs, whatever your environment holds. The sizer will use optuna and scipy, which PyPI serves.
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Without it, `make` stops before it runs anything with `PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit`, and every test that reads the kit fails with that message. If PDK_ROOT names a folder without the kit, `make` stops in the same way and names the folder it looked in (`$PDK_ROOT/ihp-sg13g2`). The Makefile sets PDK to ihp-sg13g2 for the tools it runs, whatever your environment holds.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `SIGNOFF PARTIAL` means that `--only` or `--early` left checks out, which is what `make` and `make cells` print, because they run only DRC, LVS and extraction. Both OPEN and PARTIAL exit 0, so a `make` that succeeds has not signed anything off. Run it whole with `make signoff`.
 
@@ -88,7 +89,13 @@ A sizes file, `sizing/NAME.sizes.yaml`, gives every device of every registered c
 
 `python3 -m khufusesizer netlists SIZES --out DIR` writes nothing when the sizes are refused, or when DIR is a file or lies under one. The netlists are written with the usual mode (0644 under a umask of 022).
 
+A sizes file that the sizer writes says `made_by: sizer` and holds a `sizer` record of how it was made (see `doc/sizer.md`); a file that says `made_by: sizer` without one is refused.
+
 Every case of bad input that the tests run is a row of `tests/cases/spec/cases.toml` or `tests/cases/sizes/cases.toml`, with the message it must give.
+
+## Sizer
+
+`make size SPEC=spec/NAME.yaml` sizes the read path of a specification: the read NMOS, the two loads, and sa_dff's input pair, tail and latch pairs, within `sizer.bounds`. It takes every other device from `sizing/NAME.sizes.yaml`, runs a fixed count of operating-point trials of the schematic column at every corner of the read rows (one ngspice process a corner, `CORES=N` at once), and writes `build/NAME/NAME.sizes.yaml` when its best point meets every limit. It prints each trial, the best point so far and the row that binds it, and each guard band that the written point leaves unmet. When no point meets every limit, it writes nothing, names the row, its figure and its corner, and exits with 2. `doc/sizer.md` describes the trials, their factors, the ranking and the result on the 4x8 specification.
 
 ## Bit cell
 
@@ -139,7 +146,7 @@ which runs `klayout -zz -rd cell=efuse_bitcell -rd sizes=sizing/efuse_otp_4x8.si
 
 Each drawing is summarised layer by layer in `tests/cases/layers/CELL.layers.txt` (merged area, bounding box and every text), and `tests/test_cells.py` compares a fresh drawing with it. A change to a generator therefore shows in the diff of that file, and after you have checked it you rewrite the summaries with `make layers`.
 
-The read cells are drawn from their sizes and the kit's rules, so that every point of the read bounds in `sizer.bounds` can be drawn at the bit cell's pitch. All four points below are drawn and pass DRC and LVS at the 20.6 um pitch, so no read bound is narrowed. Within the bounds each generator has limits of its own, which it states when it refuses sizes: the bit cell's read NMOS takes at most 3.795 um a finger and 12 fingers, a bl_column device at most 8.6 um in one finger, and sa_dff's input pair an even finger count that fits the row in the pitch. sa_dff draws its tail and each latch device as two parallel halves, so their widths must split into two halves of at least the kit minimum on the grid. `tests/cases/read_bounds` holds sizes files at four corners of those bounds (every read variable at its minimum, every one at its maximum, and two mixed points), and `make bounds` draws the read cells and the column from each into `build/read_bounds/POINT` and runs DRC and LVS on them through `signoff/read_bounds.toml`, one point a run (`signoff run signoff/read_bounds.toml -D point=POINT --only drc,lvs`). CI runs it as a step of its own.
+The read cells are drawn from their sizes and the kit's rules, so that every point of the read bounds in `sizer.bounds` can be drawn at the bit cell's pitch. All four points below are drawn and pass DRC and LVS at the 20.6 um pitch, so no read bound is narrowed. Within the bounds each generator has limits of its own, which it states when it refuses sizes: the bit cell's read NMOS takes at most 3.795 um a finger and 12 fingers, a bl_column device at most 8.6 um in one finger, and sa_dff's input pair an even finger count that fits the row in the pitch. sa_dff draws its tail and each latch device as two parallel halves, so their widths must split into two halves of at least the kit minimum on the grid. `tests/cases/read_bounds` holds sizes files at four corners of those bounds (every read variable at its minimum, every one at its maximum, and two mixed points), each width snapped and split into fingers as the sizer does, and `make bounds` draws the read cells and the column from each into `build/read_bounds/POINT` and runs DRC and LVS on them through `signoff/read_bounds.toml`, one point a run (`signoff run signoff/read_bounds.toml -D point=POINT --only drc,lvs`). CI runs it as a step of its own.
 
 ## Kit data
 
@@ -203,6 +210,7 @@ The committed netlists in `netlists/` are generated by `python3 -m khufusesizer 
 | `khufusesizer/` | specification and sizes readers, kit data, netlist and GDS writers, n-well check, per-layer summary |
 | `khufusesizer/cells/` | one module a cell, the registry and the drawing helpers |
 | `khufusesizer/benches/` | the bench runner, the link rewrite, the netlist flattener, the searches and the read and sense benches |
+| `khufusesizer/sizer/` | the read path's variables, trials, worst-corner choice and ranking, search and sizes writer |
 | `layout/` | `draw.py`, the `klayout -zz` entry point that draws any registered cell |
 | `spec/`, `sizing/` | specifications and sizes |
 | `netlists/` | generated cell netlists |
