@@ -19,8 +19,8 @@ from ..errors import InputError
 from . import area, judge, trial, variables
 
 SEED = 1
-SEARCH_TRIALS = 64
-REFINEMENT_EVALUATIONS = 32
+SEARCH_TRIALS = 48
+REFINEMENT_EVALUATIONS = 24
 
 # Figures that the read path's trials estimate; rows of other figures are left to their own benches
 ESTIMATED = ("read.rsense_normal_ohm", "read.rsense_ratio", "read.peak_link_current_ua", "sense.offset_per_dv",
@@ -251,6 +251,10 @@ class Sizer:
         self.echo(f"size: {self.specification.name}, read path, {len(self.variables)} variables, corners "
                   f"{', '.join(corner.name for corner in self.corners)}, {self.search_trials} search trials and "
                   f"{self.refinement} refinement evaluations, seed {self.seed}, {self.cores} cores")
+        factors = self.factors
+        self.echo(f"size: kickback factor {factors.kickback:.4g}, from the {factors.kickback_source}")
+        self.echo(f"size: rest of sa_dff {factors.latch_mv:.4g} mV, from the {factors.latch_source}")
+        self.echo(f"size: bit-line wire {factors.wire_ff:g} fF a row, {factors.wire_source}")
         for name, reason in variables.UNSIZED.items():
             self.echo(f"size: {name} is not sized ({reason})")
         if self.skipped:

@@ -36,12 +36,12 @@ class Factors:
 
 
 # Measured by studies/sizer_factors/run.py on the schematic efuse_column_4 of sizing/efuse_otp_4x8.sizes.yaml
-STUDY = "python3 studies/sizer_factors/run.py on commit 7c36864"
+STUDY = "python3 studies/sizer_factors/run.py on commit 88b23c8"
 
 # The read bench's peak link current over the trial's at fast. The trial takes the largest link current of its two
 # normal reads at a 0.2 ns step, where the bench takes every read, normal and test, at 0.01 ns.
 BENCH_PEAK_UA = 197.914
-TRIAL_PEAK_UA = 198.441
+TRIAL_PEAK_UA = 198.462
 KICKBACK = BENCH_PEAK_UA / TRIAL_PEAK_UA
 KICKBACK_SOURCE = (f"read bench's peak link current over the trial's transient peak at fast, {BENCH_PEAK_UA:g} over "
                    f"{TRIAL_PEAK_UA:g} uA ({STUDY})")
