@@ -21,6 +21,9 @@ SIZES = ROOT / "sizing" / "efuse_otp_4x8.sizes.yaml"
 
 # A point away from the budget sizes, at which the factors were not measured
 COMPARED = ROOT / "tests" / "cases" / "sizer" / "compared" / "efuse_otp_4x8.sizes.yaml"
+
+# A point whose test load kicks the intact link hardest when the test read ends
+WIDE_TEST_LOAD = ROOT / "tests" / "cases" / "sizer" / "wide_test_load" / "efuse_otp_4x8.sizes.yaml"
 SEEDS = range(1, 13)
 
 
@@ -258,42 +261,48 @@ def test_trial_fails_a_read_that_does_not_decide(loaded, snap, tmp_path):
 
 @pytest.fixture(scope="module")
 def compared(loaded, tmp_path_factory):
-    """Trial figures and the transient benches' figures at the compared point, two runs at a time."""
+    """Trial figures and the transient benches' figures at the compared points, two runs at a time."""
     _, _, specification = loaded
     folder = tmp_path_factory.mktemp("compared")
-    point = sizes_file.load(COMPARED)
-    netlist = column_of(point, folder)
-    column = bench.load(netlist)
     factors = trial.starting_factors()
     slow, fast, typical = (corner(specification, name) for name in ("slow", "fast", "tt"))
+    points = {}
+    for name, path in (("compared", COMPARED), ("wide_test_load", WIDE_TEST_LOAD)):
+        sizes = sizes_file.load(path)
+        points[name] = (sizes, column_of(sizes, folder / name))
 
-    def trial_at(at):
-        return trial.figures(trial.run(column, at, folder / f"trial_{at.name}", "compared point"), at, point,
-                             factors)
+    def trial_at(name, at):
+        sizes, netlist = points[name]
+        found = trial.run(bench.load(netlist), at, folder / name / f"trial_{at.name}", f"{name} point")
+        return trial.figures(found, at, sizes, factors)
 
-    def bench_at(at):
-        return read.measure(netlist, runner.header(at, f"* {at.name}"), folder / f"read_{at.name}", at.vdd, 0)
+    def bench_at(name, at):
+        netlist = points[name][1]
+        return read.measure(netlist, runner.header(at, f"* {at.name}"), folder / name / f"read_{at.name}", at.vdd, 0)
 
     def sample(seed):
+        netlist = points["compared"][1]
         header = runner.header(typical, "* tt", mismatch=True, seed=seed)
         return sense.measure(netlist, header, folder / f"seed{seed}", typical.vdd, seed)["offset_mv"]
 
+    runs = [("compared", slow), ("compared", fast), ("compared", typical), ("wide_test_load", fast)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        trials = {at.name: pool.submit(trial_at, at) for at in (slow, fast, typical)}
-        benches = {at.name: pool.submit(bench_at, at) for at in (slow, fast)}
+        trials = {(name, at.name): pool.submit(trial_at, name, at) for name, at in runs}
+        benches = {(name, at.name): pool.submit(bench_at, name, at) for name, at in runs if at is not typical}
         offsets = [pool.submit(sample, seed) for seed in SEEDS]
-        return ({name: job.result() for name, job in trials.items()},
-                {name: job.result() for name, job in benches.items()},
+        return ({key: job.result() for key, job in trials.items()},
+                {key: job.result() for key, job in benches.items()},
                 [job.result() for job in offsets])
 
 
-@pytest.mark.parametrize("figure, at, tolerance", [("rsense_normal_ohm", "slow", 0.02),
-                                                   ("rsense_test_ohm", "slow", 0.02),
-                                                   ("peak_link_current_ua", "fast", 0.05)])
-def test_trial_against_read_bench(compared, figure, at, tolerance):
+@pytest.mark.parametrize("point, figure, at, tolerance", [("compared", "rsense_normal_ohm", "slow", 0.02),
+                                                          ("compared", "rsense_test_ohm", "slow", 0.02),
+                                                          ("compared", "peak_link_current_ua", "fast", 0.05),
+                                                          ("wide_test_load", "peak_link_current_ua", "fast", 0.05)])
+def test_trial_against_read_bench(compared, point, figure, at, tolerance):
     trials, benches, _ = compared
-    estimate, measured = trials[at][f"read.{figure}"], benches[at][figure]
-    print(f"{figure} at {at}: trial {estimate:.4g}, read bench {measured:.4g}, "
+    estimate, measured = trials[(point, at)][f"read.{figure}"], benches[(point, at)][figure]
+    print(f"{point}: {figure} at {at}: trial {estimate:.4g}, read bench {measured:.4g}, "
           f"{100 * (estimate / measured - 1):+.2f}% (tolerance {100 * tolerance:g}%)")
     assert estimate == pytest.approx(measured, rel=tolerance)
 
@@ -301,7 +310,7 @@ def test_trial_against_read_bench(compared, figure, at, tolerance):
 def test_offset_estimate_against_sense_bench(compared):
     trials, _, offsets = compared
     sigma = statistics.stdev(offsets)
-    estimate = trials["tt"]["sense.offset_sigma_mv"]
+    estimate = trials[("compared", "tt")]["sense.offset_sigma_mv"]
     ratio = sigma / estimate
     print(f"offsets over {len(offsets)} seeds at tt: " + ", ".join(f"{value:.3f}" for value in offsets))
     print(f"sigma {sigma:.3f} mV, estimate {estimate:.3f} mV, ratio {ratio:.2f} (bounds 1/1.5 to 1.5)")

@@ -123,11 +123,7 @@ def sources(column, offset=None):
     'offset' holds the lines that drive SAENb and the forced bit lines while the flip-flop is tested alone.
     """
     last = column.rows - 1
-    lines = ["* Supplies", "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", "Vvio VIO 0 {vio}", ""]
-
-    # PD and PDb through the planned pd_driver pull-down
-    lines += ["* PD and PDb return through pd_driver pull-downs",
-              f"XMPD PD VIO 0 0 {PULL_DOWN}", f"XMPDb PDb VIO 0 0 {PULL_DOWN}", ""]
+    lines = supplies()
 
     # Control lines; 'read' is 0 while the sense flip-flop is tested alone, and 'test' selects the test load
     lines.append("* Control lines, two reads a run")
@@ -154,6 +150,13 @@ def sources(column, offset=None):
                   "until the column is drawn",
                   f"Cwire BL 0 {wire:g}f", f"Cwireb BLb 0 {wire:g}f", ""]
     return lines
+
+
+def supplies(vdd="{vdd}", vio="{vio}"):
+    """Supplies of a column under test, and PD and PDb returned through the planned pd_driver pull-downs."""
+    return ["* Supplies", f"Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", f"Vvio VIO 0 {vio}", "",
+            "* PD and PDb return through pd_driver pull-downs",
+            f"XMPD PD VIO 0 0 {PULL_DOWN}", f"XMPDb PDb VIO 0 0 {PULL_DOWN}", ""]
 
 
 def pulses(rise, fall, rest, active, reads=(FIRST, SECOND)):

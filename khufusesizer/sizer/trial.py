@@ -13,9 +13,11 @@ from ..errors import InputError
 SWEEPS = {"normal": (200.0, 5000.0, 20.0), "test": (200.0, 50000.0, 200.0)}
 SENSED_V = read.SENSED_MV / 1000
 
-# Decision transient: two reads, the last row's word 1 after the latch starts at 0, then row 0's word 0
+# Decision transient: two reads, the last row's word 1 after the latch starts at 0, then row 0's word 0. The peak
+# transient runs on through the same rows read with the test load.
 STEP_NS = 0.2
 STOP_NS = bench.STOP
+PEAK_STOP_NS = 4 * bench.PERIOD
 RESULT = "result "
 
 
@@ -95,23 +97,27 @@ def element(column, parameter):
 
 
 def sources(column, corner):
-    """Supplies and control lines: DC values hold a read of the last row, PWL values give the two reads."""
+    """Supplies and control lines: DC values hold a read of the last row, PWL values give four reads.
+
+    The first two reads, the last row then row 0, use the normal load, and the decisions are taken from them. The
+    third and fourth read the same rows with the test load, for the peak link current alone.
+    """
     vdd = number(corner.vdd)
     last = column.rows - 1
-    first, second = (bench.FIRST,), (bench.SECOND,)
-    lines = ["* Supplies", f"Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", f"Vvio VIO 0 {number(corner.vio)}", "",
-             "* PD and PDb return through pd_driver pull-downs",
-             f"XMPD PD VIO 0 0 {bench.PULL_DOWN}", f"XMPDb PDb VIO 0 0 {bench.PULL_DOWN}", "",
-             "* Control lines"]
-    lines.append(f"Vpre PRECHARGE 0 DC 0 PWL({bench.pulses(bench.PRECHARGE_RISE, bench.PRECHARGE_FALL, '0', vdd)})")
+    normal, test = (bench.FIRST, bench.SECOND), (2 * bench.PERIOD, 3 * bench.PERIOD)
+    every = (*normal, *test)
+    lines = [*bench.supplies(vdd, number(corner.vio)), "* Control lines"]
+    lines.append(f"Vpre PRECHARGE 0 DC 0 "
+                 f"PWL({bench.pulses(bench.PRECHARGE_RISE, bench.PRECHARGE_FALL, '0', vdd, every)})")
     lines.append(f"Vrwl{last} RWL[{last}] 0 DC {vdd} "
-                 f"PWL({bench.pulses(bench.RWL_RISE, bench.READ_END, '0', vdd, first)})")
-    lines.append(f"Vrwl0 RWL[0] 0 DC 0 PWL({bench.pulses(bench.RWL_RISE, bench.READ_END, '0', vdd, second)})")
+                 f"PWL({bench.pulses(bench.RWL_RISE, bench.READ_END, '0', vdd, every[0::2])})")
+    lines.append(f"Vrwl0 RWL[0] 0 DC 0 PWL({bench.pulses(bench.RWL_RISE, bench.READ_END, '0', vdd, every[1::2])})")
     lines += [f"Vrwl{row} RWL[{row}] 0 0" for row in range(1, last)]
     lines += [f"Vwwl{row} WWL[{row}] 0 0" for row in range(column.rows)]
-    lines.append(f"Vnormal LOADb_NORMAL 0 DC 0 PWL({bench.pulses(bench.PRECHARGE_FALL, bench.READ_END, vdd, '0')})")
-    lines.append(f"Vtest LOADb_TEST 0 DC {vdd}")
-    lines.append(f"Vsaen SAENb 0 DC {vdd} PWL({bench.pulses(bench.SAEN_FALL, bench.READ_END, vdd, '0')})")
+    lines.append(f"Vnormal LOADb_NORMAL 0 DC 0 "
+                 f"PWL({bench.pulses(bench.PRECHARGE_FALL, bench.READ_END, vdd, '0', normal)})")
+    lines.append(f"Vtest LOADb_TEST 0 DC {vdd} PWL({bench.pulses(bench.PRECHARGE_FALL, bench.READ_END, vdd, '0', test)})")
+    lines.append(f"Vsaen SAENb 0 DC {vdd} PWL({bench.pulses(bench.SAEN_FALL, bench.READ_END, vdd, '0', every)})")
     lines += ["Cdout DOUT 0 5f", ""]
 
     # Bit-line wire of the schematic column, as the read bench gives it
@@ -169,11 +175,11 @@ def words(column, resistors, intact):
 
 
 def peak(column, resistors):
-    """Control lines of the two reads with the intact links at 50 ohm, echoing the largest link current in uA."""
+    """Control lines of the four reads with the intact links at 50 ohm, echoing the largest link current in uA."""
     last = column.rows - 1
     currents = [f"vecmax(abs({column.current(column.parameter(row, side))}))"
                 for row in (last, 0) for side in ("bl", "blb")]
-    lines = [*words(column, resistors, bench.LOW_INTACT_OHM), f"tran {number(STEP_NS)}n {number(STOP_NS)}n",
+    lines = [*words(column, resistors, bench.LOW_INTACT_OHM), f"tran {number(STEP_NS)}n {number(PEAK_STOP_NS)}n",
              f"let peak_ua = {currents[0]} * 1e6"]
     for current in currents[1:]:
         lines += [f"if {current} * 1e6 gt peak_ua", f"let peak_ua = {current} * 1e6", "end"]
