@@ -114,8 +114,12 @@ study: gds
 mc: netlists gds
 	$(PYTHON) studies/long_monte_carlo/run.py --spec $(SPEC) $(if $(CORES),--cores $(CORES))
 
+# One pytest worker for each core that make may run on, so a run restricted with taskset to two cores has two. The
+# loadgroup mode keeps each module marked with xdist_group on one worker.
+TEST_WORKERS = $$($(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 test: $(SETUP)
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -n $(TEST_WORKERS) --dist loadgroup
 
 clean:
 	rm -rf build

@@ -1,6 +1,10 @@
 # Shared fixtures and listed misses
 
+import fcntl
+import os
+import shutil
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
@@ -37,15 +41,55 @@ def pdk_root():
     return _or_missing(kit.root)
 
 
-@pytest.fixture(scope="module")
-def extracted_column(installed_kit):
-    """The Magic netlist of the drawn efuse_column_4, made by make gds and signoff extract in the project."""
-    for command in (["make", "--no-print-directory", "gds"],
-                    ["signoff", "extract", "signoff/efuse_otp.toml", "efuse_column_4"]):
-        print(f"extracted column: {' '.join(command)}")
-        result = subprocess.run(command, cwd=TESTS.parent, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return TESTS.parent / "build" / "extracted" / "efuse_column_4.spice"
+@pytest.fixture(scope="session")
+def run_folder(tmp_path_factory, request):
+    """A folder that every worker of this run shares; a run without workers has it to itself."""
+    base = tmp_path_factory.getbasetemp()
+    return base.parent if hasattr(request.config, "workerinput") else base
+
+
+@pytest.fixture(scope="session")
+def build_lock(run_folder):
+    """A lock to hold while make or signoff works in the project, because the workers share its build folder."""
+    @contextmanager
+    def held():
+        with open(run_folder / "build.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            yield
+
+    return held
+
+
+@pytest.fixture(scope="session")
+def extraction(installed_kit, run_folder, build_lock):
+    """A function that gives the Magic netlist of a drawn cell, made once a run by make and signoff extract in the
+    project and copied out of its build folder."""
+    def extract(cell, target):
+        copy = run_folder / "extracted" / f"{cell}.spice"
+        with build_lock():
+            if copy.exists():
+                print(f"extracted {cell}: made earlier in this run")
+                return copy
+            for command in (["make", "--no-print-directory", target],
+                            ["signoff", "extract", "signoff/efuse_otp.toml", cell]):
+                print(f"extracted {cell}: {' '.join(command)}")
+                result = subprocess.run(command, cwd=TESTS.parent, capture_output=True, text=True)
+                assert result.returncode == 0, result.stdout + result.stderr
+
+            # Copy under a temporary name, so that a worker never finds half a netlist
+            copy.parent.mkdir(exist_ok=True)
+            partial = copy.with_suffix(f".{os.getpid()}")
+            shutil.copyfile(TESTS.parent / "build" / "extracted" / f"{cell}.spice", partial)
+            partial.rename(copy)
+        return copy
+
+    return extract
+
+
+@pytest.fixture(scope="session")
+def extracted_column(extraction):
+    """The Magic netlist of the drawn efuse_column_4."""
+    return extraction("efuse_column_4", "gds")
 
 
 # Count a test whose kit is missing as failed, where pytest would count an error at setup
@@ -84,7 +128,11 @@ def read_misses(text, source=PENDING):
 
 def case_id(item):
     """The parametrize id of a test, the part in [...] of its node id, or None."""
-    name = item.name
+    return case_of(item.name)
+
+
+def case_of(name):
+    """The part in [...] of a test's name, or None."""
     if "[" not in name or not name.endswith("]"):
         return None
     return name[name.index("[") + 1:-1]
@@ -137,3 +185,20 @@ def pytest_collection_modifyitems(session, config, items):
 
 def pytest_report_collectionfinish(config, start_path, items):
     return f"pending: {config.stash.get(MARKED, 0)} listed misses marked as strict xfail"
+
+
+# Count the marked cases from a worker's test ids, because under workers the controller collects nothing. Each worker
+# marks its own tests and refuses a bad pending list itself.
+@pytest.hookimpl(optionalhook=True)
+def pytest_xdist_node_collection_finished(node, ids):
+    config = node.config
+    if MARKED in config.stash:
+        return
+    try:
+        misses = read_misses((config.rootpath / PENDING).read_text())
+    except (OSError, pytest.UsageError):
+        return
+    cases = {case_of(nodeid.rsplit("::", 1)[-1]) for nodeid in ids}
+    config.stash[MARKED] = len(set(misses) & cases)
+    config.pluginmanager.get_plugin("terminalreporter").write_line(
+        f"pending: {config.stash[MARKED]} listed misses marked as strict xfail")

@@ -18,6 +18,9 @@ POINTS = {"nominal": SIZES, **{folder.name: folder / SIZES.name for folder in so
 # Widest device that the 20.6 um pitch leaves room for
 WIDEST = 8.6
 
+# Keep the module on one pytest worker, so that the drawings of its fixture are made once
+pytestmark = pytest.mark.xdist_group(__name__)
+
 
 def draw(sizes_path, gds):
     return draw_cell("bl_column", sizes_path, gds)

@@ -19,6 +19,9 @@ SIZES = ROOT / "sizing" / "efuse_otp_4x8.sizes.yaml"
 CONFIGURATION = ROOT / "signoff" / "efuse_otp.toml"
 SPEC = "spec/efuse_otp_4x8.yaml"
 ROWS = 4
+
+# Keep the module on one pytest worker, so that the drawings of its fixture are made once
+pytestmark = pytest.mark.xdist_group(__name__)
 NAMES = cells.names(ROWS)
 DRAWN = cells.drawn(ROWS)
 SIZED = list(cells.CELLS)

@@ -14,6 +14,9 @@ SIZES = ROOT / "sizing" / "efuse_otp_4x8.sizes.yaml"
 BOUNDS = ROOT / "tests" / "cases" / "read_bounds"
 ROWS = 4
 
+# Keep the module on one pytest worker, so that the drawings of its fixtures are made once
+pytestmark = pytest.mark.xdist_group(__name__)
+
 # Passing cases: (layout, links)
 PASSES = [
     ("clean", 1),

@@ -54,7 +54,7 @@ def test_kit_tests_fail_without_pdk_root():
 
 
 # make with an empty PDK_ROOT
-def test_make_stops_on_an_empty_kit_folder(tmp_path):
+def test_make_stops_on_an_empty_kit_folder(tmp_path, build_lock):
     empty = tmp_path / "pdk"
     empty.mkdir()
 
@@ -66,10 +66,13 @@ def test_make_stops_on_an_empty_kit_folder(tmp_path):
         script.write_text(f"#!/bin/sh\ntouch '{tmp_path}/{tool}.ran'\nexit 1\n")
         script.chmod(0o755)
 
-    before = [snapshot(BUILD / "netlists"), snapshot(BUILD / "gds")]
-    result = subprocess.run(["make", "-C", str(ROOT), "-k"], capture_output=True, text=True, timeout=120,
-                            env=clean_environment(PDK_ROOT=str(empty),
-                                                  PATH=f"{tools}{os.pathsep}{os.environ['PATH']}"))
+    # Hold the build lock, so that no other worker draws into build/ between the two snapshots
+    with build_lock():
+        before = [snapshot(BUILD / "netlists"), snapshot(BUILD / "gds")]
+        result = subprocess.run(["make", "-C", str(ROOT), "-k"], capture_output=True, text=True, timeout=120,
+                                env=clean_environment(PDK_ROOT=str(empty),
+                                                      PATH=f"{tools}{os.pathsep}{os.environ['PATH']}"))
+        after = [snapshot(BUILD / "netlists"), snapshot(BUILD / "gds")]
     output = result.stdout + result.stderr
     print(f"make -k with PDK_ROOT={empty}: exit {result.returncode}, {result.stderr.strip()}")
     assert result.returncode != 0, output
@@ -77,17 +80,19 @@ def test_make_stops_on_an_empty_kit_folder(tmp_path):
     assert not (tmp_path / "klayout.ran").exists(), output
     assert not (tmp_path / "signoff.ran").exists(), output
     assert "SG13_dev" not in output
-    assert [snapshot(BUILD / "netlists"), snapshot(BUILD / "gds")] == before
+    assert after == before
 
 
 # make for a specification without sizes
-def test_make_names_missing_sizes():
+def test_make_names_missing_sizes(build_lock):
     sizes = ROOT / "sizing" / "efuse_otp_8x8.sizes.yaml"
     assert not sizes.exists(), f"{sizes} exists now, so this case needs another specification without sizes"
 
-    before = snapshot(BUILD / "netlists")
-    result = subprocess.run(["make", "-C", str(ROOT), "SPEC=spec/efuse_otp_8x8.yaml", "netlists"],
-                            capture_output=True, text=True, timeout=120, env=clean_environment())
+    with build_lock():
+        before = snapshot(BUILD / "netlists")
+        result = subprocess.run(["make", "-C", str(ROOT), "SPEC=spec/efuse_otp_8x8.yaml", "netlists"],
+                                capture_output=True, text=True, timeout=120, env=clean_environment())
+        after = snapshot(BUILD / "netlists")
     output = result.stdout + result.stderr
     print(f"make SPEC=spec/efuse_otp_8x8.yaml netlists: exit {result.returncode}")
     print(result.stderr.strip())
@@ -96,7 +101,7 @@ def test_make_names_missing_sizes():
     assert "The sizer (not built yet) will write sizing/NAME.sizes.yaml" in output
     assert "'make SPEC=spec/efuse_otp_8x8.yaml spec' checks the specification" in output
     assert "cannot be read" not in output
-    assert snapshot(BUILD / "netlists") == before
+    assert after == before
 
 
 # Listed misses of signoff/pending
@@ -116,23 +121,31 @@ miss:mended               passes again
 """
 
 
-def test_listed_misses(tmp_path):
-    (tmp_path / "pytest.ini").write_text("[pytest]\ntestpaths = tests\n")
-    (tmp_path / "tests").mkdir()
-    shutil.copy(ROOT / "tests" / "conftest.py", tmp_path / "tests" / "conftest.py")
-    (tmp_path / "tests" / "test_cases.py").write_text(CASES)
-    (tmp_path / "signoff").mkdir()
-    pending = tmp_path / "signoff" / "pending"
+def misses_project(folder):
+    """A project in folder that holds the three cases and a copy of these tests' conftest.py; returns its pending
+    list, not written yet."""
+    (folder / "pytest.ini").write_text("[pytest]\ntestpaths = tests\n")
+    (folder / "tests").mkdir()
+    shutil.copy(ROOT / "tests" / "conftest.py", folder / "tests" / "conftest.py")
+    (folder / "tests" / "test_cases.py").write_text(CASES)
+    (folder / "signoff").mkdir()
+    return folder / "signoff" / "pending"
 
-    def run(*arguments):
-        result = subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-rA", *arguments],
-                                capture_output=True, text=True, cwd=tmp_path, timeout=60,
-                                env=clean_environment(PYTHONPATH=str(ROOT)))
-        return result.returncode, result.stdout + result.stderr
+
+def run_pytest(folder, *arguments):
+    """pytest -rA in a project folder: its exit code and output."""
+    result = subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-rA", *arguments],
+                            capture_output=True, text=True, cwd=folder, timeout=60,
+                            env=clean_environment(PYTHONPATH=str(ROOT)))
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_listed_misses(tmp_path):
+    pending = misses_project(tmp_path)
 
     # Mark a failing and a passing case
     pending.write_text(PENDING)
-    code, output = run()
+    code, output = run_pytest(tmp_path)
     counts = summary(output)
     print(f"listed breaks and mended: exit {code}, {counts}")
     assert code == 1, output
@@ -143,16 +156,37 @@ def test_listed_misses(tmp_path):
 
     # Refuse a row for nothing in a whole run, not in a run of one file
     pending.write_text(PENDING + "miss:renamed              matches nothing\n")
-    code, output = run()
+    code, output = run_pytest(tmp_path)
     print(f"listed renamed, whole run: exit {code}")
     assert code == 4, output
     assert f"{pending}: miss:renamed matches no collected test" in output
-    code, output = run("tests/test_cases.py")
+    code, output = run_pytest(tmp_path, "tests/test_cases.py")
     print(f"listed renamed, one file: exit {code}, {summary(output)}")
     assert code == 1 and "matches no collected test" not in output, output
 
     # Refuse a miss row without a reason
     pending.write_text("miss:breaks\n")
-    code, output = run("tests/test_cases.py")
+    code, output = run_pytest(tmp_path, "tests/test_cases.py")
     print(f"row without a reason: exit {code}")
     assert code == 4 and f"{pending}: line 1: a miss row needs a case and a reason" in output, output
+
+
+# The same listed misses with the tests spread over two workers, as make test runs them
+def test_listed_misses_on_two_workers(tmp_path):
+    pending = misses_project(tmp_path)
+    pending.write_text(PENDING)
+    code, output = run_pytest(tmp_path, "-n", "2")
+    counts = summary(output)
+    print(f"listed breaks and mended on two workers: exit {code}, {counts}")
+    assert code == 1, output
+    assert counts == {"failed": 1, "passed": 1, "xfailed": 1}, output
+    assert "pending: 2 listed misses marked as strict xfail" in output
+    assert re.search(r"XFAIL tests/test_cases.py::test_value\[breaks\] - fails on purpose", output), output
+    assert "[XPASS(strict)] passes again" in output
+
+    # Refuse a row for nothing
+    pending.write_text(PENDING + "miss:renamed              matches nothing\n")
+    code, output = run_pytest(tmp_path, "-n", "2")
+    print(f"listed renamed on two workers: exit {code}")
+    assert code == 4, output
+    assert f"{pending}: miss:renamed matches no collected test" in output

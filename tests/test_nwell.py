@@ -2,11 +2,16 @@
 
 from pathlib import Path
 
+import pytest
+
 from khufusesizer import nwell
 from link_checks import LinkCheck, pytest_generate_tests  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAW = ROOT / "tests" / "cases" / "nwell" / "draw_cases.py"
+
+# Keep the module on one pytest worker, so that the cases of its fixture are drawn once
+pytestmark = pytest.mark.xdist_group(__name__)
 
 # Passing cases: (layout, links)
 PASSES = [

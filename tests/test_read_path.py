@@ -214,12 +214,13 @@ def extract_column(configuration, folder):
     return folder / "efuse_column_4.spice"
 
 
-def test_rc_extraction_reads_the_same_peak_link_current(tmp_path, installed_kit):
-    print("read path: make gds")
-    result = subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    netlists = {"c": extract_column(ROOT / "signoff" / "efuse_otp.toml", tmp_path / "c"),
-                "rc": extract_column(rc_configuration(tmp_path), tmp_path / "rc")}
+def test_rc_extraction_reads_the_same_peak_link_current(tmp_path, installed_kit, build_lock):
+    with build_lock():
+        print("read path: make gds")
+        result = subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+        netlists = {"c": extract_column(ROOT / "signoff" / "efuse_otp.toml", tmp_path / "c"),
+                    "rc": extract_column(rc_configuration(tmp_path), tmp_path / "rc")}
     assert bench.load(netlists["c"]).heads == 0
     assert bench.load(netlists["rc"]).heads == pytest.approx(2 * installed_kit.contacts["pc"])
 
@@ -302,8 +303,8 @@ def test_side_difference_sees_a_wider_bl_load(column_netlist, tmp_path, installe
     text = column_netlist.read_text()
     balanced = "XMP1 BL LOADb_NORMAL VDD VDD sg13_lv_pmos w=1.7u l=0.5u ng=1"
     assert text.count(balanced) == 1
-    found = {}
-    for name, line in (("balanced", balanced), ("wider", balanced.replace("w=1.7u", "w=1.8u"))):
+
+    def searched(name, line):
         netlist = tmp_path / f"{name}.spice"
         netlist.write_text(text.replace(balanced, line))
         column = bench.load(netlist)
@@ -313,9 +314,15 @@ def test_side_difference_sees_a_wider_bl_load(column_netlist, tmp_path, installe
         answers = runner.run(deck, tmp_path / name, [*labels, *(f"{label}_place" for label in labels)],
                              prefix=search.RESULT)
         sides = {side: search.answer(answers, f"rsense_normal_{side}_ohm", *read.RANGE_OHM) for side in read.SIDES}
-        found[name] = read.side_difference(sides)
+        difference = read.side_difference(sides)
         print(f"{name} column at tt: BL blown {sides['bl']:.2f} ohm, BLb blown {sides['blb']:.2f} ohm, "
-              f"side difference {found[name]:+.3f} %")
+              f"side difference {difference:+.3f} %")
+        return difference
+
+    # Search both columns at once, each ngspice process on one thread
+    columns = {"balanced": balanced, "wider": balanced.replace("w=1.7u", "w=1.8u")}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = dict(zip(columns, pool.map(searched, columns, columns.values())))
     assert abs(found["balanced"]) < 0.1
     assert found["wider"] < -1.0
 
@@ -391,15 +398,23 @@ def test_sample_repeats_and_flips_at_its_offset(column_netlist, tmp_path, instal
     corner = corners()["tt"]
     seed = 5
     header = runner.header(corner, "* tt", mismatch=True, seed=seed)
-    first = sense.measure(column_netlist, header, tmp_path / "first", corner.vdd, seed)
-    second = sense.measure(column_netlist, header, tmp_path / "second", corner.vdd, seed)
-    print(f"seed {seed}: offset {first['offset_mv']:.3f} mV, then {second['offset_mv']:.3f} mV; "
-          f"hysteresis {first['hysteresis_mv']:.3f} mV")
-    assert first == second
-    offset = first["offset_mv"] / 1000
-    for after in (0, 1):
-        below, above = sense.decisions(column_netlist, header, tmp_path / f"flip_{after}", corner.vdd, seed,
-                                       first["common_mode_v"], [offset - 1e-3, offset + 1e-3], after)
+
+    def searched(name):
+        return sense.measure(column_netlist, header, tmp_path / name, corner.vdd, seed)
+
+    def decided(after):
+        return sense.decisions(column_netlist, header, tmp_path / f"flip_{after}", corner.vdd, seed,
+                               first["common_mode_v"], [offset - 1e-3, offset + 1e-3], after)
+
+    # Run the two searches at once, then the two decisions, each ngspice process on one thread
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first, second = pool.map(searched, ("first", "second"))
+        print(f"seed {seed}: offset {first['offset_mv']:.3f} mV, then {second['offset_mv']:.3f} mV; "
+              f"hysteresis {first['hysteresis_mv']:.3f} mV")
+        assert first == second
+        offset = first["offset_mv"] / 1000
+        decisions = list(pool.map(decided, (0, 1)))
+    for after, (below, above) in zip((0, 1), decisions):
         print(f"after a {after}: DOUT {int(below)} at offset less 1 mV, {int(above)} at offset plus 1 mV")
         assert (below, above) == (False, True)
 

@@ -2,6 +2,8 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import pytest
@@ -15,6 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "efuse_otp_4x8.yaml"
 NETLISTS = [ROOT / "netlists" / f"{name}.spice" for name in ("efuse_bitcell", "bl_column", "sa_dff", "efuse_column_4")]
 SEED = 1
+
+# Keep the module on one pytest worker, so that the runs that its fixtures keep are made once
+pytestmark = pytest.mark.xdist_group(__name__)
 
 # Operating points are taken 1 ns before SAENb falls, where every control line is flat
 HOLD_BEFORE_SENSE_NS = 1.0
@@ -195,6 +200,14 @@ def settling_samples():
     return {"sensed": at, "longer": at - 2 * bench.SETTLE_WINDOW, "after": at + bench.SETTLE_WINDOW}
 
 
+def together(*calls):
+    """The results of the calls, run two at a time, each ngspice process on one thread. The calls must not fill
+    the same entry of a fixture's cache."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def measured(netlist, name, folder):
     """read.measure on a column netlist at a corner."""
     corner = corners()[name]
@@ -313,11 +326,11 @@ def second_runs(column_netlist):
 # Sensing resistance from the steady bit lines
 def test_rsense_against_operating_points(column_netlist, bench_runs, steady_sweeps):
     name = "slow"
-    results, folder = bench_runs(name)
-    bench_side = bench_sides(folder, "normal")
 
-    # Each blown side swept with the last row's read held, interpolated to the sensed voltage
-    resistances, found = steady_sweeps(name, "normal")
+    # The bench, and each blown side swept with the last row's read held, interpolated to the sensed voltage
+    (results, folder), (resistances, found) = together(partial(bench_runs, name),
+                                                       partial(steady_sweeps, name, "normal"))
+    bench_side = bench_sides(folder, "normal")
     points = sensing_points(resistances, found)
 
     print(f"read_second: {name} bench rsense_normal_ohm = {results['rsense_normal_ohm']:.6g}, "
@@ -347,10 +360,12 @@ def test_rsense_against_operating_points(column_netlist, bench_runs, steady_swee
 # Sensing resistance with the test load, and the ratio
 @pytest.mark.parametrize("name", ["slow"], ids=["rsense_test_slow"])
 def test_rsense_test_against_operating_points(bench_runs, steady_sweeps, name):
-    results, folder = bench_runs(name)
+    (results, folder), test_sweep, normal_sweep = together(partial(bench_runs, name),
+                                                           partial(steady_sweeps, name, "test"),
+                                                           partial(steady_sweeps, name, "normal"))
     bench_side = bench_sides(folder, "test")
-    points = sensing_points(*steady_sweeps(name, "test"))
-    normal = sensing_points(*steady_sweeps(name, "normal"))
+    points = sensing_points(*test_sweep)
+    normal = sensing_points(*normal_sweep)
     ratio = max(points.values()) / max(normal.values())
 
     print(f"read_second: {name} bench rsense_test_ohm = {results['rsense_test_ohm']:.6g}, "
@@ -375,8 +390,7 @@ def test_rsense_test_against_operating_points(bench_runs, steady_sweeps, name):
 # Common mode against the steady bit lines
 @pytest.mark.parametrize("name", ["slow"], ids=["common_mode_slow"])
 def test_common_mode_against_operating_points(bench_runs, steady_sweeps, name):
-    results, _ = bench_runs(name)
-    _, found = steady_sweeps(name, "normal")
+    (results, _), (_, found) = together(partial(bench_runs, name), partial(steady_sweeps, name, "normal"))
     means = {side: (found[f"{side}_sensed.bl_v"] + found[f"{side}_sensed.blb_v"]) / 2 for side in read.SIDES}
     for side in read.SIDES:
         print(f"read_second: {name} {side} blown at {bench.SENSED_BLOWN_OHM:g} ohm: operating point mean "
@@ -391,18 +405,22 @@ def test_common_mode_against_operating_points(bench_runs, steady_sweeps, name):
 @pytest.mark.parametrize("name", ["fast"], ids=["peak_fast_schematic"])
 def test_peak_current_against_operating_points(column_netlist, bench_runs, name):
     corner = corners()[name]
-    results, _ = bench_runs(name)
 
-    # Hold each normal read of the bench's peak runs, row 0 and then the last row
+    # Hold each normal read of the bench's peak runs, row 0 and then the last row, in each read
     column = bench.load(column_netlist)
     normal = [(label, values) for label, values, _ in read.fixed_runs(column) if label.startswith("peak_normal_")]
     echoes = [(f"{link}_v", f"abs(v({plus}) - v({minus}))") for link, (plus, minus) in column.links.items()]
-    steady = 0.0
-    for read_name, start in READS:
+
+    def held_in(read_name, start):
         print(f"read_second: operating points of the {read_name} read at {name}")
         header = runner.header(corner, f"* normal reads held in the {read_name} read at {name}")
-        found = operating_points(column, header, column_netlist.parent / f"current_{name}_{read_name}", normal,
-                                 echoes, start)
+        return operating_points(column, header, column_netlist.parent / f"current_{name}_{read_name}", normal,
+                                echoes, start)
+
+    (results, _), *held = together(partial(bench_runs, name),
+                                   *(partial(held_in, read_name, start) for read_name, start in READS))
+    steady = 0.0
+    for (read_name, _), found in zip(READS, held):
         for label, values in normal:
             largest = max(found[f"{label}.{link}_v"] / values[link] * 1e6 for link in column.links)
             print(f"read_second: {label} in the {read_name} read: largest steady link current {largest:.6g} uA")
@@ -468,8 +486,7 @@ def test_peak_current_across_link_resistor(extracted_column, extracted_runs, nam
 @pytest.mark.parametrize("name", ["slow"], ids=["bit_errors_slow"])
 def test_bit_errors_against_latch_decisions(column_netlist, bench_runs, second_runs, name):
     corner = corners()[name]
-    results, folder = bench_runs(name)
-    second = second_runs(name)
+    (results, folder), second = together(partial(bench_runs, name), partial(second_runs, name))
     column = bench.load(column_netlist)
 
     # Each counted run's two reads, against its word and against the inverted word
@@ -501,8 +518,7 @@ def test_bit_errors_against_latch_decisions(column_netlist, bench_runs, second_r
 # Highest bit line against a measure over each run
 @pytest.mark.parametrize("name", ["slow"], ids=["bitline_max_slow"])
 def test_bitline_max_against_measure(column_netlist, bench_runs, second_runs, name):
-    results, folder = bench_runs(name)
-    second = second_runs(name)
+    (results, folder), second = together(partial(bench_runs, name), partial(second_runs, name))
     column = bench.load(column_netlist)
     found = bench_log(folder, read.expected(column))
     keys = [f"{label}.{side}_max_v" for label, _, _ in read.fixed_runs(column) for side in read.SIDES]
@@ -518,17 +534,19 @@ def test_bitline_max_against_measure(column_netlist, bench_runs, second_runs, na
 @pytest.mark.parametrize("name", ["slow"], ids=["settle_slow"])
 def test_settle_against_operating_points(column_netlist, bench_runs, second_runs, name):
     corner = corners()[name]
-    results, folder = bench_runs(name)
-    second = second_runs(name)
     column = bench.load(column_netlist)
-    found = bench_log(folder, read.expected(column))
 
     # Each run at fixed links held 1 ns before SAENb falls in the second read, where the bench samples
     runs = [(label, values) for label, values, _ in read.fixed_runs(column)]
-    print(f"read_second: operating points of the runs at fixed links at {name}")
-    header = runner.header(corner, f"* runs at fixed links held in the second read at {name}")
-    points = operating_points(column, header, column_netlist.parent / f"settle_{name}", runs,
-                              [(f"{side}_v", f"v({node})") for side, node in read.NODES.items()], bench.SECOND)
+
+    def held():
+        print(f"read_second: operating points of the runs at fixed links at {name}")
+        header = runner.header(corner, f"* runs at fixed links held in the second read at {name}")
+        return operating_points(column, header, column_netlist.parent / f"settle_{name}", runs,
+                                [(f"{side}_v", f"v({node})") for side, node in read.NODES.items()], bench.SECOND)
+
+    (results, folder), second, points = together(partial(bench_runs, name), partial(second_runs, name), held)
+    found = bench_log(folder, read.expected(column))
     gap = 0.0
     for label, _ in runs:
         for side in read.SIDES:

@@ -1,6 +1,5 @@
 # sa_dff layout tests
 
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -19,14 +18,9 @@ MATCHED = (("MP2", "MP3"), ("MP4", "MP5"), ("MN1", "MN2"))
 
 
 @pytest.fixture(scope="module")
-def extracted_sense(installed_kit):
-    """The Magic netlist of the drawn sa_dff, made by make and signoff extract in the project."""
-    for command in (["make", "--no-print-directory", "build/gds/sa_dff.gds"],
-                    ["signoff", "extract", "signoff/efuse_otp.toml", "sa_dff"]):
-        print(f"extracted sense flip-flop: {' '.join(command)}")
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build" / "extracted" / "sa_dff.spice"
+def extracted_sense(extraction):
+    """The Magic netlist of the drawn sa_dff."""
+    return extraction("sa_dff", "build/gds/sa_dff.gds")
 
 
 # The sense bench forces both bit lines, so only the extraction shows a bit line that loads or kicks more
