@@ -19,7 +19,7 @@ make        # the main job on spec/efuse_otp_4x8.yaml
 make test   # the unit tests
 ```
 
-On two cores, `make` takes about half a minute and `make test` about 10 minutes (15 s and 578 s in the CI run of commit 35b19bd, restricted to two cores, where `make` ran after the tests had drawn the layouts). `make bounds`, which CI runs as a step of its own, took 81 s in that run.
+On two cores, `make` takes about half a minute (15 s in the CI run of commit 35b19bd, restricted to two cores, where `make` ran after the tests had drawn the layouts) and `make test` about 8 minutes (505 s on commit 6fbcc27, measured outside CI from an empty build folder on cores restricted with taskset to two). `make test` runs one pytest worker for each core it may use, so a run restricted to two cores has two workers. `make bounds`, which CI runs as a step of its own, took 81 s in the CI run of commit 35b19bd.
 
 Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check and the link cover check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
@@ -37,7 +37,7 @@ The sizes are read from `sizing/NAME.sizes.yaml`, where NAME is the specificatio
 | KLayout | the machine; the `klayout` Python package from PyPI | layouts (`klayout -zz`), the n-well check |
 | Magic and Netgen | the machine | extraction and LVS, through `signoff` |
 | signoff | the machine | DRC, LVS, extraction, the specification's rows and the faults |
-| PyYAML, pytest | PyPI | the specification loader and the tests |
+| PyYAML, pytest, pytest-xdist | PyPI | the specification loader and the tests |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Without it, `make` stops before it runs anything with `PDK_ROOT: is not set; it must name the folder that holds the ihp-sg13g2 kit`, and every test that reads the kit fails with that message. If PDK_ROOT names a folder without the kit, `make` stops in the same way and names the folder it looked in (`$PDK_ROOT/ihp-sg13g2`). The Makefile sets PDK to ihp-sg13g2 for the tools it runs, whatever your environment holds. The sizer will use optuna and scipy, which PyPI serves.
 
