@@ -26,6 +26,9 @@ COMPARED = ROOT / "tests" / "cases" / "sizer" / "compared" / "efuse_otp_4x8.size
 WIDE_TEST_LOAD = ROOT / "tests" / "cases" / "sizer" / "wide_test_load" / "efuse_otp_4x8.sizes.yaml"
 SEEDS = range(1, 13)
 
+# Keep the module on one worker, so that the comparison runs once
+pytestmark = pytest.mark.xdist_group(__name__)
+
 
 @pytest.fixture(scope="module")
 def loaded(installed_kit):
