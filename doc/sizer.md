@@ -34,7 +34,7 @@ A trial writes the schematic column of its point (efuse_column_R with the bit-li
 |---|---|---|
 | normal and test sensing resistance | read.rsense_normal_ohm, read.rsense_test_ohm | DC sweep of the last row's BL link (200 ohm to 5 kohm in 20 ohm steps, and to 50 kohm in 200 ohm steps with the test load), BLb's at 200 ohm, interpolated where BL rises 100 mV above BLb |
 | sensing ratio | read.rsense_ratio | test over normal |
-| peak link current | read.peak_link_current_ua | largest link current over a transient of two normal reads with the intact links at 50 ohm and the blown links at 2 kohm, 0.2 ns step, times the kickback factor |
+| peak link current | read.peak_link_current_ua | largest link current over a transient of four reads, the last row and row 0 with the normal load and then with the test load, intact links at 50 ohm and blown links at 2 kohm, 0.2 ns step, times the kickback factor |
 | decision and DOUT | pattern.bit_errors, access.rd_to_dout_ns | a transient of two reads with the intact links at 200 ohm: the last row's word 1 after the latch starts at 0, then row 0's word 0. DOUT is sampled after SAENb falls and after it rises, and each wrong sample counts as an error. The access estimate is the benches' SAENb time (12.5 ns after the read starts) plus the later decision, and it is "never" where DOUT does not change |
 | sense margin | sense.offset_per_dv | the input pair's Pelgrom offset from the kit's mismatch coefficients, added in quadrature to the offset that the rest of sa_dff adds, over the least differential that the two reads develop at SAENb |
 | read current | the second objective | steady current of the 50 ohm read, largest over the corners |
@@ -50,6 +50,8 @@ The two factors come from `python3 studies/sizer_factors/run.py FOLDER` (run on 
 | rest of sa_dff | 6.34 mV | sense bench's offset sigma over 48 seeds at tt, 7.06 mV, less the 2/0.5 um input pair's Pelgrom estimate of 3.11 mV in quadrature |
 
 The first form of the estimates took the steady current of the 50 ohm read times 1.31, and scaled the rest of the offset with the latch pairs' Pelgrom terms. Both were checked at a second point (`tests/cases/sizer/compared`: 1.2 um read NMOS, 1.5/0.5 um normal load, 0.8/2 um test load, 3/0.5 um pair, 1.6 um tail, 1.4 and 0.8 um latch pairs). There the read bench's peak at fast was 200.9 uA, 1.49 times the steady current, and the estimate read 176.7 uA, 12% low (the trial test on commit 55a05e1), because a wider tail couples more charge into the bit lines when SAENb falls. The sense bench's sigma over seeds 1 to 48 fell only from 7.06 to 6.84 mV between the two points (the study above with `--compare`), which the input pair's own term accounts for (6.83 mV estimated), while the latch-scaled form predicted 5.66 mV. The trial therefore measures the peak in its own transient, and keeps the rest of the cell's offset as one measured term.
+
+The peak transient first read with the normal load alone. The first 4x8 point that the sizer chose that way had a 3.745/4.06 um test load, and the read bench found 601 uA at fast (487 uA at tt) against the trial's 175 uA: when a test read ends, LOADb_TEST rises while RWL falls, and the large test load's gate-drain capacitance lifts the bit line and drives the intact link. The trial now reads with the test load too, and gives 591 uA for that point (`tests/cases/sizer/wide_test_load`), which the trial test compares with the read bench.
 
 ## Search
 
