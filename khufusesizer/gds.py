@@ -14,6 +14,7 @@ from .output import folder_for_output
 
 def build(cell_name, sizes_path, gds_path):
     """Draw a registered cell from a sizes file and write its GDS whole, or raise InputError and write nothing."""
+    generator(cell_name)
     kit = kit_data.load()
     sizes = sizes_file.load(sizes_path)
     layout, top = draw(kit, cell_name, sizes, sizes_path)
@@ -36,13 +37,19 @@ def build(cell_name, sizes_path, gds_path):
 
 def draw(kit, cell_name, sizes, source):
     """A new layout holding a registered cell drawn from loaded sizes, and its top cell."""
-    module = cells.get(cell_name, "layout")
-    if not hasattr(module, "draw"):
-        raise InputError("layout", f"{cell_name} has no layout generator yet")
+    module = generator(cell_name)
     layout = db.Layout()
     layout.technology_name = kit.technology
     layout.dbu = 0.001
     return layout, module.draw(kit, layout, sizes, source)
+
+
+def generator(cell_name):
+    """The module of a registered cell that draws a layout, or an InputError."""
+    module = cells.get(cell_name, "layout")
+    if not hasattr(module, "draw"):
+        raise InputError("layout", f"{cell_name} has no layout generator yet")
+    return module
 
 
 def outline(kit, layout, top):
