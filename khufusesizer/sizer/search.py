@@ -72,7 +72,7 @@ class Sizer:
     """Sizes the read path of a specification from base sizes, one trial a point."""
 
     def __init__(self, specification, base, base_path, folder, cores, seed=SEED, search_trials=SEARCH_TRIALS,
-                 refinement=REFINEMENT_EVALUATIONS, factors=None, corner_names=None, echo=print):
+                 refinement=REFINEMENT_EVALUATIONS, factors=None, echo=print):
         self.specification = specification
         self.base = base
         self.base_path = Path(base_path)
@@ -96,8 +96,7 @@ class Sizer:
         wanted = set()
         for row in self.rows:
             wanted.update(judge.corners_of(row, specification))
-        names = corner_names if corner_names is not None else [corner.name for corner in specification.corners]
-        self.corners = [specification.corner(name, "the sizer") for name in names if name in wanted]
+        self.corners = [corner for corner in specification.corners if corner.name in wanted]
         self.results = []
         self.seen = {}
 
@@ -157,8 +156,7 @@ class Sizer:
     def judgements(self, figures, source):
         found = []
         for row in self.rows:
-            corners = [name for name in judge.corners_of(row, self.specification)
-                       if name in {corner.name for corner in self.corners}]
+            corners = judge.corners_of(row, self.specification)
             values = {corner: figures[corner][row.figure] for corner in corners if corner in figures}
             found += judge.judge(row, values, corners, self.specification.guard_band.get(row.name, 0.0), source)
         return found

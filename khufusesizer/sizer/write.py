@@ -10,6 +10,7 @@ from .. import sizes as sizes_file
 from ..cells.common import number
 from ..errors import InputError
 from ..output import folder_for_output
+from . import judge
 
 GENERATOR = "python3 -m khufusesizer size"
 
@@ -71,9 +72,7 @@ def _row(sizer, name):
 
 
 def judge_corners(sizer, name):
-    row = _row(sizer, name)
-    names = row.corners if row.corners is not None else [corner.name for corner in sizer.specification.corners]
-    return [name for name in names if name in {corner.name for corner in sizer.corners}]
+    return judge.corners_of(_row(sizer, name), sizer.specification)
 
 
 def text(sizer, result, path):
