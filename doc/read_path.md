@@ -201,7 +201,7 @@ The settling check would catch a doubled window or one on the wrong side of the 
 
 ### Bit-line wiring
 
-Extracted with `signoff extract signoff/efuse_otp.toml` on commit 63299cb with uncommitted changes (NoMetFiller over the links and bl_column's rows, which leaves every capacitance as it was), BL carries 17.47 fF of wiring in efuse_column_4 and BLb 17.45 fF, each the sum of Magic's capacitances on the net. bl_column alone carries 2.88 fF on each bit line, and sa_dff alone 2.44 fF on BL and 2.47 fF on BLb, with 0.173 fF of each coupled to TAIL. Each bit cell adds 3.08 fF, the figure of `make study` that the benches' schematic column carries a row. The sizer will take 3.08 fF a row and these two parts as its estimate.
+Extracted with `signoff extract signoff/efuse_otp.toml` on commit 63299cb with uncommitted changes (NoMetFiller over the links and bl_column's rows, which leaves every capacitance as it was), BL carries 17.47 fF of wiring in efuse_column_4 and BLb 17.45 fF, each the sum of Magic's capacitances on the net. bl_column alone carries 2.88 fF on each bit line, and sa_dff alone 2.44 fF on BL and 2.47 fF on BLb, with 0.173 fF of each coupled to TAIL. Each bit cell adds 3.08 fF, the figure of `make study` that the benches' schematic column carries a row. The sizer's trials take 3.08 fF a row, as the benches' schematic column does, without the two parts' own wiring.
 
 `test_bit_lines_enter_alike` extracts sa_dff and holds BL's and BLb's total capacitance, and their couplings to TAIL, within 2% of each other (1.3% and 0.2% here). In the first layout BL ran on the upper track and BLb on the lower one, and they extracted at 2.42 and 2.09 fF with 0.12 and 0.22 fF to TAIL, whose jump at the SAENb falling edge then kicked the two bit lines unequally. The sense bench forces the bit lines through 1 ohm, so it cannot see such a difference.
 
@@ -234,4 +234,4 @@ The quarter-width read NMOS fails none of the locked specification's rows, becau
 
 ## What is not built yet
 
-The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer, which will choose the load, the test load, the read NMOS and the sense pair, whose sizes come from the trials above for now.
+The read timer, so the bench's edges are ideal and its timing does not move with the corner. The sizer's outer loop through layout and extraction. Its search (`doc/sizer.md`) chooses the loads, the read NMOS and sa_dff's input pair, tail and latch pairs on the schematic column, but the sizes signed off here are still the budget sizes, which come from the trials above.

@@ -1,6 +1,6 @@
 # Starting sizes of the bit cell
 
-The sizes in `sizing/efuse_otp_4x8.sizes.yaml` were written from the budgets below, before the sizer exists. The sizer will replace the file in the same form.
+The sizes in `sizing/efuse_otp_4x8.sizes.yaml` were written from the budgets below, before the sizer existed. The sizer's search (`doc/sizer.md`) writes a file of the same form into the build folder, and its sizes replace these once they have been checked through layout and extraction.
 
 | Device | Model | W (um) | L (um) | Fingers | Reason |
 |---|---|---|---|---|---|
