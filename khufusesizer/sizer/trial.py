@@ -40,8 +40,8 @@ class Factors:
 # Measured by studies/sizer_factors/run.py on the schematic efuse_column_4 of sizing/efuse_otp_4x8.sizes.yaml
 STUDY = "python3 studies/sizer_factors/run.py on commit 2dec043"
 
-# The read bench's peak link current over the trial's at fast. The trial takes the largest link current of its two
-# normal reads at a 0.2 ns step, where the bench takes every read, normal and test, at 0.01 ns.
+# The read bench's peak link current over the trial's at fast. The trial takes the largest link current of its four
+# reads at a 0.2 ns step, where the bench takes its eight reads at 0.01 ns.
 BENCH_PEAK_UA = 197.914
 TRIAL_PEAK_UA = 198.462
 KICKBACK = BENCH_PEAK_UA / TRIAL_PEAK_UA
