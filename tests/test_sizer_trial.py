@@ -10,9 +10,8 @@ import pytest
 from khufusesizer import cells, gds
 from khufusesizer import sizes as sizes_file
 from khufusesizer.benches import column as bench
-from khufusesizer.benches import read, runner, sense
+from khufusesizer.benches import read, runner, search, sense
 from khufusesizer.benches.runner import BenchError
-from khufusesizer.cells import efuse_bitcell
 from khufusesizer.errors import InputError
 from khufusesizer.sizer import area, trial, variables
 
@@ -279,9 +278,25 @@ def compared(loaded, tmp_path_factory):
         found = trial.run(bench.load(netlist), at, folder / name / f"trial_{at.name}", f"{name} point")
         return trial.figures(found, at, sizes, factors)
 
-    def bench_at(name, at):
-        netlist = points[name][1]
-        return read.measure(netlist, runner.header(at, f"* {at.name}"), folder / name / f"read_{at.name}", at.vdd, 0)
+    def bench_at(name, at, figure):
+        """The read bench's searches for the sensing resistances, or its peak runs for the link current."""
+        column = bench.load(points[name][1])
+        if figure == "peak_link_current_ua":
+            runs = [run for run, _, _ in read.fixed_runs(column) if run.startswith("peak_")]
+            control = read.fixed_control(column, 0, runs)
+            labels = [f"{run}.{link}_ua" for run in runs for link in column.links]
+        else:
+            control = read.search_control(column, 0)
+            labels = [f"rsense_{mode}_{side}_ohm{place}" for mode in read.MODES for side in read.SIDES
+                      for place in ("", "_place")]
+        text = bench.deck(f"read bench's {figure} runs on the {name} column", runner.header(at, f"* {at.name}"),
+                          column, {}, [*search.declare(), *control])
+        found = runner.run(text, folder / name / f"read_{figure}_{at.name}", labels, prefix=search.RESULT)
+        if figure == "peak_link_current_ua":
+            return {figure: max(found[label] for label in labels)}
+        return {f"rsense_{mode}_ohm": search.larger({side: search.answer(found, f"rsense_{mode}_{side}_ohm",
+                                                                         *read.RANGE_OHM) for side in read.SIDES})[1]
+                for mode in read.MODES}
 
     def sample(seed):
         netlist = points["compared"][1]
@@ -289,9 +304,11 @@ def compared(loaded, tmp_path_factory):
         return sense.measure(netlist, header, folder / f"seed{seed}", typical.vdd, seed)["offset_mv"]
 
     runs = [("compared", slow), ("compared", fast), ("compared", typical), ("wide_test_load", fast)]
+    compared_runs = [("compared", slow, "rsense"), ("compared", fast, "peak_link_current_ua"),
+                     ("wide_test_load", fast, "peak_link_current_ua")]
     with ThreadPoolExecutor(max_workers=2) as pool:
         trials = {(name, at.name): pool.submit(trial_at, name, at) for name, at in runs}
-        benches = {(name, at.name): pool.submit(bench_at, name, at) for name, at in runs if at is not typical}
+        benches = {(name, at.name): pool.submit(bench_at, name, at, figure) for name, at, figure in compared_runs}
         offsets = [pool.submit(sample, seed) for seed in SEEDS]
         return ({key: job.result() for key, job in trials.items()},
                 {key: job.result() for key, job in benches.items()},

@@ -19,6 +19,10 @@ from ..errors import InputError
 from . import area, judge, trial, variables
 
 SEED = 1
+
+# Points the search asks for at a time, so that their corners share the cores. It is fixed, never taken from the
+# cores, so that every machine writes the same file.
+BATCH = 2
 SEARCH_TRIALS = 48
 REFINEMENT_EVALUATIONS = 24
 
@@ -109,49 +113,74 @@ class Sizer:
 
     # Trials
     def evaluate(self, point, phase):
-        """Run a trial at a point, or reuse the trial of the same snapped point."""
-        number = len(self.results) + 1
-        try:
-            sizes, snapped = variables.apply(self.snap, self.base, self.variables, point)
-        except InputError as error:
-            result = Result(number, phase, dict(point), error=str(error))
-            return self.record(result)
-        signature = tuple(snapped[variable.name] for variable in self.variables)
-        if signature in self.seen:
-            earlier = self.results[self.seen[signature] - 1]
-            result = Result(number, phase, snapped, earlier.sizes, earlier.figures, earlier.judgements,
-                            earlier.area_um2, earlier.current_ua, earlier.error, earlier.number)
-            return self.record(result)
-        self.seen[signature] = number
-        result = Result(number, phase, snapped, sizes)
-        try:
-            self.simulate(result)
-        except (BenchError, InputError) as error:
-            result.error = str(error)
-            if number == 1:
-                raise
-        return self.record(result)
+        return self.evaluate_all([point], phase)[0]
 
-    def simulate(self, result):
-        folder = self.folder / f"trial_{result.number:04d}"
-        folder.mkdir(parents=True)
+    def evaluate_all(self, points, phase):
+        """Run the trials of several points, every corner of each in one pool, or reuse a trial of the same
+        snapped point; record them in order."""
+        results = []
+        for point in points:
+            number = len(self.results) + len(results) + 1
+            try:
+                sizes, snapped = variables.apply(self.snap, self.base, self.variables, point)
+            except InputError as error:
+                results.append(Result(number, phase, dict(point), error=str(error)))
+                continue
+            signature = tuple(snapped[variable.name] for variable in self.variables)
+            if signature in self.seen:
+                results.append(Result(number, phase, snapped, same_as=self.seen[signature]))
+                continue
+            self.seen[signature] = number
+            results.append(Result(number, phase, snapped, sizes))
+        self.simulate([result for result in results if result.sizes is not None and not result.error])
+
+        # Copy each repeated point's figures from its first trial
+        earlier = {result.number: result for result in [*self.results, *results]}
+        for result in results:
+            if result.same_as:
+                first = earlier[result.same_as]
+                result.sizes, result.figures, result.judgements = first.sizes, first.figures, first.judgements
+                result.area_um2, result.current_ua, result.error = first.area_um2, first.current_ua, first.error
+        for result in results:
+            if result.number == 1 and result.error:
+                raise InputError("sizer", f"the base point's trial failed: {result.error}")
+            self.record(result)
+        return results
+
+    def simulate(self, results):
+        """Simulate each result's point at every corner, the processes of all of them sharing the cores."""
         rows = self.specification.rows
         parts = [*cells.CELLS, cells.efuse_column.name(rows)]
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join(cells.netlist(name, result.sizes, str(netlist)) for name in parts))
-        column = bench.load(netlist)
-
-        # Area of the drawn column, then each corner in a process of its own
-        width, height = area.column_box(self.kit, rows, result.sizes, str(netlist))
-        result.area_um2 = width * height
-        title = f"sizer trial {result.number} of {self.specification.name}"
+        jobs = {}
         with ThreadPoolExecutor(max_workers=self.cores) as pool:
-            found = list(pool.map(lambda corner: trial.run(column, corner, folder / corner.name,
-                                                           f"{title} at {corner.name}"), self.corners))
-        for corner, values in zip(self.corners, found):
-            result.figures[corner.name] = trial.figures(values, corner, result.sizes, self.factors)
-        result.judgements = self.judgements(result.figures, folder)
-        result.current_ua = max(figures["read.normal_link_current_ua"] for figures in result.figures.values())
+            for result in results:
+                folder = self.folder / f"trial_{result.number:04d}"
+                try:
+                    folder.mkdir(parents=True)
+                    netlist = folder / "cells.spice"
+                    netlist.write_text("".join(cells.netlist(name, result.sizes, str(netlist)) for name in parts))
+                    column = bench.load(netlist)
+                    width, height = area.column_box(self.kit, rows, result.sizes, str(netlist))
+                except (BenchError, InputError) as error:
+                    result.error = str(error)
+                    continue
+                result.area_um2 = width * height
+                title = f"sizer trial {result.number} of {self.specification.name}"
+                for corner in self.corners:
+                    jobs[(result.number, corner.name)] = pool.submit(trial.run, column, corner, folder / corner.name,
+                                                                     f"{title} at {corner.name}")
+            for result in results:
+                if result.error:
+                    continue
+                try:
+                    for corner in self.corners:
+                        values = jobs[(result.number, corner.name)].result()
+                        result.figures[corner.name] = trial.figures(values, corner, result.sizes, self.factors)
+                    result.judgements = self.judgements(result.figures, self.folder / f"trial_{result.number:04d}")
+                except (BenchError, InputError) as error:
+                    result.error = str(error)
+                    continue
+                result.current_ua = max(figures["read.normal_link_current_ua"] for figures in result.figures.values())
 
     def judgements(self, figures, source):
         found = []
@@ -201,10 +230,10 @@ class Sizer:
         study = optuna.create_study(direction="minimize", sampler=sampler)
         study.enqueue_trial(self.start())
         distributions = self.distributions()
-        for _ in range(self.search_trials):
-            asked = study.ask(distributions)
-            result = self.evaluate(asked.params, "search")
-            study.tell(asked, self.score(result))
+        for first in range(0, self.search_trials, BATCH):
+            asked = [study.ask(distributions) for _ in range(min(BATCH, self.search_trials - first))]
+            for question, result in zip(asked, self.evaluate_all([question.params for question in asked], "search")):
+                study.tell(question, self.score(result))
 
     def refine(self):
         """Nelder-Mead from the best point, in log coordinates scaled to the bounds, for a fixed count."""

@@ -28,7 +28,7 @@ def column_netlist(sizes, folder, rows):
     return path
 
 
-def measure(sizes_path, folder, cores, points):
+def measure(folder, cores, points):
     """Bench and trial peaks at fast, and the sense bench's offset sigma over SEEDS at tt, on the schematic column.
 
     'points' is a list of (name, sizes path); the first is the one the factors are measured on.
@@ -73,7 +73,7 @@ def main():
         return 2
     points = [("base", arguments.sizes)] + ([("compare", arguments.compare)] if arguments.compare else [])
     try:
-        results = measure(arguments.sizes, folder, arguments.cores, points)
+        results = measure(folder, arguments.cores, points)
     except (InputError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
