@@ -19,7 +19,7 @@ make        # the main job on spec/efuse_otp_4x8.yaml
 make test   # the unit tests
 ```
 
-On two cores, `make` takes about half a minute (15 s in the CI run of commit 35b19bd, restricted to two cores, where `make` ran after the tests had drawn the layouts) and `make test` about 8 minutes (505 s on commit 6fbcc27, measured outside CI from an empty build folder on cores restricted with taskset to two). `make test` runs one pytest worker for each core it may use, so a run restricted to two cores has two workers. `make bounds`, which CI runs as a step of its own, took 81 s in the CI run of commit 35b19bd.
+On two cores, `make` takes about half a minute (27 s in the CI run of commit 84fd0ff, restricted to two cores, where `make` ran after the tests had drawn the layouts) and `make test` about 10 minutes (605 s in the same run). `make test` runs one pytest worker for each core it may use, so a run restricted to two cores has two workers. `make bounds`, which CI runs as a step of its own, took 98 s in that run, and `make size` took 162 s on two cores on commit e252df6.
 
 Both install the Python packages in `requirements.txt` first. `make` checks the specification, writes the netlist of every registered cell into `build/netlists`, draws each cell into `build/gds/CELL.gds`, runs the floating n-well check and the link cover check on every cell that holds a link, runs DRC, LVS and extraction through `signoff`, and runs the extraction study of the program path. To work on another specification, give its file:
 
