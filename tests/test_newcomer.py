@@ -140,19 +140,23 @@ def run_pytest(folder, *arguments):
     return result.returncode, result.stdout + result.stderr
 
 
-def test_listed_misses(tmp_path):
+def marked_and_mended(tmp_path, *options):
+    """Mark a failing and a passing case in a new project, run its tests with the options, and return its list."""
     pending = misses_project(tmp_path)
-
-    # Mark a failing and a passing case
     pending.write_text(PENDING)
-    code, output = run_pytest(tmp_path)
+    code, output = run_pytest(tmp_path, *options)
     counts = summary(output)
-    print(f"listed breaks and mended: exit {code}, {counts}")
+    print(f"listed breaks and mended {' '.join(options)}: exit {code}, {counts}")
     assert code == 1, output
     assert counts == {"failed": 1, "passed": 1, "xfailed": 1}, output
     assert "pending: 2 listed misses marked as strict xfail" in output
     assert re.search(r"XFAIL tests/test_cases.py::test_value\[breaks\] - fails on purpose", output), output
     assert "[XPASS(strict)] passes again" in output
+    return pending
+
+
+def test_listed_misses(tmp_path):
+    pending = marked_and_mended(tmp_path)
 
     # Refuse a row for nothing in a whole run, not in a run of one file
     pending.write_text(PENDING + "miss:renamed              matches nothing\n")
@@ -173,16 +177,7 @@ def test_listed_misses(tmp_path):
 
 # The same listed misses with the tests spread over two workers, as make test runs them
 def test_listed_misses_on_two_workers(tmp_path):
-    pending = misses_project(tmp_path)
-    pending.write_text(PENDING)
-    code, output = run_pytest(tmp_path, "-n", "2")
-    counts = summary(output)
-    print(f"listed breaks and mended on two workers: exit {code}, {counts}")
-    assert code == 1, output
-    assert counts == {"failed": 1, "passed": 1, "xfailed": 1}, output
-    assert "pending: 2 listed misses marked as strict xfail" in output
-    assert re.search(r"XFAIL tests/test_cases.py::test_value\[breaks\] - fails on purpose", output), output
-    assert "[XPASS(strict)] passes again" in output
+    pending = marked_and_mended(tmp_path, "-n", "2")
 
     # Refuse a row for nothing
     pending.write_text(PENDING + "miss:renamed              matches nothing\n")

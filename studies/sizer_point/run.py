@@ -1,6 +1,7 @@
 # The sizer's point against the budget sizes
 
 import argparse
+import shlex
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -151,7 +152,7 @@ def main():
     if folder.exists():
         print(f"error: {folder}: already exists, and the study needs a new folder", file=sys.stderr)
         return 2
-    command = "python3 " + " ".join([SCRIPT, *sys.argv[1:]])
+    command = shlex.join(["python3", SCRIPT, *sys.argv[1:]])
     try:
         record = read_yaml(Path(arguments.sizes)).get("sizer")
         if not isinstance(record, dict):
