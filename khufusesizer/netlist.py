@@ -13,6 +13,12 @@ def cell(name, sizes_path):
     return cells.netlist(name, sizes_file.load(sizes_path), sizes_path)
 
 
+def column(sizes, rows, source):
+    """The subcircuits of every registered cell and of the column of that many rows, in one text, as signoff
+    hands a netlist to a bench."""
+    return "".join(cells.netlist(name, sizes, source) for name in cells.names(rows))
+
+
 def write(sizes_path, folder):
     """Write every registered cell's netlist for a sizes file into a folder, all or none."""
     sizes_path, folder = Path(sizes_path), Path(folder)

@@ -13,6 +13,7 @@ from khufusesizer.benches import column as bench
 from khufusesizer.benches import read, runner, search, sense
 from khufusesizer.benches.runner import BenchError
 from khufusesizer.errors import InputError
+from khufusesizer.netlist import column as column_text
 from khufusesizer.sizer import area, trial, variables
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,8 +50,7 @@ def column_of(sizes, folder, rows=4):
     """The schematic column of loaded sizes, written as signoff hands a netlist to a bench."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cells.spice"
-    parts = [*cells.CELLS, cells.efuse_column.name(rows)]
-    path.write_text("".join(cells.netlist(name, sizes, str(path)) for name in parts))
+    path.write_text(column_text(sizes, rows, str(path)))
     return path
 
 

@@ -11,11 +11,11 @@ from pathlib import Path
 import optuna
 from scipy import optimize
 
-from .. import cells
 from .. import kit as kit_data
 from ..benches import column as bench
 from ..benches.runner import BenchError
 from ..errors import InputError
+from ..netlist import column as column_text
 from . import area, judge, trial, variables
 
 SEED = 1
@@ -121,18 +121,14 @@ class Sizer:
         results = []
         for point in points:
             number = len(self.results) + len(results) + 1
-            try:
-                sizes, snapped = variables.apply(self.snap, self.base, self.variables, point)
-            except InputError as error:
-                results.append(Result(number, phase, dict(point), error=str(error)))
-                continue
+            sizes, snapped = variables.apply(self.snap, self.base, self.variables, point)
             signature = tuple(snapped[variable.name] for variable in self.variables)
             if signature in self.seen:
                 results.append(Result(number, phase, snapped, same_as=self.seen[signature]))
                 continue
             self.seen[signature] = number
             results.append(Result(number, phase, snapped, sizes))
-        self.simulate([result for result in results if result.sizes is not None and not result.error])
+        self.simulate([result for result in results if not result.same_as])
 
         # Copy each repeated point's figures from its first trial
         earlier = {result.number: result for result in [*self.results, *results]}
@@ -150,7 +146,6 @@ class Sizer:
     def simulate(self, results):
         """Simulate each result's point at every corner, the processes of all of them sharing the cores."""
         rows = self.specification.rows
-        parts = [*cells.CELLS, cells.efuse_column.name(rows)]
         jobs = {}
         with ThreadPoolExecutor(max_workers=self.cores) as pool:
             for result in results:
@@ -158,7 +153,7 @@ class Sizer:
                 try:
                     folder.mkdir(parents=True)
                     netlist = folder / "cells.spice"
-                    netlist.write_text("".join(cells.netlist(name, result.sizes, str(netlist)) for name in parts))
+                    netlist.write_text(column_text(result.sizes, rows, str(netlist)))
                     column = bench.load(netlist)
                     width, height = area.column_box(self.kit, rows, result.sizes, str(netlist))
                 except (BenchError, InputError) as error:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from khufusesizer import cells  # noqa: E402
+from khufusesizer.netlist import column as column_text  # noqa: E402
 from khufusesizer import sizes as sizes_file  # noqa: E402
 from khufusesizer.benches import column as bench  # noqa: E402
 from khufusesizer.benches import read, runner, sense  # noqa: E402
@@ -31,9 +31,8 @@ READ_FIGURES = (("rsense_normal_ohm", 0), ("rsense_test_ohm", 0), ("rsense_ratio
 
 def column_netlist(sizes, folder, rows):
     path = folder / "cells.spice"
-    parts = [*cells.CELLS, cells.efuse_column.name(rows)]
     folder.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(cells.netlist(name, sizes, str(path)) for name in parts))
+    path.write_text(column_text(sizes, rows, str(path)))
     return path
 
 
