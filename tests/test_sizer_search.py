@@ -140,5 +140,5 @@ def test_closest_approach_in_both_orders(values, side, trial):
     limit = 300.0 if side == "max" else 2.0
     sizer = SimpleNamespace(results=[trial_result(number, value, side, limit)
                                      for number, value in enumerate(values, start=1)])
-    reached = command.closest(sizer, "rsense_normal")
-    assert command.reached_trial(sizer, reached) == trial
+    number, _ = command.closest(sizer, "rsense_normal")
+    assert number == trial

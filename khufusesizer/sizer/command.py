@@ -67,9 +67,9 @@ def run(arguments, echo=print):
                  f"{judgement.figure} {judgement.value:.4g} at {judgement.corner} against {judgement.side} "
                  f"{judgement.limit:g}")
         for row in dict.fromkeys(judgement.row for judgement in missed):
-            reached = closest(sizer, row)
+            number, reached = closest(sizer, row)
             echo(f"size: {row}: the closest any trial came is {reached.value:.4g} at {reached.corner} "
-                 f"(trial {reached_trial(sizer, reached)}), against {reached.side} {reached.limit:g}")
+                 f"(trial {number}), against {reached.side} {reached.limit:g}")
         echo(f"size: nothing written; {out} does not exist")
         return UNMET
     write.write(sizer, best, out)
@@ -83,17 +83,14 @@ def run(arguments, echo=print):
 
 
 def closest(sizer, row):
-    """The judgement of a row that lies least past its limit over every trial that ran."""
-    found = [judgement for result in sizer.results if not result.error and not result.same_as
+    """(trial, judgement) of a row that lies least past its limit over every trial that ran."""
+    found = [(result.number, judgement) for result in sizer.results if not result.error and not result.same_as
              for judgement in result.judgements if judgement.row == row]
 
-    def excess(judgement):
+    def excess(item):
+        judgement = item[1]
         return judgement.value - judgement.limit if judgement.side == "max" else judgement.limit - judgement.value
     return min(found, key=excess)
-
-
-def reached_trial(sizer, judgement):
-    return next(result.number for result in sizer.results if judgement in result.judgements)
 
 
 def summary(sizer, best, echo):

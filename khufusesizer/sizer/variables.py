@@ -59,10 +59,6 @@ class Snap:
         self.widest_read = efuse_bitcell.widest_read_finger(kit, frame)
         self.grid = kit.grid
 
-    def steps(self, value, step):
-        """A value in whole steps, rounded to the nearest."""
-        return round(value / step)
-
     def width(self, cell, device, model, value, bound):
         """(total width, fingers) for a device width, on the grid of each finger and inside the bound."""
         if (cell, device) in HALVED:
@@ -82,7 +78,7 @@ class Snap:
 
     def inside(self, value, step, bound):
         """The nearest whole step, moved one step inward where it falls outside the bound."""
-        count = self.steps(value, step)
+        count = round(value / step)
         low, high = bound
         if count * step < low - 1e-9:
             count = math.ceil(low / step - 1e-9)
